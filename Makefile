@@ -1,0 +1,53 @@
+# moonrise-lna build, benches and tests
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/lna.toml
+BENCHES := sparam noise twotone wakeup supply
+CORNER ?= tt
+
+.PHONY: all build sequencer sim test pytest signoff sweep clean
+
+all: build
+
+build: sequencer
+
+# sequencer for d_cosim and as kit cells
+sequencer:
+	mkdir -p build/sequencer
+	iverilog -g2012 -DBEHAVIOURAL_CELLS -s lna_sequencer -o build/sequencer/lna_sequencer.vvp rtl/lna_sequencer.sv
+	TMPDIR=/tmp yosys -q -l build/sequencer/yosys.log -p "\
+	  read_liberty -lib $$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib; \
+	  read_slang rtl/lna_sequencer.sv --top lna_sequencer; \
+	  synth -flatten -top lna_sequencer; \
+	  dfflibmap -liberty $$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib; \
+	  abc -liberty $$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib; \
+	  hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; \
+	  opt_clean -purge; \
+	  write_verilog -noattr build/sequencer/lna_sequencer_synth.v; \
+	  write_json build/sequencer/lna_sequencer_synth.json"
+	$(PYTHON) scripts/netlist_to_spice.py --top lna_sequencer \
+	  build/sequencer/lna_sequencer_synth.json \
+	  $$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice \
+	  build/sequencer/lna_sequencer_cells.spice
+
+# main job: every bench at one corner
+sim: build
+	@for bench in $(BENCHES); do \
+	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
+	done
+
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	$(SIGNOFF) run $(CONFIG)
+
+# device sweep behind Q1's size, outside CI
+sweep:
+	$(PYTHON) scripts/device_sweep.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,49 @@
+* moonrise-lna S-parameters from 1 to 60 GHz, 50 ohm ports
+.include circuits/lna.spice
+.include benches/reference.spice
+
+.options method=gear reltol=1e-4
+
+Vdda vdda 0 {vdd}
+Vddd vddd 0 {vddd}
+
+* on held high and bypass low by kit cells, as the sequencer drives them
+Xtie_hi high vddd 0 sg13g2_tiehi
+Xtie_lo low vddd 0 sg13g2_tielo
+Xbuf_on on high vddd 0 sg13g2_buf_1
+Xbuf_bypass bypass low vddd 0 sg13g2_buf_1
+
+* reference current, with an ammeter for the mirror error
+Xref iref_source vdda 0 bench_reference
+Vsense iref_source iref 0
+
+Xlna rfin rfout vdda vddd 0 iref on bypass lna
+
+V1 rfin 0 dc 0 ac 1 portnum 1 z0 50
+V2 rfout 0 dc 0 ac 0 portnum 2 z0 50
+
+* reference impedance that wrs2p writes
+.csparam Rbase=50
+
+.control
+set num_threads=1
+op
+
+* operating point of Q1 and the mirror
+* Ic1 is read as the emitter current in LS, which stays outside the drawn core
+* where device names survive extraction. It includes Q1's base current (0.13%).
+let ic1 = l.xlna.xls.l1#branch
+let iref_in = i(vsense)
+let mirror_error = 100 * (ic1 / (8 * iref_in) - 1)
+let vce1 = v(xlna.xcore.mid) - v(xlna.emit)
+let ic1_ma = ic1 * 1e3
+let iref_ma = iref_in * 1e3
+echo "ic1_ma = $&ic1_ma"
+echo "iref_ma = $&iref_ma"
+echo "mirror_error_pct = $&mirror_error"
+echo "vce1_v = $&vce1"
+
+sp lin 591 1e9 60e9
+wrs2p sparam.s2p
+.endc
+.end

@@ -1,0 +1,83 @@
+* moonrise-lna supply current off and power on, sequencer as kit cells
+.include circuits/lna.spice
+.include benches/reference.spice
+.include build/sequencer/lna_sequencer_cells.spice
+
+.options method=gear reltol=1e-4
+
+Vdda vdda 0 {vdd}
+Vddd vddd 0 {vddd}
+
+* The mirror has its own supply so that only the current it delivers into the
+* iref pin (Viref) is counted with VDDA, not the reference generator behind it.
+Vreference reference_supply 0 {vdd}
+Xref iref_source reference_supply 0 bench_reference
+Viref iref_source iref 0
+
+Xlna rfin rfout vdda vddd 0 iref on bypass lna
+Rsource rfin 0 50
+Rload rfout 0 50
+
+* off-current integrator
+* Averaging the sampled supply currents leaves a residue of about -8 nA from the
+* clock edges, which swamps the leakage at tt. The capacitor's charge is kept by
+* the same integration as the circuit's, so the clock's share cancels over whole
+* periods. Rcharge gives the node a DC path and its current is added back.
+Fcharge_iref 0 charge Viref 1
+Fcharge_vdda charge 0 Vdda 1
+Fcharge_vddd charge 0 Vddd 1
+Ccharge charge 0 1p
+Rcharge charge 0 1g
+
+* 250 MHz clock, running throughout
+Vclk clk_source 0 pulse(0 {vddd} 0 40p 40p 1.96n 4n)
+Rclk clk_source clk 50
+
+* EN low for the off current, then high for the power
+* EN rises 0.1 ns after a CLK rising edge, so the gate's first edge comes with
+* the release of the clears and the first synchroniser stage misses it. READY
+* then comes at the latest, about 12 ns after EN.
+Ven en_source 0 pwl(0 0 60.1n 0 60.14n {vddd})
+Ren en_source en 50
+
+* COUNT = 3 and RST_N high from kit tie cells
+Xtie_rst rst_n vddd 0 sg13g2_tiehi
+Xtie_count1 count_1 vddd 0 sg13g2_tiehi
+Xtie_count0 count_0 vddd 0 sg13g2_tiehi
+Xtie_count3 count_3 vddd 0 sg13g2_tielo
+Xtie_count2 count_2 vddd 0 sg13g2_tielo
+
+Xsequencer clk rst_n en count_3 count_2 count_1 count_0 on_logic bypass_logic ready_logic vddd 0 lna_sequencer
+
+* output buffers
+Xbuf_on on on_logic vddd 0 sg13g2_buf_1
+Xbuf_bypass bypass bypass_logic vddd 0 sg13g2_buf_1
+Xbuf_ready ready ready_logic vddd 0 sg13g2_buf_1
+
+.control
+set num_threads=1
+save v(charge) v(en) v(ready) v(vdda) v(vddd) i(vdda) i(vddd) i(viref)
+
+tran 10p 140n 0 20p
+let vdda_volts = v(vdda)[0]
+let vddd_volts = v(vddd)[0]
+let half_vddd = vddd_volts / 2
+
+* whole clock periods, off after 20 ns of settling and on 40 ns after EN
+meas tran charge_start find v(charge) at=20n
+meas tran charge_end find v(charge) at=60n
+meas tran charge_mean avg v(charge) from=20n to=60n
+let idd_off_ua = ((charge_end - charge_start) * 1p / 40n + charge_mean / 1g) * 1e6
+let power = vdda_volts * (i(viref) - i(vdda)) - vddd_volts * i(vddd)
+meas tran power_on avg power from=100n to=140n
+let power_mw = power_on * 1e3
+echo "idd_off_ua = $&idd_off_ua"
+echo "power_mw = $&power_mw"
+
+* READY from the transistor-level sequencer
+meas tran enable when v(en)=$&half_vddd rise=1
+meas tran ready_rise when v(ready)=$&half_vddd rise=1
+let cells_ready_ns = (ready_rise - enable) * 1e9
+echo "cells_ready_ns = $&cells_ready_ns"
+.endc
+.end

@@ -1,0 +1,101 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it
+and worked from the specification and the plan alone. Each finding below was
+accepted and the plan was changed. The last column names the bench and the
+figure that covers the case in ``signoff run signoff/lna.toml``. Figures that the
+reviewers estimated by hand are replaced by simulated ones in the README.
+
+A second review of the plan added case S1. It was found by reading, not by
+simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A pMOS bypass across Riso with its n-well on VDDA has only 0.1 to 0.2 V
+       of overdrive at V(ref), and an nMOS gets 0.6 V, so the bypass barely
+       conducts near VBE.
+     - serious
+     - Each bypass is an sg13_hv transmission gate with the pMOS in its own
+       n-well tied to the ref-side terminal, sized at slow_cold.
+     - ``wakeup.settle_ns`` (row wakeup) at every corner, and the gain and
+       NF rows with the gates in place
+   * - R2
+     - Releasing the bypass injects channel charge into Q1's base, a step of up
+       to 60 mV that decays through Riso and can push settling past 20 ns.
+     - serious
+     - Gate halves sized for charge cancellation, and the step is printed.
+     - ``wakeup.release_step_mv`` (printed) and ``wakeup.settle_ns`` at every
+       corner
+   * - R3
+     - With EN low, IREF still flows through Riso and QR (about 0.5 mW), and the
+       off row did not count it.
+     - serious
+     - An sg13_hv series switch blocks IREF while off. Every bench feeds IREF
+       from a pMOS mirror on VDDA, so I(VDDA) carries it in both rows.
+     - ``supply.idd_off_ua`` and ``supply.power_mw``, and the wakeup bench
+       starting from a discharged ref node
+   * - R4
+     - With Q1's own Cpi alone the input Q is near 0.8 and IIP3 is near
+       -15 dBm, below the -12 dBm row.
+     - serious
+     - About 120 fF of cap_cmim from Q1's base to its emitter (Cex), and the
+       IIP3 estimate in the device sweep.
+     - ``twotone.iip3_dbm`` (row iip3) at every corner
+   * - R5
+     - At slow_hot gain falls about 1.8 dB and the tank moves about 5% low, so
+       the 26.5 GHz edge drops below 10 dB.
+     - serious
+     - LD tank centred about 2% above 25 GHz, typical targets of 15 dB at
+       25 GHz and 13.5 dB at the band edges, design checked at slow_hot first.
+     - ``sparam.s21_min_db`` (rows gain and gain_mismatch) at every corner
+   * - R6
+     - OpenSTA infers a clock-gating check on the EN AND gate and reports
+       negative hold slack for any input delay under 2 ns.
+     - serious
+     - EN and RST_N are asynchronous. The SDC gives the gate's check and the
+       clears a false path, each with its reason.
+     - ``flow.hold_slack_ns`` (row logic_hold), listed as pending until the
+       flow lands
+   * - R7
+     - A port or clock-tree buffer on CLK ahead of the gate toggles at 250 MHz
+       while EN is low and draws 4 to 15 uA.
+     - serious
+     - The AND gate is CLK's only load, and the supply bench moves to the
+       routed netlist once the flow exists.
+     - ``supply.idd_off_ua`` (row off_current), now on the synthesised
+       netlist, later on the routed one
+   * - R8
+     - The noise budget left out LG's series loss and Riso's real share.
+     - minor
+     - Both terms are budgeted, and Cex lowers LG to about 0.4 nH.
+     - ``noise.nf_db`` (rows noise_figure and noise_figure_typical)
+   * - R9
+     - With Vcas at 0.95 VDDA, VCE1 is 0.38 V at slow_cold, below the model's
+       0.4 V.
+     - minor
+     - Vcas at 0.97 VDDA with the header drop under 5 mV.
+     - ``sparam.vce1_v`` printed at every corner
+   * - R10
+     - QR runs at about twice Q1's VCE and self-heats, pulling Ic1 7 to 13%
+       low.
+     - minor
+     - Budgeted, the mirror error printed at every corner, and a collector
+       rppd on QR where it passes 5%.
+     - ``sparam.mirror_error_pct`` printed at every corner
+   * - S1
+     - The wake-up row was measured at one EN phase, while the release moves
+       by about 6 ns with EN's phase against CLK (6 to 12 ns after EN for
+       COUNT = 3).
+     - serious
+     - The wakeup bench wakes the amplifier at the earliest and the latest
+       release and reports the worst settle time.
+     - ``wakeup.settle_ns`` (worst of the phases) and ``wakeup.ready_ns``

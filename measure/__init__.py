@@ -1,0 +1,1 @@
+"""Post-processing of the moonrise-lna benches, one module per bench."""

@@ -1,0 +1,106 @@
+"""Input IP3 from the twotone bench (twotone_pin<P>.txt, one file per input level)."""
+
+import glob
+import os
+import re
+
+import numpy as np
+from scipy.interpolate import CubicSpline
+
+from measure.common import MeasureError, dbm, parser, read_table, report, run_dir, unique_times
+
+WINDOW = 5e-9
+TONES = (25.0e9, 25.4e9)
+IM3 = (24.6e9, 25.8e9)
+SAMPLES = 4096
+IM3_SLOPE = (2.5, 3.5)
+FUNDAMENTAL_SLOPE = (0.8, 1.2)
+
+# eight simulator points per period of the highest line keep the spline error far below IM3
+MAX_STEP = 1 / (8 * max(IM3))
+
+NAME = re.compile(r"twotone_pin(-?\d+\.\d)\.txt$")
+
+
+def line_powers(time, voltage, path="waveform"):
+    """Output power in dBm into 50 ohm of the two tones and two IM3 lines over the last 5 ns.
+
+    Returns (tone powers, IM3 powers), each ordered low side then high side.
+    """
+    keep = unique_times(path, time)
+    time, voltage = time[keep], voltage[keep]
+    end = time[-1]
+    start = end - WINDOW
+    if time[0] > start + 1e-15:
+        raise MeasureError(f"{path}: record spans {(end - time[0]) * 1e9:.4f} ns, "
+                           f"the DFT needs the last {WINDOW * 1e9:g} ns")
+    window = time >= start - 2 * MAX_STEP
+    step = np.diff(time[window]).max()
+    if step > MAX_STEP:
+        raise MeasureError(f"{path}: time step of {step * 1e12:.2f} ps in the window, "
+                           f"at most {MAX_STEP * 1e12:.2f} ps allowed")
+
+    grid = start + WINDOW * np.arange(SAMPLES) / SAMPLES
+    samples = CubicSpline(time[window], voltage[window])(grid)
+    spectrum = np.fft.rfft(samples) / SAMPLES * 2
+    amplitude = np.abs(spectrum)
+
+    bins = {f: int(round(f * WINDOW)) for f in TONES + IM3}
+    strongest = set(np.argsort(amplitude[1:])[-2:] + 1)
+    if strongest != {bins[f] for f in TONES}:
+        raise MeasureError(f"{path}: the two strongest lines are not the tones at "
+                           f"{TONES[0] / 1e9:g} and {TONES[1] / 1e9:g} GHz")
+    tones = [dbm(amplitude[bins[f]]) for f in TONES]
+    im3 = [dbm(amplitude[bins[f]]) for f in IM3]
+    return np.array(tones), np.array(im3)
+
+
+def intercept(levels):
+    """IIP3 and OIP3 figures from {input power per tone in dBm: (tones, im3)}."""
+    if len(levels) < 2:
+        raise MeasureError(f"{len(levels)} input level(s), IIP3 needs at least two")
+    low, next_level = sorted(levels)[:2]
+    tones, im3 = levels[low]
+    step = next_level - low
+
+    im3_slope = (levels[next_level][1] - im3) / step
+    tone_slope = (levels[next_level][0] - tones) / step
+    for side in (0, 1):
+        if not IM3_SLOPE[0] <= im3_slope[side] <= IM3_SLOPE[1]:
+            raise MeasureError(f"IM3 at {IM3[side] / 1e9:g} GHz rises {im3_slope[side]:.2f} dB/dB "
+                               f"from {low} to {next_level} dBm, not a weakly nonlinear regime")
+        if not FUNDAMENTAL_SLOPE[0] <= tone_slope[side] <= FUNDAMENTAL_SLOPE[1]:
+            raise MeasureError(f"tone at {TONES[side] / 1e9:g} GHz rises {tone_slope[side]:.2f} dB/dB "
+                               f"from {low} to {next_level} dBm, not a weakly nonlinear regime")
+
+    # each IM3 line is paired with its adjacent tone: 24.6 GHz with 25.0, 25.8 GHz with 25.4
+    iip3 = low + (tones - im3) / 2
+    worst = int(np.argmin(iip3))
+    return {
+        "iip3_dbm": iip3[worst],
+        "oip3_dbm": tones[worst] + (tones[worst] - im3[worst]) / 2,
+        "im3_slope": im3_slope[worst],
+    }
+
+
+def measure(folder):
+    paths = sorted(glob.glob(os.path.join(folder, "twotone_pin*.txt")))
+    if not paths:
+        raise MeasureError(f"{folder}: no twotone_pin<P>.txt files")
+    levels = {}
+    for path in paths:
+        match = NAME.search(os.path.basename(path))
+        if not match:
+            raise MeasureError(f"{path}: name does not give the input power as twotone_pin<P>.txt")
+        table = read_table(path, ["time", "v(rfout)"])
+        levels[float(match.group(1))] = line_powers(table["time"], table["v(rfout)"], path)
+    return intercept(levels)
+
+
+def main():
+    options = parser("Input IP3 from twotone_pin<P>.txt files").parse_args()
+    report(lambda: measure(run_dir(options)))
+
+
+if __name__ == "__main__":
+    main()

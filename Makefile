@@ -36,6 +36,8 @@ sim: build
 	@for bench in $(BENCHES); do \
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
 	done
+	@echo; echo "Results at $(CORNER)"; head -n 2 build/signoff/lna.sim.sparam/spec/table.md
+	@for bench in $(BENCHES); do tail -n +3 build/signoff/lna.sim.$$bench/spec/table.md; done
 
 test: pytest signoff
 

@@ -15,8 +15,15 @@ Xref iref_source reference_supply 0 bench_reference
 Viref iref_source iref 0
 
 Xlna rfin rfout vdda vddd 0 iref on bypass lna
-Rsource rfin 0 50
 Rload rfout 0 50
+
+* -40 dBm available at 25 GHz from 1 ns before EN, for the wake-up with the
+* first gated edge missed
+* The tone stays off through the off-current window, where its time steps
+* would only cost run time.
+Vtone_gate tone_gate 0 pwl(0 0 58.6n 0 59.1n 1)
+Btone source 0 v = 6.3246m * sin(2 * pi * 25e9 * time) * v(tone_gate)
+Rsource source rfin 50
 
 * off-current integrator
 * Averaging the sampled supply currents leaves a residue of about -8 nA from the
@@ -56,20 +63,22 @@ Xbuf_ready ready ready_logic vddd 0 sg13g2_buf_1
 
 .control
 set num_threads=1
-save v(charge) v(en) v(ready) v(vdda) v(vddd) i(vdda) i(vddd) i(viref)
+set wr_singlescale
+set wr_vecnames
+save v(charge) v(en) v(ready) v(rfout) v(vdda) v(vddd) i(vdda) i(vddd) i(viref)
 
-tran 10p 140n 0 20p
+tran 2p 100n 0 20p
 let vdda_volts = v(vdda)[0]
 let vddd_volts = v(vddd)[0]
 let half_vddd = vddd_volts / 2
 
-* whole clock periods, off after 20 ns of settling and on 40 ns after EN
+* whole clock periods, off after 20 ns of settling and on from 20 ns after EN
 meas tran charge_start find v(charge) at=20n
 meas tran charge_end find v(charge) at=60n
 meas tran charge_mean avg v(charge) from=20n to=60n
 let idd_off_ua = ((charge_end - charge_start) * 1p / 40n + charge_mean / 1g) * 1e6
 let power = vdda_volts * (i(viref) - i(vdda)) - vddd_volts * i(vddd)
-meas tran power_on avg power from=100n to=140n
+meas tran power_on avg power from=80n to=100n
 let power_mw = power_on * 1e3
 echo "idd_off_ua = $&idd_off_ua"
 echo "power_mw = $&power_mw"
@@ -79,5 +88,22 @@ meas tran enable when v(en)=$&half_vddd rise=1
 meas tran ready_rise when v(ready)=$&half_vddd rise=1
 let cells_ready_ns = (ready_rise - enable) * 1e9
 echo "cells_ready_ns = $&cells_ready_ns"
+
+* wake-up record from 1 ns before EN to the end
+set run = $curplot
+let points = length(time)
+let first = floor(mean(time lt enable - 1n) * points + 0.5)
+let last = points - 1
+let window_time = time[first,last]
+let window_rfout = v(rfout)[first,last]
+let window_en = v(en)[first,last]
+let window_ready = v(ready)[first,last]
+set curplot = new
+let time = {$run}.window_time
+let rfout = {$run}.window_rfout
+let en = {$run}.window_en
+let ready = {$run}.window_ready
+setscale time
+wrdata wakeup_missed_edge.txt v(rfout) v(en) v(ready)
 .endc
 .end

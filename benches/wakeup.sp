@@ -30,8 +30,8 @@ Cclk clk 0 5f
 * rising edge, while CLK is still high, so the clock gate passes an edge at once
 * and the release comes earliest. Then EN rises 2.1 ns after the edge, just after
 * CLK falls, and the first edge comes a whole period later, so the release is
-* the latest that Icarus gives. EN stays low 45 ns between them so that the ref
-* node discharges.
+* the latest that Icarus gives. EN stays low 45 ns between them, after which the
+* ref node is down to 20 mV at tt and 95 mV at slow_hot (ref_residue).
 Ven en_source 0 pwl(0 0
 + 17.8n 0 17.84n {vddd} 51.8n {vddd} 51.84n 0
 + 102.1n 0 102.14n {vddd} 136.1n {vddd})

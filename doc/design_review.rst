@@ -93,9 +93,15 @@ simulation.
      - ``sparam.mirror_error_pct`` printed at every corner
    * - S1
      - The wake-up row was measured at one EN phase, while the release moves
-       by about 6 ns with EN's phase against CLK (6 to 12 ns after EN for
-       COUNT = 3).
+       with EN's phase against CLK. With COUNT = 3 it comes 6.1 ns after EN
+       when EN rises late in CLK's high half and the gate's immediate edge is
+       caught, and 11.9 ns after EN when EN rises just after a CLK edge and
+       that edge is missed.
      - serious
-     - The wakeup bench wakes the amplifier at the earliest and the latest
-       release and reports the worst settle time.
-     - ``wakeup.settle_ns`` (worst of the phases) and ``wakeup.ready_ns``
+     - The wakeup bench wakes the amplifier twice, at the earliest release
+       (edge caught) and after CLK falls, and reports the worse settle time.
+       Icarus always catches the immediate edge, so the missed edge is run in
+       the supply bench, whose sequencer is made of kit cells. The release
+       window is 6 to 12 ns after EN.
+     - ``wakeup.settle_ns`` (row wakeup) and ``supply.settle_ns`` (project
+       row wakeup_missed_edge) at every corner

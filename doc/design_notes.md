@@ -49,3 +49,31 @@ With the planned 120 fF, Ropt fell to about 9 ohm and NF50 rose by 0.7 to 1 dB. 
 ## Cascode header drop
 
 A header with under 5 mV of drop at slow_cold would need about 400 um of gate on pd. The header is 100 um and drops about 20 mV, and the divider ratio takes that in, so Vcas is 0.955 VDDA and VCE1 is 0.466 V at slow_cold.
+
+## The kit's Verilog cells do not run in Icarus
+
+Icarus 13 stops on the specify blocks of the kit's cell models ("ifnone with an edge-sensitive path"), even with `-gno-specify`. The d_cosim build defines BEHAVIOURAL_CELLS, which gives the one instantiated kit cell (the clock gate) a plain model. Synthesis still maps it to the Liberty cell.
+
+## First level shifter too slow
+
+A latch followed by two hv inverter stages took 1.1 to 1.9 ns into 0.3 pF, since each hv stage costs about 0.35 ns at 1.5 V. The output nMOS now takes its gate from the 1.2 V side and the output pMOS from the latch, which removes both stages.
+
+## Slow power-up edge on pd
+
+With about 0.7 pF of switch gates on pd, the output nMOS fought the pMOS until the latch flipped, which gave 1.25 ns at tt and 2.5 ns at slow_hot. XN4 is now 48 um against a 16 um XP4, and an in_buf inverter drives it, which brought the edge to 0.5 ns at tt and 1.07 ns at slow_cold. The core now loads pd with about 1 pF, so the slow-corner edge still sits near 1.1 ns.
+
+## d_cosim's default delay
+
+d_cosim adds 1 ns to every output by default, so `on` rose 1.07 ns after EN. The model now has `delay=100p`, which stands for the cells between the flip-flops and the outputs.
+
+## Wakeup bench too slow
+
+Three wake-ups over 214 ns took 4 min 42 s at tt, since the 25 GHz carrier sets the time step. The tone is now switched off between wake-ups and two phases are kept, which takes 2 min 10 s to 2 min 30 s a corner. A looser reltol of 1e-3 moved gain by 0.3 dB and settle time by 2 ns and was not used.
+
+## Negative off current
+
+Averaging the sampled supply currents gave -8 nA at tt, a residue of the clock edges, and -1.4 nA at slow_cold even with reltol 1e-5. The supply bench now integrates the supply charge on a bench capacitor, which the same integration method carries, so the clock's share cancels over whole periods and the result no longer depends on reltol.
+
+## Supply bench slowed by the carrier
+
+The missed-edge wake-up put a 25 GHz tone into the supply bench, whose sequencer is made of kit cells. With a 2 ps step limit over the whole 140 ns run it took 11.5 minutes at tt. The tone now starts 1 ns before EN and the step limit is 20 ps, which the truncation error control tightens by itself while the carrier runs. That took 5.7 minutes and moved the settle time by 0.02 ns and the gain by 0.02 dB.

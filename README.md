@@ -30,7 +30,7 @@ Q1 is eight npn13G2 devices of three emitters each at 0.2 mA per emitter, 4.8 mA
 
 ## Results
 
-The table holds the worst figure over the five corners of the locked limits (tt, slow_cold, slow_hot, fast_cold, fast_hot) and the 20 mismatch samples where a row asks for them. Each figure was made by `signoff sim signoff/lna.toml BENCH --corner C` on the schematic.
+All figures below come from one `signoff run signoff/lna.toml` in CI's run on a clean clone (`.ci/run`), on the schematic with estimated wire loads. The table holds the worst figure over the five corners of the locked limits (tt, slow_cold, slow_hot, fast_cold, fast_hot) and over the 20 fixed-seed mismatch samples where a row asks for them.
 
 | Row | Limit | Worst | Where | Bench |
 |---|---|---|---|---|
@@ -46,25 +46,35 @@ The table holds the worst figure over the five corners of the locked limits (tt,
 | function_typical, gain after wake-up | >= 10 dB | 14.73 dB | tt | wakeup |
 | function, gain after wake-up | >= 10 dB | 13.02 dB | slow_hot | wakeup |
 | off_current | <= 2 uA | 0.352 uA | fast_hot | supply |
-| power | <= 13 mW | 8.24 mW | tt | supply |
-| wakeup_missed_edge (project row) | <= 20 ns | SETTLE_MISSED | CORNER_MISSED | supply |
+| power | <= 13 mW | 8.25 mW | tt | supply |
+| wakeup_missed_edge (project row) | <= 20 ns | 12.50 ns | fast_cold | supply |
 | model_agreement | <= 1 dB | not built | | model |
 | logic_bench, logic_reset | 0 | not built | | logic |
 | logic_routing, logic_setup, logic_hold | 0, >= 0 ns | not built | | flow |
 
-Per corner, from the same runs:
+Per corner, from the same run:
 
-| Corner | S21 min | S21 at 25 GHz | S11 max | NF | IIP3 | settle | gain after wake-up | off current | power |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 13.52 dB | 14.75 dB | -13.90 dB | 2.32 dB | -1.73 dBm | 8.43 ns | 14.73 dB | 0.008 uA | 8.24 mW |
-| slow_cold | 13.71 dB | 14.58 dB | -13.45 dB | 2.29 dB | -0.15 dBm | 11.74 ns | 14.45 dB | 0.001 uA | 7.78 mW |
-| slow_hot | 12.15 dB | 13.17 dB | -11.51 dB | 3.35 dB | -1.71 dBm | 9.68 ns | 13.02 dB | 0.007 uA | 7.69 mW |
-| fast_cold | 13.18 dB | 15.16 dB | -12.49 dB | 1.63 dB | -0.92 dBm | 10.28 ns | 15.28 dB | 0.019 uA | 8.67 mW |
-| fast_hot | 12.22 dB | 14.16 dB | -13.73 dB | 2.43 dB | -3.62 dBm | 10.28 ns | 14.27 dB | 0.352 uA | 8.73 mW |
+| Corner | S21 min | S21 at 25 GHz | S11 max | NF | IIP3 | settle | settle, missed edge | gain after wake-up | off current | power |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 13.52 dB | 14.75 dB | -13.90 dB | 2.32 dB | -1.73 dBm | 8.43 ns | 8.61 ns | 14.73 dB | 0.008 uA | 8.25 mW |
+| slow_cold | 13.70 dB | 14.58 dB | -13.45 dB | 2.29 dB | -0.15 dBm | 11.74 ns | 11.32 ns | 14.45 dB | 0.002 uA | 7.79 mW |
+| slow_hot | 12.15 dB | 13.17 dB | -11.51 dB | 3.35 dB | -1.71 dBm | 9.68 ns | 9.88 ns | 13.02 dB | 0.007 uA | 7.69 mW |
+| fast_cold | 13.18 dB | 15.16 dB | -12.49 dB | 1.63 dB | -0.92 dBm | 10.28 ns | 12.50 ns | 15.28 dB | 0.019 uA | 8.67 mW |
+| fast_hot | 12.22 dB | 14.16 dB | -13.73 dB | 2.43 dB | -3.62 dBm | 10.28 ns | 12.49 ns | 14.27 dB | 0.352 uA | 8.73 mW |
+
+| Corner | mirror error Ic1 / (8 IREF) | VCE1 | release step at Q1's base | READY after EN (wakeup, supply) |
+|---|---|---|---|---|
+| tt | -0.90% | 0.589 V | 0.21 mV | 10.08 ns, 12.30 ns |
+| slow_cold | -0.40% | 0.466 V | 5.23 mV | 10.10 ns, 12.55 ns |
+| slow_hot | -1.71% | 0.549 V | 2.19 mV | 10.10 ns, 12.53 ns |
+| fast_cold | -1.74% | 0.634 V | 0.16 mV | 10.06 ns, 12.17 ns |
+| fast_hot | -1.12% | 0.723 V | 0.67 mV | 10.07 ns, 12.18 ns |
 
 ![S-parameters at tt](doc/sparam_tt.png)
 
-The plan's typical targets are met except S21 at 25 GHz, which is 14.75 dB against 15 dB. The bypass release steps Q1's base by 5.2 mV at slow_cold, above the plan's 2 mV, although settling still holds. In the mismatch run the mirror error spreads from -12% to +15%, because QR is a single three-emitter device, while the in-band gain stays above 12.8 dB. The off current is printed as it is (`as_printed`), since a true figure of a few nA looks to signoff like a missing unit prefix.
+The plot is drawn by `python3 -m scripts.plot_sparam` from the sparam run at tt.
+
+The typical design targets (15 dB at 25 GHz and 13.5 dB at both band edges, S11 below -12 dB, NF below 3 dB, IIP3 above -9 dBm) are met except S21 at 25 GHz, which is 14.75 dB. The bypass release steps Q1's base by 5.2 mV at slow_cold, above the 2 mV design target, although settling still holds. The second wake-up of the wakeup bench starts with 20 mV (tt) to 95 mV (slow_hot) left on the ref node after 45 ns off, so it starts slightly charged. The first wake-up and the missed-edge wake-up start from a fully discharged ref node. In the mismatch run the mirror error spreads from -12% to +15%, because QR is a single three-emitter device, while the in-band gain stays above 12.8 dB. The off current is printed as it is (`as_printed`), since a true figure of a few nA looks to signoff like a missing unit prefix.
 
 What is not built yet is listed in signoff/pending, which CI prints: the layout of the core and the shifter, the scikit-rf model, the sequencer's own bench, reset test and OpenROAD flow, the planted faults that go with those parts, and the datasheet.
 
@@ -96,7 +106,7 @@ The project needs the `signoff` command, ngspice 45 with d_cosim, Icarus Verilog
 
 ## Run time
 
-Wall time of one bench at one corner, one ngspice thread, on this project's 8-core machine: sparam 2 s (6 s at tt with the 20 mismatch samples), noise 2 s, twotone 74 to 85 s, wakeup 2 min 10 s to 2 min 30 s, supply about 5.7 min. signoff runs the corners side by side. WHOLE_RUN
+Wall time of one bench at one corner, one ngspice thread, on this project's 8-core machine: sparam 2 s (6 s at tt with the 20 mismatch samples), noise 2 s, twotone 74 to 85 s, wakeup 2 min 10 s to 2 min 30 s, supply about 5.7 min. signoff runs the corners side by side, one ngspice thread each. In CI's run on the 8-core machine the spec check took 457 s and the whole `.ci/run`, with the package installs, the tests and the sequencer build, about 12 minutes.
 
 ## Documents
 

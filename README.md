@@ -106,7 +106,7 @@ The project needs the `signoff` command, ngspice 45 with d_cosim, Icarus Verilog
 
 ## Run time
 
-Wall time of one bench at one corner, one ngspice thread, on this project's 8-core machine: sparam 2 s (6 s at tt with the 20 mismatch samples), noise 2 s, twotone 74 to 85 s, wakeup 2 min 10 s to 2 min 30 s, supply about 5.7 min. signoff runs the corners side by side, one ngspice thread each. In CI's run on the 8-core machine the spec check took 457 s and the whole `.ci/run`, with the package installs, the tests and the sequencer build, about 12 minutes.
+Wall time of one bench at one corner in CI's run, one ngspice thread each, on this project's 8-core machine: sparam and noise about 1 s each (the 20 mismatch samples of sparam add a few seconds at tt), twotone 83 to 94 s, wakeup 134 to 154 s, supply 309 to 319 s. signoff runs the corners side by side, one ngspice thread each. In CI's run on the 8-core machine the spec check took 457 s and the whole `.ci/run`, with the package installs, the tests and the sequencer build, about 12 minutes.
 
 ## Documents
 

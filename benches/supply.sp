@@ -83,13 +83,10 @@ let power_mw = power_on * 1e3
 echo "idd_off_ua = $&idd_off_ua"
 echo "power_mw = $&power_mw"
 
-* READY from the transistor-level sequencer
-meas tran enable when v(en)=$&half_vddd rise=1
-meas tran ready_rise when v(ready)=$&half_vddd rise=1
-let cells_ready_ns = (ready_rise - enable) * 1e9
-echo "cells_ready_ns = $&cells_ready_ns"
-
 * wake-up record from 1 ns before EN to the end
+* The off stretch ran at coarse steps, which the envelope can't use, so only
+* the tail is written. measure.wakeup takes READY's delay from it.
+meas tran enable when v(en)=$&half_vddd rise=1
 set run = $curplot
 let points = length(time)
 let first = floor(mean(time lt enable - 1n) * points + 0.5)

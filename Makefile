@@ -6,7 +6,7 @@ CONFIG := signoff/lna.toml
 BENCHES := sparam noise twotone wakeup supply
 CORNER ?= tt
 
-.PHONY: all build sequencer sim test pytest signoff sweep clean
+.PHONY: all build sequencer layout probe sim test pytest signoff sweep clean
 
 all: build
 
@@ -30,6 +30,19 @@ sequencer:
 	  build/sequencer/lna_sequencer_synth.json \
 	  $$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice \
 	  build/sequencer/lna_sequencer_cells.spice
+
+# drawn blocks
+LAYOUT_CELLS := lna_core lna_shifter
+layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py layout/kit.py
+	mkdir -p build/gds
+	$(PYTHON) layout/$*.py $@
+
+# device probe before drawing, outside CI
+probe:
+	$(PYTHON) layout/probe.py build/probe
+	$(SIGNOFF) run layout/probe/probe.toml --only drc,lvs -v
 
 # main job: every bench at one corner
 sim: build

@@ -3,6 +3,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/lna.toml
+CONFIGS := signoff/lna_core.toml signoff/lna_shifter.toml signoff/lna.toml
 BENCHES := sparam noise twotone wakeup supply
 CORNER ?= tt
 
@@ -10,7 +11,7 @@ CORNER ?= tt
 
 all: build
 
-build: sequencer
+build: sequencer layout
 
 # sequencer for d_cosim and as kit cells
 sequencer:
@@ -58,11 +59,18 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff: build
-	$(SIGNOFF) run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 # device sweep behind Q1's size, outside CI
 sweep:
 	$(PYTHON) scripts/device_sweep.py
+
+# shortest bench of each block at the crossings of the specification's ranges, outside CI
+# A missed row still writes the table, which lists it.
+.PHONY: crossings
+crossings: layout
+	-$(SIGNOFF) run crossings/crossings.toml -j 2 --out build/signoff/crossings
+	$(PYTHON) crossings/report.py build/signoff/crossings doc/crossings.md
 
 clean:
 	rm -rf build

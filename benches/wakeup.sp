@@ -11,12 +11,12 @@ Xref iref vdda 0 bench_reference
 Xlna rfin rfout vdda vddd 0 iref on bypass lna
 
 * -40 dBm available at 25 GHz, EMF sqrt(8 Rs P)
-* The tone is switched on 5 ns before each EN edge and off in between, because
-* the carrier sets the time step and the power-down stretches would cost most of
-* the run time.
+* The tone is switched on 1.5 ns before each EN edge and off 31.5 ns after it,
+* because the carrier sets the time step. The record needs 20 ns for the row and
+* 10 ns more for the final level.
 Vtone_gate tone_gate 0 pwl(0 0
-+ 12.8n 0 13.3n 1 51.8n 1 52.3n 0
-+ 97.1n 0 97.6n 1 136.1n 1)
++ 16.3n 0 16.8n 1 49.3n 1 49.8n 0
++ 100.6n 0 101.1n 1 133.5n 1)
 Btone source 0 v = 6.3246m * sin(2 * pi * 25e9 * time) * v(tone_gate)
 Rsource source rfin 50
 Rload rfout 0 50
@@ -31,10 +31,10 @@ Cclk clk 0 5f
 * and the release comes earliest. Then EN rises 2.1 ns after the edge, just after
 * CLK falls, and the first edge comes a whole period later, so the release is
 * the latest that Icarus gives. EN stays low 45 ns between them, after which the
-* ref node is down to 20 mV at tt and 95 mV at slow_hot (ref_residue).
+* ref node is down to 1 mV at tt and 17 mV at slow_hot (ref_residue).
 Ven en_source 0 pwl(0 0
 + 17.8n 0 17.84n {vddd} 51.8n {vddd} 51.84n 0
-+ 102.1n 0 102.14n {vddd} 136.1n {vddd})
++ 102.1n 0 102.14n {vddd} 133.5n {vddd})
 Ren en_source en 50
 Cen en 0 5f
 
@@ -60,7 +60,10 @@ set wr_singlescale
 set wr_vecnames
 save v(rfout) v(en) v(ready) v(xlna.xcore.base) v(xlna.bypass_hv) v(xlna.xcore.ref) v(vdda) v(vddd)
 
-tran 2p 136.1n 0 2p
+* The step limit is 20 ps, since with the tone gated off a fixed 2 ps limit spent
+* most of the run on the power-down stretches. While the carrier runs, the
+* truncation error control holds the step under 5 ps, which measure.wakeup checks.
+tran 2p 133.5n 0 20p
 let half_vddd = v(vddd)[0] / 2
 let half_vdda = v(vdda)[0] / 2
 set run = $curplot
@@ -94,9 +97,9 @@ foreach tag phase1p8 phase2p1
   let ref_residue = ref_before * 1e3
   echo "ref_residue_{$tag}_mv = $&ref_residue"
 
-  * record from 5 ns before EN rises to just before it falls
-  let first = floor(mean(time lt enable - 5n) * points + 0.5)
-  let last = floor(mean(time lt enable + 33.9n) * points + 0.5) - 1
+  * record from 1 ns before EN rises to 31.3 ns after it
+  let first = floor(mean(time lt enable - 1n) * points + 0.5)
+  let last = floor(mean(time lt enable + 31.3n) * points + 0.5) - 1
   let window_time = time[first,last]
   let window_rfout = v(rfout)[first,last]
   let window_en = v(en)[first,last]

@@ -2,16 +2,26 @@
 .include circuits/inductor.spice
 
 .subckt lna rfin rfout vdda vddd vss iref on bypass
-Xcore in emit coll rfout iref pd bypass_hv bypass_hv_b vdda vss lna_core
+Xcore in emit coll out iref pd bypass_hv bypass_hv_b vdda vss lna_core
 
 * control shifters, pd is the inverted on
 Xshift_on on on_hv pd vddd vdda vss lna_shifter
 Xshift_bypass bypass bypass_hv bypass_hv_b vddd vdda vss lna_shifter
 
-* LS sets the 50 ohm real input, LG the S11 null
-XLG rfin in inductor l=280p
-XLS emit vss inductor l=115p
+* off-core coils
+* Each coil is the tuned total less the estimated inductance of its drawn route.
+* LS sets the 50 ohm real input, LG the S11 null, LD with Cout the output match.
+XLG rfin in_coil inductor l=295p
+XLS emit_coil vss inductor l=83p
+XLD vdda coll_coil inductor l=405p
 
-* LD tank peaks near 25.6 GHz at tt with a loaded Q near 3.7, so slow_hot still covers the band
-XLD vdda coll inductor l=450p
+* drawn routes from the core's RF ports to their devices (doc/layout.md)
+* Magic extracts capacitance only, so the routes' estimated inductance sits
+* here, between each port and its coil. The emitter route also carries the
+* resistance that Q1's eight devices share, which sets the mirror balance.
+Lroute_in in_coil in 51p
+Lroute_emit emit emit_route 32p
+Rroute_emit emit_route emit_coil 0.305
+Lroute_coll coll_coil coll 39p
+Lroute_out out rfout 60p
 .ends lna

@@ -17,18 +17,18 @@ XQ2b coll vcas mid vss npn13G2 Nx=3
 XQ2c coll vcas mid vss npn13G2 Nx=3
 XQ2d coll vcas mid vss npn13G2 Nx=3
 
-* Cex 30 fF raises the input capacitance for IIP3 (device sweep)
-XCex base emit cap_cmim w=4.4u l=4.4u
+* Cex 6 fF. Q1's own input capacitance already sets IIP3, and more Cex costs gain and NF.
+XCex base emit cap_cmim w=2u l=2u
 
-* Cin about 1 pF, absorbed by LG
-XCin in base cap_cmim w=26u l=26u
+* Cin 0.51 pF, absorbed by LG, small enough that the base settles before the bypass opens
+XCin in base cap_cmim w=18.4u l=18.4u
 
-* Cout 43 fF, series match of coll to 50 ohm with LD
-XCout coll out cap_cmim w=5.3u l=5.3u
+* Cout 41 fF, series match of coll to 50 ohm with LD
+XCout coll out cap_cmim w=5.15u l=5.15u
 
-* DC return for the output pin. Below a few GHz Cout leaves the output port
-* purely reactive and mu sits at 1.0000, so this 2 kohm gives it some loss.
-XRout out vss vss rppd w=0.5u l=3.6u b=0
+* Rout 250 ohm widens the output match. LD's tank alone keeps S22 under -10 dB
+* over only 2 GHz, so this load trades about 1.5 dB of gain for the whole band.
+XRout out vss vss rppd w=1.3u l=1.0u b=0
 
 * replica, one group of Q1, N = 8
 XQR rcoll rbase rem vss npn13G2 Nx=3
@@ -36,9 +36,10 @@ XQR rcoll rbase rem vss npn13G2 Nx=3
 * QR collector 400 ohm, brings its VCE down to Q1's so both run equally warm
 XRcoll ref rcoll vss rppd w=1u l=1.28u b=0
 
-* QR ballast 14.4 ohm, N times the 1.8 ohm DC resistance of LS
+* QR ballast 12.0 ohm, N times the 1.30 ohm DC resistance of LS (83 pH) and the 0.31 ohm
+* of drawn emitter route that Q1 shares, less QR's own 0.92 ohm route to it (doc/layout.md)
 * rppd rather than rsil, whose spread and temperature slope moved Ic1 by 7% at fast_cold
-XRbal rem vss vss rppd w=20u l=0.85u b=0
+XRbal rem vss vss rppd w=20u l=0.65u b=0
 
 * Riso 2 kohm, isolates Q1's base from the replica
 XRiso ref base vss rppd w=0.5u l=3.6u b=0
@@ -53,19 +54,20 @@ XRrep6 rep5 rep6 vss rppd w=0.5u l=3.6u b=0
 XRrep7 rep6 rep7 vss rppd w=0.5u l=3.6u b=0
 XRrep8 rep7 rbase vss rppd w=0.5u l=3.6u b=0
 
-* Riso bypass gate, about 1.7 kohm on at slow_cold near VBE
+* Riso bypass gate
 * The pMOS well sits on ref because near VBE a well on vdda leaves it in
-* subthreshold. The two halves inject opposite charge at release, and with
-* these widths the base is back within 0.2 mV of its bypassed value 2 ns later (tt).
-XMisoN ref bypass base vss sg13_hv_nmos w=20u l=0.45u ng=4
-XMisoP base bypass_b ref ref sg13_hv_pmos w=30u l=0.45u ng=6
+* subthreshold. With the smaller Cin the base still charges within the count,
+* and the smaller gate injects less charge and loads the base less, so the
+* step at release stays under 2 mV at every corner.
+XMisoN ref bypass base vss sg13_hv_nmos w=10u l=0.45u ng=2
+XMisoP base bypass_b ref ref sg13_hv_pmos w=12u l=0.45u ng=3
 
 * Rrep bypass gate, N times smaller
-XMrepN ref bypass rbase vss sg13_hv_nmos w=2.5u l=0.45u
-XMrepP rbase bypass_b ref ref sg13_hv_pmos w=3.75u l=0.45u
+XMrepN ref bypass rbase vss sg13_hv_nmos w=1.25u l=0.45u
+XMrepP rbase bypass_b ref ref sg13_hv_pmos w=1.5u l=0.45u
 
-* Cref 1.5 pF, charged from zero at each wake-up
-XCref ref vss cap_cmim w=31.6u l=31.6u
+* Cref 0.76 pF, charged from zero at each wake-up
+XCref ref vss cap_cmim w=22.4u l=22.4u
 
 * IREF series switch, open while pd is high; wide so it drops under 0.1 V at slow_cold
 XMiref ref pd iref iref sg13_hv_pmos w=300u l=0.45u ng=30
@@ -85,11 +87,4 @@ XCcas vcas vss cap_cmim w=36.5u l=36.5u
 XMgnd1 base pd vss vss sg13_hv_nmos w=1u l=0.45u
 XMgnd2 vcas pd vss vss sg13_hv_nmos w=2u l=0.45u
 
-* estimated wire loads until the core is drawn
-Cwire_in in vss 5f
-Cwire_base base vss 8f
-Cwire_emit emit vss 5f
-Cwire_mid mid vss 8f
-Cwire_coll coll vss 10f
-Cwire_out out vss 5f
 .ends lna_core

@@ -105,3 +105,96 @@ simulation.
        window is 6 to 12 ns after EN.
      - ``wakeup.settle_ns`` (row wakeup) and ``supply.settle_ns`` (project
        row wakeup_missed_edge) at every corner
+
+Review of the first cut
+-----------------------
+
+The first cut was read as a design review, with a clean-clone CI run and a few
+independent simulations, and the plan's Layout, Model and Sequencer parts were
+read against it. Cases V1 to V9 came out of that. V4 to V7 and V9 belong to the
+model and the sequencer's flow, which are not built yet, so their last column
+gives the planned run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The twotone deck claimed an IM3 slope near 4 below -35 dBm per tone.
+       An eight-level run at 0.25 ps with a 10 ns window gives 2.84 to 3.04
+       from -55 to -35 dBm, so the claim was a step and window artefact, and
+       the 5 ns window at 0.5 ps read IIP3 0.4 dB optimistic.
+     - minor
+     - Two levels inside the slope-3 range, the step and window shown
+       converged to 0.2 dB, and both texts corrected.
+     - ``twotone.iip3_dbm`` (row iip3) and the printed ``twotone.im3_slope``
+       at every corner
+   * - V2
+     - S22 was -5.6 dB at tt and -3.2 dB at fast_cold across the band, so the
+       output was not matched to 50 ohm.
+     - serious
+     - S22 printed and brought to -10 dB or lower across the band at tt as a
+       design target, with every met row kept.
+     - ``sparam.s22_max_db``, printed at every corner
+   * - V3
+     - Over 20 mismatch samples Ic1 / (8 IREF) spread from -12% to +15%,
+       almost all from HBT mismatch between the single three-emitter replica
+       and Q1.
+     - minor
+     - Spread and sigma printed; a two-device replica (N = 4) weighed against
+       the spread it removes, and the choice recorded in the design notes.
+     - ``sparam.mirror_error_pct`` over the samples of row gain_mismatch
+   * - V4
+     - The gated clock runs at 250 MHz while the amplifier amplifies, and its
+       100th harmonic is 25.0 GHz.
+     - minor
+     - The datasheet tells the integrator that CLK may stop once READY is
+       high, and the supply bench gives the power with CLK stopped.
+     - Planned: supply bench with CLK stopped after READY. Not built yet.
+   * - V5
+     - A model composed from the extracted core's own four-port and the same
+       inductor equations agrees to rounding whatever the core does, so
+       model_agreement could not fail.
+     - serious
+     - The model is built from separately simulated blocks (Q1 and Q2 under
+       ideal bias, the kit passives at drawn size, the inductors by equation).
+     - Planned: ``model.s21_error_db`` (row model_agreement) and a planted
+       fault that moves a model figure. Not built yet.
+   * - V6
+     - ngspice refers ``.sp`` noise parameters to the circuit temperature,
+       so F - 1 is scaled by 290 / T.
+     - serious
+     - The model converts with F = 1 + (F_T - 1) T / 290.
+     - Planned: the model's NF at 25 GHz printed beside ``noise.nf_db`` at
+       every corner. Not built yet.
+   * - V7
+     - Compression starts at Q2's base-collector junction, near -24 dBm of
+       input at tt, but the plan scaled P1dB by the input transfer.
+     - serious
+     - P1dB from a power sweep at 25 GHz, scaled by the transfer to coll;
+       IIP3 scaled by the transfer to Q1's base-emitter voltage.
+     - Planned: the model's P1dB sweep and ``make model-check`` at 23.5 and
+       26.5 GHz. Not built yet.
+   * - V8
+     - QR's ballast balances LS's series R only, while the emitter metal
+       shared by Q1's current is never extracted; each 0.1 ohm moves Ic1 by
+       about 2%.
+     - serious
+     - Equal emitter paths, the shared route's resistance computed by the
+       layout script, and the ballast set to N times (LS's R plus that route).
+     - ``sparam.mirror_error_pct`` on the extracted core, with the route
+       resistance given in doc/layout.md
+   * - V9
+     - Routing buffers move the race between the gated clock and the release
+       of the clears by 50 to 130 ps, so the missed-edge wake-up can turn into
+       a caught edge and go untested.
+     - serious
+     - The supply bench fails unless READY comes more than 11 ns after EN, and
+       EN's offset is moved until it does.
+     - Planned: ``supply.ready_ns`` checked in the bench on the routed
+       netlist, row wakeup_missed_edge. Not built yet.

@@ -81,6 +81,7 @@ def figures(network):
         "s21_min_db": s_db[in_band, 1, 0].min(),
         "s11_max_db": s_db[in_band, 0, 0].max(),
         "s12_max_db": s_db[in_band, 0, 1].max(),
+        "s22_max_db": s_db[in_band, 1, 1].max(),
         "s21_db_25ghz": float(np.interp(25e9, frequency, s_db[:, 1, 0])),
         "mu_min": edwards_sinsky_mu(network.s[in_span]).min(),
     }

@@ -9,10 +9,10 @@ from scipy.interpolate import CubicSpline
 
 from measure.common import MeasureError, dbm, parser, read_table, report, run_dir, unique_times
 
-WINDOW = 5e-9
+WINDOW = 10e-9
 TONES = (25.0e9, 25.4e9)
 IM3 = (24.6e9, 25.8e9)
-SAMPLES = 4096
+SAMPLES = 8192
 IM3_SLOPE = (2.5, 3.5)
 FUNDAMENTAL_SLOPE = (0.8, 1.2)
 
@@ -23,7 +23,7 @@ NAME = re.compile(r"twotone_pin(-?\d+\.\d)\.txt$")
 
 
 def line_powers(time, voltage, path="waveform"):
-    """Output power in dBm into 50 ohm of the two tones and two IM3 lines over the last 5 ns.
+    """Output power in dBm into 50 ohm of the two tones and two IM3 lines over the last 10 ns.
 
     Returns (tone powers, IM3 powers), each ordered low side then high side.
     """

@@ -17,6 +17,7 @@ def expected_figures(frequency, s):
         "s21_min_db": db(s[band, 1, 0]).min(),
         "s11_max_db": db(s[band, 0, 0]).max(),
         "s12_max_db": db(s[band, 0, 1]).max(),
+        "s22_max_db": db(s[band, 1, 1]).max(),
         "mu_min": sparam.edwards_sinsky_mu(s).min(),
     }
 
@@ -47,6 +48,7 @@ def test_swapped_ports_show(tmp_path):
     write_s2p(tmp_path / "sparam.s2p", frequency, s[:, ::-1, ::-1])
     swapped = sparam.measure(str(tmp_path))
     assert abs(swapped["s11_max_db"] - expected_figures(frequency, s)["s11_max_db"]) > 0.5
+    assert swapped["s22_max_db"] == pytest.approx(expected_figures(frequency, s)["s11_max_db"], abs=1e-4)
 
 
 def test_mu_of_known_networks():
@@ -80,6 +82,7 @@ def with_dip(frequency, s, row, column, at, factor):
     (1, 0, 0.5, "s21_min_db"),
     (0, 0, 2.0, "s11_max_db"),
     (0, 1, 3.0, "s12_max_db"),
+    (1, 1, 2.0, "s22_max_db"),
 ])
 def test_band_worst_at_either_edge(tmp_path, at, row, column, factor, name):
     frequency = uniform_band_grid()
@@ -99,6 +102,7 @@ def test_non_reciprocal_columns_are_read_in_order(tmp_path):
     assert measured["s21_min_db"] == pytest.approx(db(4.0), abs=1e-4)
     assert measured["s12_max_db"] == pytest.approx(db(0.01), abs=1e-4)
     assert measured["s11_max_db"] == pytest.approx(db(0.2), abs=1e-4)
+    assert measured["s22_max_db"] == pytest.approx(db(0.3), abs=1e-4)
 
 
 @pytest.mark.parametrize("at", [1e9, 60e9])
@@ -139,7 +143,7 @@ def test_cli_prints_figures(tmp_path, run_cli):
     result = run_cli("sparam", SIGNOFF_DIR=str(tmp_path))
     assert result.returncode == 0, result.stderr
     assert set(figures(result.stdout)) == {"s21_min_db", "s11_max_db", "s12_max_db",
-                                           "s21_db_25ghz", "mu_min"}
+                                           "s22_max_db", "s21_db_25ghz", "mu_min"}
 
 
 def garble(path, how):

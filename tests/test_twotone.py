@@ -19,7 +19,7 @@ def write_level(folder, pin, time, voltage):
     write_table(folder / f"twotone_pin{pin:.1f}.txt", {"time": time, "v(rfout)": voltage})
 
 
-def write_cubic(folder, levels=(-40.0, -35.0), stop=10e-9, step=2e-12):
+def write_cubic(folder, levels=(-40.0, -35.0), stop=11e-9, step=2e-12):
     time = jittered_time(stop, step)
     for pin in levels:
         write_level(folder, pin, time, cubic_two_tone(time, pin, GAIN, cubic_a3()))
@@ -62,7 +62,7 @@ def side_iip3(pin, tone_gain, im3_gain):
 def test_worst_im3_side_in_either_order(tmp_path, worse):
     im3 = [1000.0, 1000.0]
     im3[worse] = 4000.0
-    time = jittered_time(6e-9)
+    time = jittered_time(11e-9)
     for pin in (-40.0, -30.0):
         write_level(tmp_path, pin, time, line_record(time, pin, (GAIN, GAIN), im3))
     measured = twotone.measure(str(tmp_path))
@@ -72,7 +72,7 @@ def test_worst_im3_side_in_either_order(tmp_path, worse):
 @pytest.mark.parametrize("tone_gains", [(10.0, 5.0), (5.0, 10.0)])
 def test_im3_paired_with_adjacent_tone(tmp_path, tone_gains):
     # with equal IM3 lines, the side next to the weaker tone is worse by 3 dB
-    time = jittered_time(6e-9)
+    time = jittered_time(11e-9)
     for pin in (-40.0, -30.0):
         write_level(tmp_path, pin, time, line_record(time, pin, tone_gains, (1000.0, 1000.0)))
     measured = twotone.measure(str(tmp_path))
@@ -80,7 +80,7 @@ def test_im3_paired_with_adjacent_tone(tmp_path, tone_gains):
 
 
 def test_tones_at_wrong_frequencies_fail(tmp_path):
-    time = jittered_time(6e-9)
+    time = jittered_time(11e-9)
     for pin in (-40.0, -30.0):
         amplitude = tone_amplitude(pin)
         write_level(tmp_path, pin, time,
@@ -97,7 +97,7 @@ def test_compressed_levels_fail(tmp_path):
 
 def test_im3_with_wrong_slope_fails(tmp_path):
     # IM3 rising 2 dB/dB is not third order
-    time = jittered_time(6e-9)
+    time = jittered_time(11e-9)
     for pin in (-40.0, -30.0):
         amplitude = tone_amplitude(pin)
         write_level(tmp_path, pin, time, lines(time, {
@@ -107,11 +107,11 @@ def test_im3_with_wrong_slope_fails(tmp_path):
         twotone.measure(str(tmp_path))
 
 
-def test_window_shorter_than_5_ns_fails(tmp_path):
-    time = 1e-9 + jittered_time(4.9e-9)
+def test_window_shorter_than_10_ns_fails(tmp_path):
+    time = 1e-9 + jittered_time(9.9e-9)
     for pin in (-40.0, -35.0):
         write_level(tmp_path, pin, time, cubic_two_tone(time, pin, GAIN, cubic_a3()))
-    with pytest.raises(MeasureError, match="5 ns"):
+    with pytest.raises(MeasureError, match="10 ns"):
         twotone.measure(str(tmp_path))
 
 

@@ -21,7 +21,7 @@ foreach pin -40.0 -35.0
   let amp = 2 * sqrt(2 * 50 * 1e-3 * 10 ^ ($pin / 10))
   alterparam amp = $&amp
   reset
-  tran 0.5p 6n 0.9n 1p
+  tran 0.5p 11.1n 0.9n 1p
   wrdata twotone_pin{$pin}.txt v(rfout)
 end
 .endc

@@ -77,3 +77,87 @@ Averaging the sampled supply currents gave -8 nA at tt, a residue of the clock e
 ## Supply bench slowed by the carrier
 
 The missed-edge wake-up put a 25 GHz tone into the supply bench, whose sequencer is made of kit cells. With a 2 ps step limit over the whole 140 ns run it took 11.5 minutes at tt. The tone now starts 1 ns before EN and the step limit is 20 ps, which the truncation error control tightens by itself while the carrier runs. That took 5.7 minutes and moved the settle time by 0.02 ns and the gain by 0.02 dB.
+
+## Output match held over 2 GHz only
+
+LD's Q of 10 keeps the output tank's loaded Q near 5, so LD and Cout alone held S22 under -10 dB over about 2 GHz, and the best over the whole band at tt was -8.5 dB. Rout went from 2 kohm to 252 ohm to widen the match, at about 1.5 dB of gain. On the extracted core the full match and the gain row at slow_hot do not fit together (next notes), so S22 is tuned as far as the gain row allows.
+
+## The release step was settling, not injection
+
+At slow_cold the base was still 12 mV short of its final value when the bypass opened, so the 5.2 mV step was the rest of the charging. With the release moved to 60 ns (COUNT = 15) the step was 0.45 mV. Three attempts were recorded on the schematic (wakeup bench):
+
+| Attempt | Change | Release step |
+|---|---|---|
+| 1 | gate halves resized (XMisoN 20 to 10 um, XMisoP up to 40 um) with Cin 0.5 pF | -5.7 to -6.5 mV at slow_hot, 1.2 to 2.0 mV at slow_cold |
+| 2 | Cin 0.72 pF, Cref 0.76 pF | 3.19 mV at slow_hot, 1.97 mV at slow_cold |
+| 3 | Riso and the Rrep units 1 kohm, XMisoP 15 um | near 0 at slow_hot, 3.5 to 4.2 mV at slow_cold from ringing on ref |
+
+The dip at slow_hot comes from Riso's DC drop, which grows when the gate opens, so the base follows ref as ref climbs about 15 mV through Cref. The fix is Cin 0.51 pF with smaller gates (XMisoN 10 um, XMisoP 12 um, Rrep gates N times smaller), which leaves 1.8 mV at slow_hot and 1.6 mV at slow_cold on the schematic.
+
+## Two-tone read 3 dB high
+
+At -35 and -30 dBm per tone, with a 0.5 ps step and a 5 ns window, IIP3 read about 3 dB high (-0.48 dBm against -3.8 dBm at tt), because -30 dBm is already past the slope-3 range and the short window leaks. The bench now measures at -45 and -40 dBm with a 0.25 ps step and a 10 ns window. Halving the step and doubling the window moved the figure by less than 0.01 dB.
+
+## Cex bought little IIP3
+
+With Q1's own input capacitance, 30 fF of Cex gave only 0.3 dB of IIP3 and cost 0.4 dB of gain and 0.15 dB of NF. Cex is now 6 fF, the smallest MIM that meets MIM.a and MIM.f.
+
+## DRC flagged every npn13G2 base contact
+
+The kit's deck recognises the transistor by its TEXT labels ("npn13G2", "E") and its Metal2 emitter pin. With the PCell's labels stripped it reported 45 nSDB.e and 135 CntB.h1 errors. The layout script keeps every PCell text and pin and drops only the ntap's "well" label, which would name a net.
+
+## Contacts too close at the ring corners
+
+Abutting ptap PCells put contacts 0.16 um apart at the corners of the substrate ring (Cnt.b). The ring pieces now leave a 0.4 um gap and are joined on Metal1.
+
+## Overlapping via arrays
+
+The capacitors' vss stacks overlapped the ring's Via1 array (V1.a). Those stacks now start at Metal2.
+
+## Latch-up spacing on the IREF switch
+
+With one ntap at one end of XMiref's 25 um well, the farthest P+ area was 26 um away (LU.a). The well now has an ntap at each end.
+
+## TopMetal1 at the MIM capacitors
+
+Each cmim PCell insets its top plate by a different amount (0.13 to 0.4 um), which broke TopMetal1 spacing at Cout (TM1.b) and width at Cref (TM1.a). The out pad and the tabs now start inside the plate.
+
+## Emitter route resistance
+
+Vias dominate the shared emitter route. A first tree on Metal3 to Metal5 gave about 1 ohm shared by Q1's current, worth about 20% of Ic1. A flat TopMetal1 tree with large via stacks gives 0.31 ohm.
+
+## Thick-oxide spacing
+
+XMgnd1's thick-oxide rectangle came 0.7 um from the bypass group's, where TGO.e asks for 0.86 um. Its lower edge is trimmed.
+
+## Shorts while moving the emitter tree
+
+Moving the tree band 2 um lower shorted emit to rcoll on Metal3. One micrometre lower, with the base line 0.5 um lower, is clean. The control ports now sit relative to the devices, since fixed positions collided with resized gates.
+
+## n-well around the shifter's ties
+
+The first shifter failed NW.e1, which asks for 0.62 um of n-well around an n-well tie under ThickGateOx. The well now extends 0.7 um past each tie.
+
+## Shielding hid close wide lines
+
+In the layout rule script, KLayout's shielding let a wide line's own edge shield it from its neighbour, so two wide Metal2 lines 0.20 um apart gave no pair. Shielding is off, and the test case metal2_close covers it.
+
+## Swing read -100% on a late output
+
+The first swing measure took the difference between consecutive samples, so an output that switched late read -100%. It now measures the distance from the rail the output should have left, and a test checks that swapped outputs read 0%.
+
+## Drawn core detuned the amplifier
+
+The extracted core adds 24 fF from base to vss, 12 fF from base to emit and 13 fF on coll. With LD at 498 pH, tuned on the schematic, S21 fell to 8.9 dB at slow_hot, and the input's real part fell from about 38 to 29 ohm. A larger LS or more current did not raise it: with LS from 55 to 180 pH or IREF 0.75 mA the real part stayed at 27 to 32 ohm and the reactance moved instead. S11 is therefore held near -10.5 dB at its worst corner, and LG and LD were retuned on the extracted netlist (totals of 346, 115 and 444 pH with the routes). Rout at 410 or 600 ohm gave 0.35 to 0.55 dB more gain at slow_hot but cost 1.5 dB of S22, and Cout of 4.7 or 5.6 um was worse on both, so Rout and Cout stay.
+
+## Route inductance not in the extracted netlist
+
+Trimming LG and LS by the estimated route inductance without modelling the routes left the simulated circuit with 83 pH less than the silicon, and S11 fell from -10.5 to -9.0 dB at tt. The routes are now in circuits/lna.spice as inductors between each port and its coil, the coils carry the trimmed values, and the emitter route also carries the 0.305 ohm shared by Q1's devices.
+
+## Mirror spread over mismatch
+
+Over the 20 mismatch samples at tt (sparam bench, schematic) the single three-emitter replica gives a mirror error from -12.1% to +14.5% (sigma 7.34%), with the in-band gain from 13.10 to 14.45 dB (sigma 0.32 dB). A two-device replica (QR = 2 x Nx = 3, N = 4, IREF 1.2 mA, Rrep of four units, ballast halved), simulated on a copy of the circuits, gives -10.0% to +12.3% (sigma 6.26%) and gain from 13.10 to 14.36 dB (sigma 0.31 dB), for 0.9 mW more on chip. A 10% change of IREF moves the gain by 0.24 dB and IIP3 by 0.18 dB. The two-device replica removes about 15% of the spread and leaves the worst sample's gain where it was, so the design keeps the single replica (N = 8).
+
+## Extracted benches run slower
+
+signoff simulates an extracted MOS finger by finger, so the drawn core and the two shifters bring about 150 MOS devices into a bench where the schematic had about 30. Alone at tt the wakeup bench went from 119 s on the schematic to 313 s on the extracted netlists, the twotone bench from 93 to 270 s and the supply bench from 252 to 370 s. The wakeup bench's fixed 2 ps step limit spent much of the run on the power-down stretches with the tone gated off, so its limit is now 20 ps (the truncation error control keeps the step under 5 ps while the carrier runs), and the tone and the record now start 1 ns before EN and end 31.3 ns after it. That brought it to 223 s against 87 s on the schematic with every figure unchanged within 0.002 dB and 0.002 ns. The rest of the difference is the per-step cost of the extra devices, and the whole CI run stays under 30 minutes. A 0.5 ps step in the twotone bench left a numerical floor over the IM3 lines, so it stays at 0.25 ps.

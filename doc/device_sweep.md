@@ -44,4 +44,28 @@ The larger device is what lets Cex shrink. With 24 emitters Q1's own input capac
 | 60 fF | 16.8 ohm | 1.18 dB | -8.4 dBm |
 | 120 fF | 8.8 ohm | 1.89 dB | -6.2 dBm |
 
-The estimate turns out to be conservative, since the two-tone bench measures about -2 dBm at tt. Two effects bend the IM3 line away from 3 dB/dB. Below about -35 dBm per tone the cubic terms of the input nearly cancel and the IM3 slope is close to 4. Above about -30 dBm the swing at coll starts to forward-bias Q2's base-collector junction, and the slope climbs past 4 again by -25 dBm. The two-tone bench therefore measures at -35 and -30 dBm, where the slope is 2.9 to 3.3 at every corner.
+The estimate turns out to be conservative. The two-tone bench measures -3.8 dBm at tt, and that with Cex cut to 6 fF in the amplifier, because in the full circuit 30 fF bought only 0.3 dB of IIP3 (at the bench's earlier settings) but cost 0.4 dB of gain and 0.15 dB of NF at slow_hot.
+
+## IM3 slope and convergence
+
+A six-level two-tone at tt on the schematic, with the estimated wire loads it carried before the core was drawn (0.25 ps step, 10 ns window after 10 ns of lead-in, reltol 1e-6), gives these IM3 slopes, low and high side:
+
+| Levels per tone | IM3 slope |
+|---|---|
+| -55 to -50 dBm | 2.98, 2.99 |
+| -50 to -45 dBm | 2.98, 2.99 |
+| -45 to -40 dBm | 3.03, 3.02 |
+| -40 to -35 dBm | 3.07, 3.06 |
+| -35 to -30 dBm | 3.25, 3.24 |
+
+So the amplifier is a clean cubic below -35 dBm, and above -30 dBm the swing at coll starts to forward-bias Q2's base-collector junction and the slope climbs. An earlier version of this note said the slope nears 4 below -35 dBm because the cubic terms cancel. That was an artefact of a 0.5 ps step and a 5 ns window, which also read IIP3 about 3 dB high.
+
+The bench therefore measures at -45 and -40 dBm per tone. The same pair of levels at tt, on the same schematic, gives:
+
+| Step | Window | Lead-in | IIP3 (worse side) |
+|---|---|---|---|
+| 0.25 ps | 10 ns | 3 ns | -3.825 dBm |
+| 0.25 ps | 10 ns | 10 ns | -3.837 dBm |
+| 0.125 ps | 20 ns | 3 ns | -3.825 dBm |
+
+Halving the step and doubling the window moves the figure by less than 0.01 dB, so the bench runs at 0.25 ps with a 10 ns window and 3 ns of lead-in.

@@ -2,7 +2,7 @@
 
 The locked corners pair slow transistors with the low supply and fast ones with the high supply, and move resistors, capacitors and HBTs with the transistors. The specification's ranges allow other combinations, so the shortest bench of each block is run once, outside CI, where those ranges cross. The amplifier core runs the sparam bench and the level shifter runs the shifter bench. The sequencer has no transistor bench of its own yet and is not part of this run. The tt corner is repeated as a reference.
 
-This file is written by `make crossings` (signoff run crossings/crossings.toml) from the run in build/signoff/crossings, finished 2026-12-24 09:14 UTC, at commit eff239d with uncommitted changes. Do not edit it by hand.
+This file is written by `make crossings` (signoff run crossings/crossings.toml) from the run in build/signoff/crossings, finished 2026-12-24 09:25 UTC, at commit 4796e68. Do not edit it by hand.
 
 ## Corners
 

@@ -32,7 +32,9 @@ simulation.
      - Releasing the bypass injects channel charge into Q1's base, a step of up
        to 60 mV that decays through Riso and can push settling past 20 ns.
      - serious
-     - Gate halves sized for charge cancellation, and the step is printed.
+     - The step was mostly the base still charging, so Cin went to 0.51 pF
+       and the gates to 10 and 12 um. The step is printed and stays under
+       2 mV at every corner on the extracted core.
      - ``wakeup.release_step_mv`` (printed) and ``wakeup.settle_ns`` at every
        corner
    * - R3
@@ -138,8 +140,10 @@ gives the planned run.
      - S22 was -5.6 dB at tt and -3.2 dB at fast_cold across the band, so the
        output was not matched to 50 ohm.
      - serious
-     - S22 printed and brought to -10 dB or lower across the band at tt as a
-       design target, with every met row kept.
+     - S22 printed, and Rout, Cout and LD retuned for it. On the extracted
+       core the full -10 dB target and the gain row at slow_hot do not fit
+       together, so S22 is -8.2 dB at tt and the target is listed in
+       signoff/pending.
      - ``sparam.s22_max_db``, printed at every corner
    * - V3
      - Over 20 mismatch samples Ic1 / (8 IREF) spread from -12% to +15%,
@@ -185,8 +189,10 @@ gives the planned run.
        shared by Q1's current is never extracted; each 0.1 ohm moves Ic1 by
        about 2%.
      - serious
-     - Equal emitter paths, the shared route's resistance computed by the
-       layout script, and the ballast set to N times (LS's R plus that route).
+     - Equal emitter paths, the shared route's resistance (0.305 ohm)
+       computed by the layout script, the ballast set to N times (LS's R plus
+       that route) less QR's own route, and the shared route simulated with
+       the emitter route's inductance in circuits/lna.spice.
      - ``sparam.mirror_error_pct`` on the extracted core, with the route
        resistance given in doc/layout.md
    * - V9

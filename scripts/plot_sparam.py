@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Plot S21, S11 and S12 from a sparam bench run folder. Run from the project root as python3 -m scripts.plot_sparam."""
+"""Plot S21, S11, S22 and S12 from a sparam bench run folder. Run from the project root as python3 -m scripts.plot_sparam."""
 
 import argparse
 import os
@@ -23,7 +23,7 @@ def main():
     shown = (frequency >= 10) & (frequency <= 40)
 
     figure, axes = plt.subplots(figsize=(6.4, 3.4), dpi=100)
-    for (row, column), label in (((1, 0), "S21"), ((0, 0), "S11"), ((0, 1), "S12")):
+    for (row, column), label in (((1, 0), "S21"), ((0, 0), "S11"), ((1, 1), "S22"), ((0, 1), "S12")):
         axes.plot(frequency[shown], network.s_db[shown, row, column], label=label)
     axes.axvspan(BAND[0] / 1e9, BAND[1] / 1e9, color="0.9")
     axes.set_xlabel("frequency (GHz)")

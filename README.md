@@ -43,7 +43,61 @@ Q1's eight devices and QR form one row with QR at the centre and a shorted dummy
 
 ## Results
 
-RESULTS_PLACEHOLDER
+All figures below come from CI's run of `.ci/run` on a clean clone of commit 44bed3c (`signoff run` on signoff/lna_core.toml, signoff/lna_shifter.toml and signoff/lna.toml). Every bench simulates the extracted netlists of lna_core and lna_shifter. The kit's standard cells around them (tie cells, buffers, the synthesised sequencer in the supply bench) stay SPICE netlists, and the wakeup bench runs the sequencer in Icarus. signoff's own table says "met on the schematic" for signoff/lna.toml, since a configuration of kind models runs no LVS. The extracted netlists it simulates are the ones that signoff/lna_core.toml and signoff/lna_shifter.toml sign off with DRC and LVS. The table holds the worst figure over the five corners of the locked limits and over the 20 fixed-seed mismatch samples where a row asks for them.
+
+| Row | Limit | Worst | Where | Bench |
+|---|---|---|---|---|
+| gain, \|S21\|^2 in band | >= 10 dB | 10.83 dB | slow_hot | sparam |
+| gain_mismatch, 20 samples | >= 10 dB | 13.19 dB | tt, sample 7 | sparam |
+| input_match, S11 in band | <= -10 dB | -10.51 dB | slow_hot | sparam |
+| isolation, S12 in band (stretch) | <= -35 dB | -35.58 dB | slow_hot | sparam |
+| stability, mu 1 to 60 GHz | >= 1 | 1.449 | slow_cold | sparam |
+| noise_figure at 25 GHz | <= 4.5 dB | 3.32 dB | slow_hot | noise |
+| noise_figure_typical (stretch) | <= 3.5 dB | 2.28 dB | tt | noise |
+| iip3 | >= -12 dBm | -5.42 dBm | fast_hot | twotone |
+| wakeup, settle after EN | <= 20 ns | 6.90 ns | slow_cold | wakeup |
+| function_typical, gain after wake-up | >= 10 dB | 14.49 dB | tt | wakeup |
+| function, gain after wake-up | >= 10 dB | 12.42 dB | slow_hot | wakeup |
+| off_current | <= 2 uA | 0.355 uA | fast_hot | supply |
+| power | <= 13 mW | 8.17 mW | tt | supply |
+| wakeup_missed_edge (project row) | <= 20 ns | 6.94 ns | slow_cold | supply |
+| core_gain, core alone (signoff/lna_core.toml) | >= 10 dB | 10.83 dB | slow_hot | core |
+| latchup_tie_distance, LU.b on lna_core | <= 20 um | 12.10 um | layout | rules |
+| wide_metal_spacing on lna_core | >= 0 um | 0.56 um | layout | rules |
+| shifter_function (signoff/lna_shifter.toml) | >= 90 % | 99.86 % | slow_hot | shifter |
+| model_agreement | <= 1 dB | not built | | model |
+| logic_bench, logic_reset | 0 | not built | | logic |
+| logic_routing, logic_setup, logic_hold | 0, >= 0 ns | not built | | flow |
+
+Per corner, from the same run:
+
+| Corner | S21 min | S21 at 25 GHz | S11 max | S22 max | NF | IIP3 | settle | settle, missed edge | gain after wake-up | off current | power |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 13.52 dB | 14.54 dB | -11.78 dB | -8.23 dB | 2.28 dB | -3.00 dBm | 4.88 ns | 4.96 ns | 14.49 dB | 0.008 uA | 8.17 mW |
+| slow_cold | 12.39 dB | 13.99 dB | -11.70 dB | -7.86 dB | 2.24 dB | -0.83 dBm | 6.90 ns | 6.94 ns | 13.87 dB | 0.001 uA | 7.70 mW |
+| slow_hot | 10.83 dB | 12.56 dB | -10.51 dB | -7.49 dB | 3.32 dB | -2.56 dBm | 5.82 ns | 6.04 ns | 12.42 dB | 0.007 uA | 7.63 mW |
+| fast_cold | 12.92 dB | 15.12 dB | -10.61 dB | -6.29 dB | 1.60 dB | -2.79 dBm | 3.95 ns | 3.94 ns | 15.20 dB | 0.019 uA | 8.59 mW |
+| fast_hot | 12.08 dB | 14.22 dB | -11.63 dB | -6.50 dB | 2.40 dB | -5.42 dBm | 3.36 ns | 3.33 ns | 14.28 dB | 0.355 uA | 8.66 mW |
+
+| Corner | mirror error Ic1 / (8 IREF) | VCE1 | IM3 slope | release step at Q1's base | READY after EN (wakeup, supply) | shifter power-up edge |
+|---|---|---|---|---|---|---|
+| tt | -2.01% | 0.590 V | 3.03 | 0.89 mV | 10.08 ns, 12.30 ns | 0.44 ns |
+| slow_cold | -1.73% | 0.468 V | 3.06 | 0.48 mV | 10.10 ns, 12.55 ns | 0.76 ns |
+| slow_hot | -2.60% | 0.550 V | 3.04 | 1.47 mV | 10.10 ns, 12.53 ns | 0.86 ns |
+| fast_cold | -2.89% | 0.635 V | 3.02 | 0.71 mV | 10.06 ns, 12.17 ns | 0.26 ns |
+| fast_hot | -1.99% | 0.724 V | 3.04 | 0.68 mV | 10.06 ns, 12.18 ns | 0.31 ns |
+
+![S-parameters at tt](doc/sparam_tt.png)
+
+The plot is drawn by `python3 -m scripts.plot_sparam` from the sparam run at tt on the extracted core.
+
+Over the 20 mismatch samples at tt the mirror error spreads from -12.5% to +20.3% (sigma 8.0%), S22 from -9.2 to -7.5 dB, and the in-band gain stays between 13.19 and 13.92 dB. The spread comes from HBT mismatch between the single replica and Q1. A two-device replica would remove about 15% of it for 0.9 mW more and leaves the worst sample's gain where it is, so the replica stays single (doc/design_notes.md). The mirror error reads about 2% low at every corner because QR's own 0.92 ohm emitter route is not in any simulation (extraction is capacitance only), while the drawn ballast allows for it (doc/layout.md).
+
+The output match misses its -10 dB design target: S22 is -8.2 dB at tt, because on the extracted core a full match leaves no room for the gain row at slow_hot (10.83 dB). S11 keeps 0.5 dB of margin at slow_hot, since the drawn base wiring pulls the input's real part to about 29 ohm. The other typical targets are 15 dB at 25 GHz (14.54 dB, missed), 13.5 dB at both band edges (13.52 dB), S11 under -12 dB (-11.78 dB, missed), NF under 3 dB (2.28 dB) and IIP3 above -9 dBm (-3.00 dBm). The release step stays under 2 mV at every corner. The off current is printed as it is (`as_printed`), since a true figure of a few nA looks to signoff like a missing unit prefix.
+
+The crossings of the specification's ranges (slow and cold at both supply ends, fast and hot at the low supply, and passives against transistors) were run once outside CI on the extracted netlists, and every row of the core's and the shifter's shortest benches holds there (doc/crossings.md).
+
+What is not built yet is listed in signoff/pending, which CI prints: the scikit-rf model, the sequencer's own bench, reset test and OpenROAD flow, the planted faults that go with those parts, the supply bench on the routed sequencer, the sequencer's crossings, the output match target and the datasheet.
 
 ## Blocks
 
@@ -76,7 +130,9 @@ The project needs the `signoff` command, ngspice 45 with d_cosim, Icarus Verilog
 
 ## Run time
 
-Wall time of one bench at one corner in CI's run, one ngspice thread each, on this project's 8-core machine: sparam and noise about 1 s each (the 20 mismatch samples of sparam add a few seconds at tt), twotone 83 to 94 s, wakeup 134 to 154 s, supply 309 to 319 s. signoff runs the corners side by side, one ngspice thread each. In CI's run on the 8-core machine the spec check took 457 s and the whole `.ci/run`, with the package installs, the tests and the sequencer build, about 12 minutes.
+Wall time of one bench at one corner in CI's run above, one ngspice thread each, with signoff running the five corners of every bench side by side on the 8-core machine: sparam and noise 1 to 2 s (the 20 mismatch samples of sparam add a few seconds at tt), twotone 287 to 301 s, wakeup 248 to 281 s and supply 404 to 454 s. The spec check of signoff/lna.toml took 746 s, the core's and the shifter's configurations about 20 s each, and the whole `.ci/run`, with the package installs, the tests, the sequencer build and the layouts, 801 s.
+
+Alone at tt on the idle machine, the extracted netlists take 3 s for sparam and noise (1 s on the schematic), 270 s for twotone (93 s), 223 s for wakeup (87 s) and 370 s for supply (252 s). signoff simulates each extracted MOS finger by finger, about 150 devices where the schematic has about 30, so the transients cost more per step. The wakeup bench's step limit and carrier window were cut first (from 313 s), and its remaining excess over twice the schematic time is that per-step cost (doc/design_notes.md).
 
 ## Documents
 

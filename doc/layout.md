@@ -77,7 +77,7 @@ The mirror balances QR's ballast against the DC resistance in Q1's emitter, whic
 
 QR's own route to its ballast also counts, since it is in series with the ballast. It is 0.92 ohm, made of its Metal2 stub, the Metal2 jog along the ballast's contact (a third of the contact's width counts, since the contact takes current along its length) and 41 Via1 onto the contact.
 
-With LS trimmed to 83 pH its series resistance is 2 pi 25 GHz L / 10 = 1.304 ohm, so the ballast is 8 x (1.304 + 0.305) - 0.916 = 11.96 ohm. The kit's rppd model gives R = 260 l / (w + 6 nm) + 2 x 35 ohm um / w, so the ballast is drawn as rppd w = 20 um, l = 0.65 um, and XRbal in circuits/lna_core.spice carries the same size. If LS stays at 115 pH (1.806 ohm), the ballast must be 15.97 ohm (l = 0.96 um) instead. The high-end corner of the kit's metal resistances (Metal1 0.135, Metal2 to Metal5 0.103, TopMetal1 0.021 ohm per square) raises the shared route by about 17%, or 0.05 ohm, which moves Ic1 by about 1%.
+With LS trimmed to 83 pH its series resistance is 2 pi 25 GHz L / 10 = 1.304 ohm, so the ballast is 8 x (1.304 + 0.305) - 0.916 = 11.96 ohm. The kit's rppd model gives R = 260 l / (w + 6 nm) + 2 x 35 ohm um / w, so the ballast is drawn as rppd w = 20 um, l = 0.65 um, and XRbal in circuits/lna_core.spice carries the same size. Had the coil stayed at 115 pH (1.806 ohm), the ballast would have been 15.97 ohm (l = 0.96 um). The high-end corner of the kit's metal resistances (Metal1 0.135, Metal2 to Metal5 0.103, TopMetal1 0.021 ohm per square) raises the shared route by about 17%, or 0.05 ohm, which moves Ic1 by about 1%.
 
 The shared route's 0.305 ohm is simulated as part of the emitter route in circuits/lna.spice, so the sparam bench's mirror error on the extracted core includes it. QR's own 0.92 ohm route is inside the core and no simulation sees it, because extraction is capacitance only. The simulated ballast side is therefore 0.92 ohm short, which reads Ic1 about 2% low against the drawn circuit, and the sparam bench gives -1.7% to -2.9% over the five corners.
 

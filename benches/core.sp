@@ -1,5 +1,5 @@
 * moonrise-lna core alone with its lumped inductors, S-parameters from 1 to 60 GHz, 50 ohm ports
-.include circuits/inductor.spice
+.include circuits/lna.spice
 .include benches/reference.spice
 
 .options method=gear reltol=1e-4
@@ -17,15 +17,8 @@ Vsense iref_source iref 0
 
 Xcore in emit coll out iref pd bypass bypass_b vdda 0 lna_core
 
-* off-core coils and the drawn routes' estimates, as in circuits/lna.spice
-XLG rfin in_coil inductor l=295p
-XLS emit_coil 0 inductor l=83p
-XLD vdda coll_coil inductor l=405p
-Lroute_in in_coil in 51p
-Lroute_emit emit emit_route 32p
-Rroute_emit emit_route emit_coil 0.305
-Lroute_coll coll_coil coll 39p
-Lroute_out out rfout 60p
+* off-core coils and routes as in the amplifier
+Xoffcore rfin rfout in emit coll out vdda 0 lna_offcore
 
 V1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 V2 rfout 0 dc 0 ac 0 portnum 2 z0 50
@@ -38,7 +31,7 @@ set num_threads=1
 op
 
 * Ic1 is the current in LS, which includes Q1's base current (0.13%)
-let ic1 = l.xls.l1#branch
+let ic1 = l.xoffcore.xls.l1#branch
 let mirror_error = 100 * (ic1 / (8 * i(vsense)) - 1)
 let ic1_ma = ic1 * 1e3
 echo "ic1_ma = $&ic1_ma"

@@ -32,7 +32,7 @@ op
 * operating point of Q1 and the mirror
 * Ic1 is read as the emitter current in LS, which stays outside the drawn core
 * where device names survive extraction. It includes Q1's base current (0.13%).
-let ic1 = l.xlna.xls.l1#branch
+let ic1 = l.xlna.xoffcore.xls.l1#branch
 let iref_in = i(vsense)
 let mirror_error = 100 * (ic1 / (8 * iref_in) - 1)
 let vce1 = v(xlna.xcore.mid) - v(xlna.emit)

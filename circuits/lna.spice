@@ -3,12 +3,17 @@
 
 .subckt lna rfin rfout vdda vddd vss iref on bypass
 Xcore in emit coll out iref pd bypass_hv bypass_hv_b vdda vss lna_core
+Xoffcore rfin rfout in emit coll out vdda vss lna_offcore
 
 * control shifters, pd is the inverted on
 Xshift_on on on_hv pd vddd vdda vss lna_shifter
 Xshift_bypass bypass bypass_hv bypass_hv_b vddd vdda vss lna_shifter
+.ends lna
 
-* off-core coils
+* off-core coils and the drawn routes that reach them, around the core's RF ports
+.subckt lna_offcore rfin rfout in emit coll out vdda vss
+
+* coils
 * Each coil is the tuned total less the estimated inductance of its drawn route.
 * LS sets the 50 ohm real input, LG the S11 null, LD with Cout the output match.
 XLG rfin in_coil inductor l=295p
@@ -24,4 +29,4 @@ Lroute_emit emit emit_route 32p
 Rroute_emit emit_route emit_coil 0.305
 Lroute_coll coll_coil coll 39p
 Lroute_out out rfout 60p
-.ends lna
+.ends lna_offcore

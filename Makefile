@@ -4,14 +4,14 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/lna.toml
 CONFIGS := signoff/lna_core.toml signoff/lna_shifter.toml signoff/lna.toml
-BENCHES := sparam noise twotone wakeup supply
+BENCHES := sparam noise twotone wakeup supply model logic flow
 CORNER ?= tt
 
-.PHONY: all build sequencer layout probe sim test pytest signoff sweep clean
+.PHONY: all build sequencer layout flow logic probe sim test pytest signoff sweep model-check plots clean
 
 all: build
 
-build: sequencer layout
+build: sequencer layout flow
 
 # sequencer for d_cosim and as kit cells
 sequencer:
@@ -31,6 +31,14 @@ sequencer:
 	  build/sequencer/lna_sequencer_synth.json \
 	  $$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice \
 	  build/sequencer/lna_sequencer_cells.spice
+
+# sequencer through the kit's OpenROAD flow, routed netlist for the supply bench
+flow: sequencer
+	sh flow/run.sh build/flow
+
+# sequencer testbench and reset test in Icarus
+logic:
+	sh tb/logic.sh
 
 # drawn blocks
 LAYOUT_CELLS := lna_core lna_shifter
@@ -60,6 +68,17 @@ pytest:
 
 signoff: build
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+
+# model's scaling laws against power sweeps and two-tones at the band edges, outside CI
+model-check: build
+	$(PYTHON) -m model.check
+
+# datasheet plots from a finished signoff run of signoff/lna.toml, e.g.
+# make plots LABEL="CI run of abc1234"
+RUN ?= build/signoff/lna
+plots:
+	@test -n "$(LABEL)" || { echo "plots: give LABEL, the run that made $(RUN)"; exit 1; }
+	$(PYTHON) -m scripts.plot_datasheet $(RUN) doc --label "$(LABEL)"
 
 # device sweep behind Q1's size, outside CI
 sweep:

@@ -1,7 +1,7 @@
-* moonrise-lna supply current off and power on, sequencer as kit cells
+* moonrise-lna supply current off and power on, routed sequencer
 .include circuits/lna.spice
 .include benches/reference.spice
-.include build/sequencer/lna_sequencer_cells.spice
+.include build/flow/lna_sequencer_routed.spice
 
 .options method=gear reltol=1e-4
 
@@ -36,14 +36,23 @@ Fcharge_vddd charge 0 Vddd 1
 Ccharge charge 0 1p
 Rcharge charge 0 1g
 
-* 250 MHz clock, running throughout
-Vclk clk_source 0 pulse(0 {vddd} 0 40p 40p 1.96n 4n)
+* 250 MHz clock, stopped low after READY
+* CLK may stop once READY is high, so the last 8 ns give the power without it.
+Vclk clk_free 0 pulse(0 {vddd} 0 40p 40p 1.96n 4n)
+Vclk_run clk_run 0 pwl(0 1 91n 1 91.04n 0)
+Bclk clk_source 0 v = v(clk_free) * v(clk_run)
 Rclk clk_source clk 50
 
 * EN low for the off current, then high for the power
-* EN rises 0.1 ns after a CLK rising edge, so the gate's first edge comes with
-* the release of the clears and the first synchroniser stage misses it. READY
-* then comes at the latest, about 12 ns after EN.
+* EN rises 0.1 ns after the CLK edge at 60 ns. CLK is still high, so EN itself
+* launches the first gated edge, and in the routed macro that edge reaches the
+* flops through two clock-tree buffers while the clears are released through
+* one buffer. It lands inside the recovery window and is missed at every
+* corner, so READY comes at the latest, about 12.4 ns after EN. With EN 0.2 ns
+* ahead of the CLK edge the edge is caught (READY near 8.7 ns at tt), and a
+* later EN only brings READY earlier. measure.wakeup fails the run unless READY
+* comes more than 11 ns after EN, because a netlist that catches the edge
+* would leave the latest wake-up untested.
 Ven en_source 0 pwl(0 0 60.1n 0 60.14n {vddd})
 Ren en_source en 50
 
@@ -54,12 +63,8 @@ Xtie_count0 count_0 vddd 0 sg13g2_tiehi
 Xtie_count3 count_3 vddd 0 sg13g2_tielo
 Xtie_count2 count_2 vddd 0 sg13g2_tielo
 
-Xsequencer clk rst_n en count_3 count_2 count_1 count_0 on_logic bypass_logic ready_logic vddd 0 lna_sequencer
-
-* output buffers
-Xbuf_on on on_logic vddd 0 sg13g2_buf_1
-Xbuf_bypass bypass bypass_logic vddd 0 sg13g2_buf_1
-Xbuf_ready ready ready_logic vddd 0 sg13g2_buf_1
+* The routed macro has its own buffers on every output.
+Xsequencer clk rst_n en count_3 count_2 count_1 count_0 on bypass ready vddd 0 lna_sequencer
 
 .control
 set num_threads=1
@@ -78,10 +83,13 @@ meas tran charge_end find v(charge) at=60n
 meas tran charge_mean avg v(charge) from=20n to=60n
 let idd_off_ua = ((charge_end - charge_start) * 1p / 40n + charge_mean / 1g) * 1e6
 let power = vdda_volts * (i(viref) - i(vdda)) - vddd_volts * i(vddd)
-meas tran power_on avg power from=80n to=100n
+meas tran power_on avg power from=80n to=88n
+meas tran power_stopped avg power from=92n to=100n
 let power_mw = power_on * 1e3
+let power_clk_stopped_mw = power_stopped * 1e3
 echo "idd_off_ua = $&idd_off_ua"
 echo "power_mw = $&power_mw"
+echo "power_clk_stopped_mw = $&power_clk_stopped_mw"
 
 * wake-up record from 1 ns before EN to the end
 * The off stretch ran at coarse steps, which the envelope can't use, so only

@@ -11,7 +11,7 @@ import tomllib
 
 HEADER = """# Crossings
 
-The locked corners pair slow transistors with the low supply and fast ones with the high supply, and move resistors, capacitors and HBTs with the transistors. The specification's ranges allow other combinations, so the shortest bench of each block is run once, outside CI, where those ranges cross. The amplifier core runs the sparam bench and the level shifter runs the shifter bench. The sequencer has no transistor bench of its own yet and is not part of this run. The tt corner is repeated as a reference.
+The locked corners pair slow transistors with the low supply and fast ones with the high supply, and move resistors, capacitors and HBTs with the transistors. The specification's ranges allow other combinations, so the shortest bench of each block is run once, outside CI, where those ranges cross. The amplifier core runs the sparam bench and the level shifter runs the shifter bench. The sequencer, routed and simulated as kit cells at transistor level, runs the supply bench with the whole amplifier (off current, power and the wake-up with the first gated edge missed). The tt corner is repeated as a reference.
 
 This file is written by `make crossings` ({command}) from the run in {folder}, finished {finished}, at commit {commit}{dirty}. Do not edit it by hand.
 
@@ -95,6 +95,10 @@ def main():
                  "runs no LVS of its own.\n\n")
     else:
         text += "\n## Results\n\nEvery figure below comes from the schematic.\n\n"
+    if any(bench["name"] == "supply" for bench in settings.get("bench", [])):
+        text += ("The supply bench's sequencer is the routed netlist of the OpenROAD flow (`make flow`), "
+                 "kit cells at transistor level with each net's extracted wiring capacitance lumped to "
+                 "ground.\n\n")
     text += "| Row | Limit | " + " | ".join(corners) + " | Status |\n"
     text += "|---|---|" + "---|" * len(corners) + "---|\n"
     for row in rows:

@@ -65,16 +65,18 @@ simulation.
      - serious
      - EN and RST_N are asynchronous. The SDC gives the gate's check and the
        clears a false path, each with its reason.
-     - ``flow.hold_slack_ns`` (row logic_hold), listed as pending until the
-       flow lands
+     - ``flow.hold_slack_ns`` (row logic_hold) from flow/run.sh with
+       flow/lna_sequencer.sdc, worst over the kit's slow and fast corners
+       with a 5% derate
    * - R7
      - A port or clock-tree buffer on CLK ahead of the gate toggles at 250 MHz
        while EN is low and draws 4 to 15 uA.
      - serious
-     - The AND gate is CLK's only load, and the supply bench moves to the
-       routed netlist once the flow exists.
-     - ``supply.idd_off_ua`` (row off_current), now on the synthesised
-       netlist, later on the routed one
+     - The AND gate is CLK's only load (dont_touch, clock created on the
+       port, the clock tree after the gate), and the supply bench simulates
+       the routed netlist.
+     - ``supply.idd_off_ua`` (row off_current) on the routed netlist, and
+       ``flow.clk_loads`` printed by the flow bench
    * - R8
      - The noise budget left out LG's series loss and Riso's real share.
      - minor
@@ -159,7 +161,8 @@ gives the planned run.
      - minor
      - The datasheet tells the integrator that CLK may stop once READY is
        high, and the supply bench gives the power with CLK stopped.
-     - Planned: supply bench with CLK stopped after READY. Not built yet.
+     - ``supply.power_clk_stopped_mw``, printed beside ``supply.power_mw``,
+       and the integration notes of doc/datasheet.md
    * - V5
      - A model composed from the extracted core's own four-port and the same
        inductor equations agrees to rounding whatever the core does, so
@@ -167,23 +170,26 @@ gives the planned run.
      - serious
      - The model is built from separately simulated blocks (Q1 and Q2 under
        ideal bias, the kit passives at drawn size, the inductors by equation).
-     - Planned: ``model.s21_error_db`` (row model_agreement) and a planted
-       fault that moves a model figure. Not built yet.
+     - ``model.s21_error_db`` (row model_agreement, missed and listed in
+       signoff/pending, doc/model.md), and the planted fault cex_four_times,
+       which moves the model's S21 and fails row input_match
    * - V6
      - ngspice refers ``.sp`` noise parameters to the circuit temperature,
        so F - 1 is scaled by 290 / T.
      - serious
      - The model converts with F = 1 + (F_T - 1) T / 290.
-     - Planned: the model's NF at 25 GHz printed beside ``noise.nf_db`` at
-       every corner. Not built yet.
+     - ``model.nf_25ghz_db`` at every corner, beside ``noise.nf_db`` in the
+       README and doc/datasheet.md
    * - V7
      - Compression starts at Q2's base-collector junction, near -24 dBm of
        input at tt, but the plan scaled P1dB by the input transfer.
      - serious
      - P1dB from a power sweep at 25 GHz, scaled by the transfer to coll;
        IIP3 scaled by the transfer to Q1's base-emitter voltage.
-     - Planned: the model's P1dB sweep and ``make model-check`` at 23.5 and
-       26.5 GHz. Not built yet.
+     - ``model.p1db_25ghz_dbm`` from the model's sweep at every corner, and
+       ``make model-check`` at 23.5 and 26.5 GHz (doc/model.md: the P1dB law
+       holds, the IIP3 law misses by 1.9 dB at 23.5 GHz and is listed in
+       signoff/pending)
    * - V8
      - QR's ballast balances LS's series R only, while the emitter metal
        shared by Q1's current is never extracted; each 0.1 ohm moves Ic1 by
@@ -202,5 +208,6 @@ gives the planned run.
      - serious
      - The supply bench fails unless READY comes more than 11 ns after EN, and
        EN's offset is moved until it does.
-     - Planned: ``supply.ready_ns`` checked in the bench on the routed
-       netlist, row wakeup_missed_edge. Not built yet.
+     - ``supply.ready_ns`` checked by the supply bench's measurement on the
+       routed netlist (the run fails at 11 ns or less), and row
+       wakeup_missed_edge

@@ -21,6 +21,10 @@ MIN_SWING = 0.1
 
 NAME = re.compile(r"wakeup_([A-Za-z0-9_]+)\.txt$")
 
+# The supply bench's record, whose first gated edge must be missed
+MISSED_EDGE = "missed_edge"
+MISSED_EDGE_READY_NS = 11.0
+
 
 def envelope(time, voltage, path="waveform"):
     """Peak amplitude of the 25 GHz line, averaged over whole carrier periods.
@@ -130,8 +134,13 @@ def measure(folder):
         if not match:
             raise MeasureError(f"{path}: tag must be letters, digits and underscores")
         table = read_table(path, ["time", "v(rfout)", "v(en)", "v(ready)"])
-        records[match.group(1)] = wake(table["time"], table["v(rfout)"], table["v(en)"],
-                                       table["v(ready)"], path)
+        record = wake(table["time"], table["v(rfout)"], table["v(en)"], table["v(ready)"], path)
+        if match.group(1) == MISSED_EDGE and record["ready_ns"] <= MISSED_EDGE_READY_NS:
+            raise MeasureError(f"{path}: READY comes {record['ready_ns']:.3f} ns after EN, so the first "
+                               f"gated edge was caught and the latest wake-up went untested. It must "
+                               f"come more than {MISSED_EDGE_READY_NS:g} ns after EN: move EN's offset "
+                               f"against CLK.")
+        records[match.group(1)] = record
     return summary(records)
 
 

@@ -90,7 +90,7 @@ def simulate(point):
         (folder / "sweep.sp").write_text(deck)
         env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT))
         run = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=folder, env=env,
-                             capture_output=True, text=True, timeout=120)
+                             capture_output=True, text=True)
         figures = {}
         for line in run.stdout.splitlines():
             name, _, value = line.partition(" = ")

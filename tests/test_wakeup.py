@@ -157,3 +157,33 @@ def test_rc_envelope_through_ngspice(ngspice_case):
     assert measured["settle_ns"] == pytest.approx(settle_time(tau=4e-9, start_ratio=0.0) * 1e9, abs=0.03)
     assert measured["gain_db"] == pytest.approx(20.0, abs=0.02)
     assert measured["ready_ns"] == pytest.approx(12.0, abs=0.005)
+
+
+# supply bench: the missed-edge record
+
+def test_missed_edge_with_late_ready_passes(tmp_path):
+    write_record(tmp_path, "missed_edge", ready_delay=12.3e-9)
+    measured = wakeup.measure(str(tmp_path))
+    assert measured["ready_ns"] == pytest.approx(12.3, abs=0.005)
+
+
+@pytest.mark.parametrize("ready_delay", [8e-9, 11e-9])
+def test_missed_edge_caught_fails(tmp_path, ready_delay):
+    write_record(tmp_path, "missed_edge", ready_delay=ready_delay)
+    with pytest.raises(MeasureError, match="first gated edge was caught"):
+        wakeup.measure(str(tmp_path))
+
+
+def test_missed_edge_caught_fails_on_cli(tmp_path, run_cli):
+    write_record(tmp_path, "missed_edge", ready_delay=8e-9)
+    result = run_cli("wakeup", SIGNOFF_DIR=str(tmp_path))
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "wakeup_missed_edge" in result.stderr and "EN's offset" in result.stderr
+
+
+def test_early_ready_passes_outside_missed_edge(tmp_path):
+    # the wakeup bench's own phases may catch the first edge
+    write_record(tmp_path, "phase1p8", ready_delay=8e-9)
+    measured = wakeup.measure(str(tmp_path))
+    assert measured["ready_ns"] == pytest.approx(8.0, abs=0.005)

@@ -1,0 +1,1 @@
+"""scikit-rf model of moonrise-lna from separately simulated blocks."""

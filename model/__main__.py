@@ -1,0 +1,304 @@
+"""scikit-rf model of the amplifier from separately simulated blocks, at the corner signoff runs."""
+
+import csv
+import os
+
+import numpy as np
+
+from measure.common import MeasureError, dbm, report
+from model import linearity, network, spice
+from model.netlist import Core, Offcore, reference_current
+from model.noise import NoiseParameters
+
+GRID = (591, 1e9, 60e9)
+NOISE_GRID = (101, 20e9, 30e9)
+NOISE_TEMPS = (-20, 27, 85)
+AC_GRID = (101, 20e9, 30e9)
+CENTRE = 25e9
+
+# power sweep at 25 GHz, available power per level
+LEVELS = tuple(range(-30, -7, 2))
+HOLD = 0.8e-9
+PERIODS = 10
+STEP = 1e-12
+
+NF_STEPS = (0.25, 0.5, 1.0, 2.0)
+GROUND_NODES = ("0", "vss", "vdda", "ground")
+
+# nets of the core that the model keeps, whose wiring capacitance it takes from the extraction
+MODEL_NETS = ("in", "base", "emit", "mid", "coll", "out", "vcas", "ref")
+PASSIVE_NAMES = ("cin", "cex", "cout", "rout", "riso", "ccas", "cref")
+
+
+def grid(points):
+    count, start, stop = points
+    return np.linspace(start, stop, count)
+
+
+def sweep_values(points):
+    count, start, stop = points
+    return {"POINTS": count, "START": f"{start:g}", "STOP": f"{stop:g}"}
+
+
+def common(corner):
+    return {"HEADER": corner.header, "NETLIST": corner.netlist, "ROOT": spice.ROOT,
+            "FOLDER": corner.folder}
+
+
+def simulate_amplifier(corner):
+    split, vectors = spice.sparameter_vectors(2)
+    values = dict(common(corner), SPLIT=split, VECTORS=vectors, **sweep_values(GRID),
+                  TEMPS=" ".join(str(temp) for temp in NOISE_TEMPS))
+    count, start, stop = NOISE_GRID
+    values.update(NOISE_POINTS=count, NOISE_START=f"{start:g}", NOISE_STOP=f"{stop:g}")
+    echoed = spice.run(corner.folder, "amplifier", spice.fill("amplifier.sp", values))
+    names = ["vce1", "vce2", "ic1", "base1", "base2"]
+    operating = dict(zip(names, spice.require(echoed, names, "amplifier.log")))
+
+    path = os.path.join(corner.folder, "amplifier_s.txt")
+    hertz, s = spice.read_sparameters(path, 2)
+    spice.check_grid(path, hertz, grid(GRID))
+
+    noise = {}
+    for temp in NOISE_TEMPS:
+        path = os.path.join(corner.folder, f"noise_{temp}.txt")
+        table = spice.read_columns(path, ["frequency", "nf", "nfmin", "rn", "gopt_re", "gopt_im"])
+        spice.check_grid(path, table["frequency"], grid(NOISE_GRID))
+        noise[temp] = NoiseParameters(table["frequency"], table["nf"], table["nfmin"], table["rn"],
+                                      table["gopt_re"] + 1j * table["gopt_im"], temp, path)
+    return operating, hertz, s, noise
+
+
+def simulate_transistors(corner, core, group, current, vce, base):
+    count, emitters = core.transistors(group)
+    devices = "\n".join(f"XQ{index} coll base emit 0 npn13G2 Nx={emitters}" for index in range(count))
+    split, vectors = spice.sparameter_vectors(3)
+    values = dict(common(corner), GROUP=group, CURRENT=f"{current:.6g}", VCE=f"{vce:.6g}",
+                  BASE=f"{base:.6g}", DEVICES=devices, SPLIT=split, VECTORS=vectors, **sweep_values(GRID))
+    echoed = spice.run(corner.folder, group, spice.fill("transistors.sp", values))
+    simulated_vce, = spice.require(echoed, ["vce"], f"{group}.log")
+    if abs(simulated_vce - vce) > 1e-3:
+        raise MeasureError(f"{group}: bias gave VCE {simulated_vce:.4f} V for {vce:.4f} V")
+
+    path = os.path.join(corner.folder, f"{group}_s.txt")
+    hertz, s = spice.read_sparameters(path, 3)
+    spice.check_grid(path, hertz, grid(GRID))
+    return network.block(group, hertz, s)
+
+
+def simulate_passive(corner, core, name):
+    model, nets, width, length = core.passive(name)
+    size = f"w={width * 1e6:.6g}u l={length * 1e6:.6g}u"
+    ports = ("V1 port1 0 dc 0 ac 1 portnum 1 z0 50\n"
+             "V2 port2 0 dc 0 ac 0 portnum 2 z0 50")
+    if model == "cap_cmim":
+        instance = f"Xdevice port1 port2 {model} {size}"
+    else:
+        instance = f"Xdevice port1 port2 0 {model} {size} b=0"
+    count = 2
+    split, vectors = spice.sparameter_vectors(count)
+    values = dict(common(corner), NAME=name, DEVICE=f"{model} {size}", PORTS=ports, INSTANCE=instance,
+                  SPLIT=split, VECTORS=vectors, **sweep_values(GRID))
+    spice.run(corner.folder, name, spice.fill("passive.sp", values))
+
+    path = os.path.join(corner.folder, f"{name}_s.txt")
+    hertz, s = spice.read_sparameters(path, count)
+    spice.check_grid(path, hertz, grid(GRID))
+    return network.block(name, hertz, s), nets, (model, width, length)
+
+
+def offcore_blocks(hertz, offcore):
+    blocks = []
+    for coil in offcore.coils:
+        impedance = network.coil_impedance(hertz, coil.inductance, coil.capacitance)
+        blocks.append((network.series(coil.name, hertz, impedance), coil.nodes))
+    for name, kind, nodes, value in offcore.elements:
+        blocks.append((network.series(name, hertz, network.element_impedance(hertz, kind, value)), nodes))
+    return blocks
+
+
+def wiring_blocks(hertz, wiring):
+    return [(network.series(f"wiring_{first}_{second}", hertz,
+                            network.element_impedance(hertz, "c", capacitance)), [first, second])
+            for (first, second), capacitance in sorted(wiring.items())]
+
+
+def build_model(hertz, transistors, passives, offcore, wiring):
+    """The model's two-port from rfin to rfout."""
+    q1, q2 = transistors
+    blocks = [(q1, ["base", "mid", "emit"]), (q2, ["vcas", "coll", "mid"])]
+    blocks += [(block, nodes) for block, nodes, _ in passives]
+    blocks += offcore_blocks(hertz, offcore)
+    blocks += wiring_blocks(hertz, wiring)
+    return network.assemble(hertz, blocks, "rfin", "rfout", ground=GROUND_NODES)
+
+
+def simulate_large_signal(corner):
+    count, start, stop = AC_GRID
+    end = len(LEVELS) * HOLD
+    values = dict(common(corner), ENVELOPE=linearity.envelope_points(LEVELS, HOLD), FREQUENCY=f"{CENTRE:g}",
+                  AC_POINTS=count, AC_START=f"{start:g}", AC_STOP=f"{stop:g}", HOLD=f"{HOLD:g}",
+                  WINDOW=f"{PERIODS / CENTRE:g}", STEP=f"{STEP:g}", STOP=f"{end:g}")
+    spice.run(corner.folder, "large_signal", spice.fill("large_signal.sp", values))
+
+    path = os.path.join(corner.folder, "transfer.txt")
+    table = spice.read_columns(path, ["frequency", "be_re", "be_im", "coll_re", "coll_im"])
+    spice.check_grid(path, table["frequency"], grid(AC_GRID))
+    transfer_be = table["be_re"] + 1j * table["be_im"]
+    transfer_coll = table["coll_re"] + 1j * table["coll_im"]
+
+    path = os.path.join(corner.folder, "sweep.txt")
+    table = spice.read_columns(path, ["time", "v(rfout)"])
+    output = sweep_output(table, CENTRE, LEVELS, path)
+    return grid(AC_GRID), transfer_be, transfer_coll, output
+
+
+def sweep_output(table, hertz, levels, path):
+    """Output power in dBm of each level, over the last PERIODS periods of its hold."""
+    output = []
+    for index in range(len(levels)):
+        stop = (index + 1) * HOLD
+        amplitude = linearity.tone_amplitude(table["time"], table["v(rfout)"], hertz, stop - PERIODS / hertz,
+                                             stop, STEP, path)
+        output.append(float(dbm(amplitude)))
+    return np.array(output)
+
+
+def write_csv(folder, name, corner, what, columns, rows):
+    path = os.path.join(folder, name)
+    with open(path, "w", newline="") as handle:
+        handle.write(f"# moonrise-lna model, {what}, {corner.describe()}\n")
+        writer = csv.writer(handle)
+        writer.writerow(columns)
+        for row in rows:
+            writer.writerow([f"{value:.6g}" if isinstance(value, float) else value for value in row])
+
+
+def db20(values):
+    return 20 * np.log10(np.abs(values))
+
+
+def write_sparameters(corner, hertz, model, wired, amplifier, transistors):
+    pairs = ((0, 0), (1, 0), (0, 1), (1, 1))
+    rows = [[frequency / 1e9] + [float(db20(network_s[index, i, j])) for network_s in (model, wired, amplifier)
+                                 for i, j in pairs] for index, frequency in enumerate(hertz)]
+    columns = ["frequency_ghz"] + [f"{name}_s{i + 1}{j + 1}_db" for name in ("model", "wired", "amplifier")
+                                   for i, j in pairs]
+    write_csv(corner.folder, "model_sparam.csv", corner, "S-parameters of the model, of the model with the "
+              "extracted wiring capacitance, and of the transistor-level amplifier", columns, rows)
+
+    pairs = [(i, j) for i in range(3) for j in range(3)]
+    columns = ["frequency_ghz"] + [f"s{i + 1}{j + 1}_{part}" for i, j in pairs for part in ("db", "deg")]
+    for block in transistors:
+        rows = []
+        for index, frequency in enumerate(hertz):
+            values = block.s[index]
+            rows.append([frequency / 1e9] + [float(number) for i, j in pairs
+                                             for number in (db20(values[i, j]), np.degrees(np.angle(values[i, j])))])
+        write_csv(corner.folder, f"model_{block.name}.csv", corner, f"{block.name.upper()} three-port "
+                  "(1 base, 2 collector, 3 emitter, 50 ohm)", columns, rows)
+
+
+def write_noise(corner, noise):
+    here = noise[corner.temp]
+    write_csv(corner.folder, "model_nf_frequency.csv", corner, "noise against 50 ohm and noise parameters, "
+              "referred to 290 K", ["frequency_ghz", "nf_db", "nfmin_db", "rn_ohm", "gamma_opt_mag",
+                                    "gamma_opt_deg"],
+              [[hertz / 1e9, float(nf), float(10 * np.log10(fmin)), float(rn), float(abs(gamma)),
+                float(np.degrees(np.angle(gamma)))]
+               for hertz, nf, fmin, rn, gamma in zip(here.frequency, here.nf50_db, here.fmin, here.rn,
+                                                      here.gamma_opt)])
+    write_csv(corner.folder, "model_nf_temperature.csv", corner, "NF at 25 GHz against 50 ohm over "
+              "temperature at the corner's process and supply, referred to 290 K", ["temp_c", "nf_db", "nfmin_db"],
+              [[float(temp), noise[temp].nf50_at(CENTRE), noise[temp].at(CENTRE, 10 * np.log10(noise[temp].fmin))]
+               for temp in NOISE_TEMPS])
+    write_csv(corner.folder, "model_nf_circles.csv", corner, "NF circles at 25 GHz on the source's Smith "
+              "chart, referred to 290 K", ["nf_db", "centre_re", "centre_im", "radius"],
+              [[float(level), float(centre.real), float(centre.imag), float(radius)]
+               for level, centre, radius in here.circles(CENTRE, NF_STEPS)])
+
+
+def linearity_figures(corner):
+    """P1dB and IIP3 at 25 GHz and over the .ac grid, written for the datasheet."""
+    ac_hertz, transfer_be, transfer_coll, output = simulate_large_signal(corner)
+    p1db, small_gain = linearity.compression(LEVELS, output)
+    write_csv(corner.folder, "model_compression.csv", corner, "single-tone sweep at 25 GHz of the "
+              "transistor-level amplifier", ["pin_dbm", "pout_dbm", "gain_db"],
+              [[float(level), float(out), float(out - level)] for level, out in zip(LEVELS, output)])
+
+    anchor = int(np.argmin(np.abs(ac_hertz - CENTRE)))
+    if abs(ac_hertz[anchor] - CENTRE) > 1e3:
+        raise MeasureError("no .ac point at 25 GHz")
+    p1db_over = linearity.scaled(p1db, transfer_coll, anchor)
+    iip3_over = linearity.junction_iip3_dbm(transfer_be, corner.temp)
+    write_csv(corner.folder, "model_linearity.csv", corner, "input P1dB scaled by the transfer to coll and "
+              "IIP3 from the base-emitter junction", ["frequency_ghz", "p1db_dbm", "iip3_dbm"],
+              [[hertz / 1e9, float(p1db_at), float(iip3_at)]
+               for hertz, p1db_at, iip3_at in zip(ac_hertz, p1db_over, iip3_over)])
+
+    band = network.in_band(ac_hertz)
+    return {
+        "gain_sweep_25ghz_db": small_gain,
+        "p1db_25ghz_dbm": p1db,
+        "p1db_band_min_dbm": float(p1db_over[band].min()),
+        "iip3_25ghz_dbm": float(iip3_over[anchor]),
+        "iip3_band_min_dbm": float(iip3_over[band].min()),
+    }
+
+
+def compute(corner):
+    core = Core(corner.netlist)
+    offcore = Offcore(spice.ROOT)
+    iref = reference_current(spice.ROOT)
+
+    operating, hertz, amplifier, noise = simulate_amplifier(corner)
+    if corner.temp not in noise:
+        raise MeasureError(f"corner temperature {corner.temp:g} C is not among the noise runs {NOISE_TEMPS}")
+
+    # Q1 and Q2 at the design's nominal current, N times IREF, and at the amplifier's VCE
+    q1_count, _ = core.transistors("q1")
+    replica_count, _ = core.transistors("qr")
+    current = q1_count / replica_count * iref
+    q1 = simulate_transistors(corner, core, "q1", current, operating["vce1"], operating["base1"])
+    q2 = simulate_transistors(corner, core, "q2", current, operating["vce2"], operating["base2"])
+    passives = [simulate_passive(corner, core, name) for name in PASSIVE_NAMES]
+
+    # The row's model leaves the wiring out, so the row bounds what it costs. The
+    # same model with the extracted wiring capacitance added shows how much of the
+    # difference that is.
+    model = build_model(hertz, (q1, q2), passives, offcore, {}).s
+    wired = build_model(hertz, (q1, q2), passives, offcore, core.wiring(MODEL_NETS)).s
+    write_sparameters(corner, hertz, model, wired, amplifier, (q1, q2))
+    write_noise(corner, noise)
+
+    centre = int(np.argmin(np.abs(hertz - CENTRE)))
+    here = noise[corner.temp]
+    figures = {
+        "s21_error_db": network.s21_error_db(hertz, model, amplifier),
+        "s21_error_wired_db": network.s21_error_db(hertz, wired, amplifier),
+        "s21_model_25ghz_db": float(db20(model[centre, 1, 0])),
+        "s21_wired_25ghz_db": float(db20(wired[centre, 1, 0])),
+        "s21_amplifier_25ghz_db": float(db20(amplifier[centre, 1, 0])),
+        "s11_model_max_db": float(db20(model[network.in_band(hertz), 0, 0]).max()),
+        "nf_25ghz_db": here.nf50_at(CENTRE),
+        "nfmin_25ghz_db": here.at(CENTRE, 10 * np.log10(here.fmin)),
+        "nf_25ghz_m20c_db": noise[-20].nf50_at(CENTRE),
+        "nf_25ghz_27c_db": noise[27].nf50_at(CENTRE),
+        "nf_25ghz_85c_db": noise[85].nf50_at(CENTRE),
+    }
+    figures.update(linearity_figures(corner))
+    figures.update({
+        "q_current_ma": current * 1e3,
+        "ic1_ma": operating["ic1"] * 1e3,
+        "vce1_v": operating["vce1"],
+        "vce2_v": operating["vce2"],
+    })
+    return figures
+
+
+def main():
+    report(lambda: compute(spice.Corner()))
+
+
+if __name__ == "__main__":
+    main()

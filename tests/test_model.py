@@ -1,0 +1,257 @@
+import os
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from conftest import ROOT
+from measure.common import MeasureError
+from model import linearity, network, spice
+from model.netlist import Core, Offcore
+from model.noise import NoiseParameters, to_290
+
+
+def attenuator(folder):
+    hertz, s = spice.read_sparameters(str(folder / "attenuator_s.txt"), 2)
+    return hertz, network.block("attenuator", hertz, s)
+
+
+# blocks with a closed-form answer
+
+def test_matched_attenuators_in_series(ngspice_case):
+    hertz, first = attenuator(ngspice_case("model_attenuator.sp"))
+    second = network.block("second", hertz, first.s)
+    result = network.assemble(hertz, [(first, ["rfin", "middle"]), (second, ["middle", "rfout"])],
+                              "rfin", "rfout")
+    assert np.allclose(20 * np.log10(np.abs(result.s[:, 1, 0])), -12.0, atol=1e-3)
+    assert np.all(np.abs(result.s[:, 0, 0]) < 1e-4)
+
+
+def test_transconductor_into_known_load(ngspice_case):
+    folder = ngspice_case("model_transconductor.sp")
+    hertz, s = spice.read_sparameters(str(folder / "transconductor_s.txt"), 3)
+    device = network.block("gm", hertz, s)
+    load = network.series("load", hertz, 100.0)
+    result = network.assemble(hertz, [(device, ["rfin", "rfout", "vss"]), (load, ["rfout", "vss"])],
+                              "rfin", "rfout", ground=("vss",))
+
+    # open input, so the base sees twice the incident wave: S21 = -2 gm (RL || Z0)
+    assert np.allclose(result.s[:, 1, 0], -2 * 20e-3 * (100 * 50 / 150), atol=1e-5)
+    assert np.allclose(result.s[:, 0, 0], 1.0, atol=1e-6)
+
+
+def test_coil_equation():
+    hertz = np.array([25e9])
+    impedance = network.coil_impedance(hertz, 400e-12, 0.0)
+    assert impedance[0].imag / impedance[0].real == pytest.approx(10.0)
+    resonance = 1 / (2 * np.pi * np.sqrt(400e-12 * 3e-15))
+    near = network.coil_impedance(np.array([resonance * 0.999, resonance * 1.001]), 400e-12, 3e-15)
+    assert np.sign(near[0].imag) == -np.sign(near[1].imag)
+
+
+def test_s21_error_is_the_largest_in_band_difference():
+    hertz = np.linspace(20e9, 30e9, 101)
+    model = np.zeros((101, 2, 2), dtype=complex)
+    amplifier = np.zeros((101, 2, 2), dtype=complex)
+    model[:, 1, 0] = 10 ** (14 / 20)
+    amplifier[:, 1, 0] = 10 ** (14 / 20)
+    amplifier[hertz == 24e9, 1, 0] = 10 ** (13.2 / 20)
+    amplifier[hertz == 29e9, 1, 0] = 10 ** (10 / 20)
+    assert network.s21_error_db(hertz, model, amplifier) == pytest.approx(0.8)
+
+
+def test_unconnected_node_fails(ngspice_case):
+    hertz, block = attenuator(ngspice_case("model_attenuator.sp"))
+    with pytest.raises(MeasureError, match="reaches only"):
+        network.assemble(hertz, [(block, ["rfin", "rfout"]), (network.series("stub", hertz, 10.0),
+                                                              ["rfout", "nowhere"])], "rfin", "rfout")
+
+
+# bad block files
+
+def test_truncated_block_file_fails(ngspice_case, tmp_path):
+    folder = ngspice_case("model_attenuator.sp")
+    text = (folder / "attenuator_s.txt").read_text()
+    cut = tmp_path / "cut.txt"
+    cut.write_text(text[:len(text) - 30])
+    with pytest.raises(MeasureError):
+        spice.read_sparameters(str(cut), 2)
+
+    # cut inside a number but at a line end
+    lines = text.splitlines()
+    lines[-1] = lines[-1].rstrip()[:-4]
+    cut.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError):
+        spice.read_sparameters(str(cut), 2)
+
+
+def test_garbled_block_file_fails(ngspice_case, tmp_path):
+    folder = ngspice_case("model_attenuator.sp")
+    lines = (folder / "attenuator_s.txt").read_text().splitlines()
+    fields = lines[5].split()
+    fields[3] = "5.0118x659e-01"
+    lines[5] = " ".join(fields)
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError, match="malformed"):
+        spice.read_sparameters(str(garbled), 2)
+
+
+def test_block_with_too_few_ports_fails(ngspice_case):
+    folder = ngspice_case("model_attenuator.sp")
+    with pytest.raises(MeasureError, match="no column"):
+        spice.read_sparameters(str(folder / "attenuator_s.txt"), 3)
+
+
+def test_missing_block_file_fails(tmp_path):
+    with pytest.raises(MeasureError, match="not found"):
+        spice.read_sparameters(str(tmp_path / "q1_s.txt"), 3)
+
+
+def test_block_on_another_grid_fails(ngspice_case):
+    hertz, _ = attenuator(ngspice_case("model_attenuator.sp"))
+    with pytest.raises(MeasureError):
+        spice.check_grid("attenuator_s.txt", hertz, np.linspace(1e9, 60e9, 591))
+
+
+# noise
+
+def test_noise_referred_to_290_k():
+    # a series 50 ohm resistor reads 3.0103 dB in ngspice at any temperature
+    assert to_290(2.0, 16.85) == pytest.approx(2.0)
+    assert 10 * np.log10(to_290(2.0, 85.0)) == pytest.approx(10 * np.log10(1 + 358.15 / 290))
+
+
+def noise_set(fmin_db=2.0, rn=12.0, gamma=0.2 - 0.1j, temp=27.0, nf_offset=0.0):
+    frequency = np.array([24e9, 25e9, 26e9])
+    fmin = 10 ** (fmin_db / 10)
+    nf50 = fmin + 4 * rn / 50 * abs(gamma) ** 2 / abs(1 + gamma) ** 2
+    return NoiseParameters(frequency, np.full(3, 10 * np.log10(nf50) + nf_offset), np.full(3, fmin_db),
+                           np.full(3, rn), np.full(3, gamma), temp)
+
+
+def test_noise_parameters_rebuild_nf():
+    parameters = noise_set(temp=16.85)
+    assert parameters.at(25e9, 10 * np.log10(parameters.fmin)) == pytest.approx(2.0)
+    (level, centre, radius), = parameters.circles(25e9, [1.0])
+    assert level == pytest.approx(3.0)
+    on_circle = centre + radius
+    assert 10 * np.log10(parameters.factor(on_circle)[1]) == pytest.approx(3.0)
+
+
+def test_inconsistent_noise_parameters_fail():
+    with pytest.raises(MeasureError, match="garbled"):
+        noise_set(nf_offset=0.3)
+
+
+# linearity
+
+def test_tone_amplitude():
+    time = np.linspace(0, 2e-9, 2001)
+    voltage = 0.3 * np.sin(2 * np.pi * 25e9 * time + 0.4) + 0.05
+    assert linearity.tone_amplitude(time, voltage, 25e9, 1.6e-9, 2.0e-9, 1e-12) == pytest.approx(0.3, rel=1e-5)
+    with pytest.raises(MeasureError, match="time step"):
+        linearity.tone_amplitude(time[::4], voltage[::4], 25e9, 1.6e-9, 2.0e-9, 1e-12)
+
+
+def test_compression_point():
+    levels = np.arange(-30.0, -7.0, 2.0)
+    # a limiter whose gain falls 1 dB at -15 dBm
+    gain = 14.0 - np.where(levels > -19, (levels + 19) / 4, 0.0)
+    p1db, small = linearity.compression(levels, levels + gain)
+    assert small == pytest.approx(14.0)
+    assert p1db == pytest.approx(-15.0)
+
+
+def test_sweep_without_compression_fails():
+    levels = np.arange(-30.0, -7.0, 2.0)
+    with pytest.raises(MeasureError, match="does not reach"):
+        linearity.compression(levels, levels + 14.0)
+
+
+def test_junction_intercept():
+    # 2 sqrt(2) n VT across the junction with a unit transfer from the EMF
+    amplitude = 2 * np.sqrt(2) * linearity.ideality(27.0) * linearity.thermal_voltage(27.0)
+    expected = 10 * np.log10(amplitude ** 2 / 400 / 1e-3)
+    assert linearity.junction_iip3_dbm([1.0], 27.0)[0] == pytest.approx(expected)
+    assert linearity.junction_iip3_dbm([0.5], 27.0)[0] == pytest.approx(expected + 6.0206, abs=1e-3)
+
+
+# netlists
+
+CORE = """* extracted
+.subckt lna_core in emit coll out iref pd bypass bypass_b vdda vss
+X1 in base cap_cmim l=18.4u w=18.4u
+X2 base emit cap_cmim l=2u w=2u
+X3 mid base emit vss npn13g2 nx=3
+X4 mid base emit vss npn13g2 nx=3
+X5 coll vcas mid vss npn13g2 nx=3
+Cw0 base emit 1.161e-14
+Cw1 base pd 3.0e-16
+.ends lna_core
+"""
+
+
+def test_drawn_sizes_from_the_extraction(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(CORE)
+    core = Core(str(path))
+    assert core.passive("cin")[2:] == pytest.approx((18.4e-6, 18.4e-6))
+    assert core.transistors("q1") == (2, 3)
+    wiring = core.wiring(("base", "emit"))
+    assert wiring[("base", "emit")] == pytest.approx(11.61e-15)
+    assert wiring[("base", "ground")] == pytest.approx(0.3e-15)
+
+
+def test_missing_device_fails(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(CORE)
+    with pytest.raises(MeasureError, match="cout should be exactly one"):
+        Core(str(path)).passive("cout")
+    path.write_text(CORE.replace("X1 in base", "X1 in base cap_cmim l=1u w=1u\nX9 in base"))
+    with pytest.raises(MeasureError, match="2 cap_cmim"):
+        Core(str(path)).passive("cin")
+
+
+def test_cut_netlist_fails(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(CORE.replace(".ends lna_core\n", ""))
+    with pytest.raises(MeasureError, match="no .ends"):
+        Core(str(path))
+
+
+def test_coils_from_the_project():
+    offcore = Offcore(ROOT)
+    values = {coil.name.lower(): coil.inductance for coil in offcore.coils}
+    assert set(values) == {"xlg", "xls", "xld"}
+    assert all(10e-12 < value < 2e-9 for value in values.values())
+    assert all(coil.capacitance > 0 for coil in offcore.coils)
+
+
+def test_model_outside_signoff_fails():
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    result = subprocess.run([sys.executable, "-m", "model"], cwd=ROOT, env=env, capture_output=True,
+                            text=True, timeout=60)
+    assert result.returncode == 1
+    assert "not run by signoff" in result.stderr
+    assert " = " not in result.stdout
+
+
+def test_ngspice_error_fails(tmp_path):
+    if not shutil.which("ngspice"):
+        pytest.fail("ngspice is not on PATH")
+    with pytest.raises(MeasureError):
+        spice.run(str(tmp_path), "broken", "* broken deck\nX1 a 0 nokit_cell\nR1 a 0 1k\n"
+                  ".control\nop\n.endc\n.end\n")
+
+
+def test_stale_output_is_removed(tmp_path):
+    stale = tmp_path / "block_s.txt"
+    stale.write_text("frequency s11_re\n")
+    deck = f"* writes nothing\nR1 a 0 1k\n.control\nop\nif 0\nwrdata {stale} v(a)\nend\n.endc\n.end\n"
+    spice.run(str(tmp_path), "stale", deck)
+    assert not stale.exists()
+    with pytest.raises(MeasureError, match="not found"):
+        spice.read_sparameters(str(stale), 1)

@@ -87,9 +87,9 @@ Per corner, from the same run:
 | fast_cold | -2.89% | 0.635 V | 3.02 | 0.71 mV | 10.06 ns, 12.17 ns | 0.26 ns |
 | fast_hot | -1.99% | 0.724 V | 3.04 | 0.68 mV | 10.06 ns, 12.18 ns | 0.31 ns |
 
-![S-parameters at tt](doc/sparam_tt.png)
+![S-parameters at three corners](doc/datasheet_sparam.png)
 
-The plot is drawn by `python3 -m scripts.plot_sparam` from the sparam run at tt on the extracted core.
+The plot is drawn by `make plots` from the sparam runs at tt, slow_hot and fast_cold of CI's run on the extracted core.
 
 Over the 20 mismatch samples at tt the mirror error spreads from -12.5% to +20.3% (sigma 8.0%), S22 from -9.2 to -7.5 dB, and the in-band gain stays between 13.19 and 13.92 dB. The spread comes from HBT mismatch between the single replica and Q1. A two-device replica would remove about 15% of it for 0.9 mW more and leaves the worst sample's gain where it is, so the replica stays single (doc/design_notes.md). The mirror error reads about 2% low at every corner because QR's own 0.92 ohm emitter route is not in any simulation (extraction is capacitance only), while the drawn ballast allows for it (doc/layout.md).
 
@@ -108,20 +108,27 @@ What is not built yet is listed in signoff/pending, which CI prints: the scikit-
 | inductor | circuits/inductor.spice | lumped L with a series R for Q = 10 at 25 GHz |
 | lna | circuits/lna.spice | the core, two shifters, LG, LS, LD and the estimated inductance of the core's RF routes |
 | lna_sequencer | rtl/lna_sequencer.sv | EN clock gate, two-stage synchroniser, 4-bit release counter |
+| sequencer testbenches | tb/lna_sequencer_tb.sv, tb/lna_sequencer_reset_tb.sv | self-checking bench against a reference model, and the reset test (Icarus) |
+| sequencer flow | flow/ | the kit's stock OpenROAD flow with the sequencer's own SDC, and its routed netlist as SPICE |
+| model | model/ | scikit-rf model of the amplifier from separately simulated blocks (doc/model.md) |
 
 ## Wake-up
 
-EN powers the amplifier up at once through `on` and `bypass`, and the bypass gates short Riso and Rrep so that IREF charges Cref and Q1's base quickly. The sequencer releases the bypass and raises READY on clock edge max(COUNT, 3) after the first gated edge that samples EN high. With COUNT = 3 and a 250 MHz clock the release comes 6 to 12 ns after EN, depending on EN's phase against CLK and on whether the first, possibly short, gated edge is caught. The wakeup bench runs the sequencer in Icarus through d_cosim and wakes the amplifier at two phases, the earliest release (6.4 ns at tt) and a release after CLK falls (10.1 ns). Icarus always catches the first gated edge, so the latest release, with that edge missed, is run in the supply bench, where the sequencer is synthesised kit cells at transistor level (READY at 12.3 ns at tt).
+EN powers the amplifier up at once through `on` and `bypass`, and the bypass gates short Riso and Rrep so that IREF charges Cref and Q1's base quickly. The sequencer releases the bypass and raises READY on clock edge max(COUNT, 3) after the first gated edge that samples EN high. With COUNT = 3 and a 250 MHz clock the release comes 6 to 12 ns after EN, depending on EN's phase against CLK and on whether the first, possibly short, gated edge is caught. The wakeup bench runs the sequencer in Icarus through d_cosim and wakes the amplifier at two phases, the earliest release (6.4 ns at tt) and a release after CLK falls (10.1 ns). Icarus always catches the first gated edge, so the latest release, with that edge missed, is run in the supply bench, where the sequencer is the routed netlist from the OpenROAD flow, kit cells at transistor level with each net's extracted wiring capacitance. EN rises there 0.1 ns after a CLK edge, and the bench fails unless READY comes more than 11 ns after EN, so a netlist in which routing buffers let the first edge be caught cannot pass unnoticed.
 
 ## Running it
 
-The project needs the `signoff` command, ngspice 45 with d_cosim, Icarus Verilog, Yosys and the IHP SG13G2 kit under $PDK_ROOT, as on the project's machines, KLayout's Python module, and the Python packages in requirements.txt (numpy, scipy, scikit-rf, matplotlib, pytest, gdstk).
+The project needs the `signoff` command, ngspice 45 with d_cosim, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME and the IHP SG13G2 kit under $PDK_ROOT, as on the project's machines, KLayout's Python module, and the Python packages in requirements.txt (numpy, scipy, scikit-rf, matplotlib, pytest, gdstk).
 
 | Command | What it does |
 |---|---|
-| `make sim` | the main job: builds the sequencer and the layouts and runs every bench at tt on the extracted blocks (`CORNER=slow_hot` for another corner) |
+| `make sim` | the main job: builds the sequencer, its routed netlist and the layouts, and runs every bench at tt on the extracted blocks (`CORNER=slow_hot` for another corner; logic and flow have no corner) |
 | `make test` | the measurement and layout-rule tests (pytest) and `signoff run` on signoff/lna_core.toml, signoff/lna_shifter.toml and signoff/lna.toml, whole |
 | `make layout` | build/gds/lna_core.gds and build/gds/lna_shifter.gds from layout/lna_core.py and layout/lna_shifter.py |
+| `make flow` | the sequencer through the kit's OpenROAD flow into build/flow, with its routed netlist as SPICE for the supply bench |
+| `make logic` | the sequencer's self-checking testbench and reset test in Icarus |
+| `make model-check` | the model's P1dB and IIP3 scaling laws against power sweeps and two-tones at 23.5, 25.0 and 26.5 GHz at tt, outside CI, recorded in doc/model.md |
+| `make plots LABEL="..."` | the datasheet's plots from a finished `signoff run signoff/lna.toml` in build/signoff/lna, labelled with the run that made them |
 | `make probe` | the device probe (one device of each kind through DRC and extraction), outside CI |
 | `make crossings` | the shortest bench of each block at the crossings of the specification's ranges, outside CI, writing doc/crossings.md |
 | `make sweep` | the device sweep behind Q1's size, outside CI |
@@ -136,4 +143,4 @@ Alone at tt on the idle machine, the extracted netlists take 3 s for sparam and 
 
 ## Documents
 
-doc/device_sweep.md holds the device sweep, doc/layout.md the drawn blocks, doc/crossings.md the crossings run, doc/design_review.rst the review findings with the run that covers each, and doc/design_notes.md the design failures met along the way.
+doc/datasheet.md is the macro's datasheet, doc/model.md describes the model and its check, doc/device_sweep.md holds the device sweep, doc/layout.md the drawn blocks, doc/crossings.md the crossings run, doc/design_review.rst the review findings with the run that covers each, and doc/design_notes.md the design failures met along the way.

@@ -161,3 +161,47 @@ Over the 20 mismatch samples at tt (sparam bench, schematic) the single three-em
 ## Extracted benches run slower
 
 signoff simulates an extracted MOS finger by finger, so the drawn core and the two shifters bring about 150 MOS devices into a bench where the schematic had about 30. Alone at tt the wakeup bench went from 119 s on the schematic to 313 s on the extracted netlists, the twotone bench from 93 to 270 s and the supply bench from 252 to 370 s. The wakeup bench's fixed 2 ps step limit spent much of the run on the power-down stretches with the tone gated off, so its limit is now 20 ps (the truncation error control keeps the step under 5 ps while the carrier runs), and the tone and the record now start 1 ns before EN and end 31.3 ns after it. That brought it to 223 s against 87 s on the schematic with every figure unchanged within 0.002 dB and 0.002 ns. The rest of the difference is the per-step cost of the extra devices, and the whole CI run stays under 30 minutes. A 0.5 ps step in the twotone bench left a numerical floor over the IM3 lines, so it stays at 0.25 ps.
+
+## READY unknown until the first wake-up
+
+The sequencer's flops clear on a falling edge of clear_n. With EN and RST_N low from time zero there is no such edge in simulation, so READY stayed X until the first wake-up, while a silicon flop with its clear held low is cleared and bypass stays low anyway. The logic benches therefore start every input at X and drive it known after 1 ns, and the reset test runs the order X, Z, then known.
+
+## READY window too wide in the first logic bench
+
+The first self-checking bench accepted READY anywhere from N - 1 to N clock periods after EN. A caught racing edge is an extra edge off the CLK grid, so READY can come as early as N - 2 periods plus 2 ns, and the window both passed wrong counts and failed right ones. The bench now checks the exact edge, the Nth rising CLK edge after the release, or one edge earlier when the racing edge was caught.
+
+## Icarus pads the strings of a conditional
+
+A conditional between two strings of different lengths is padded with spaces in Icarus, so one failure message came out garbled. The bench uses separate statements there.
+
+## Clock gate left off the supply grid
+
+dont_touch on clock_gate made the power grid's global connect skip its VDD and VSS pins (ODB-0383). The mark is lifted before the grid is built and set again after it, and the flow's report fails on any cell with an unconnected supply pin, which was checked on a design saved before the grid step.
+
+## Core too small for the power grid
+
+At 20% utilization the sequencer's core was 49 um wide, too narrow for the stock grid's TopMetal straps (PDN-0185). The die is now a fixed 100 x 100 um with a 65 um core.
+
+## SDC endpoints the timer rejected
+
+OpenSTA rejects the gate's enable pin as the end of a false path, because a gating check ends at the cell, so the path goes to the cell. all_registers has no -clear_pins option, and -async_pins selects the clears.
+
+## Routed netlist to SPICE
+
+The flow's netlist lists ports alphabetically, Yosys names such as `_00_` turned into the node 00, which reads like ground, and the clock tree's dummy-load inverter has an unconnected output. The converter now takes the port order from the command line, never starts a node name with a digit, and lets an output found in the Liberty file float. The flow's Verilog also drops every cell without signal pins, so only fillers are placed and the flow script compares the SPICE netlist's cell count with the routed design's.
+
+## Output buffers doubled in the supply bench
+
+The routed sequencer buffers its own outputs, so the supply bench's three output buffers would have put two kit buffers in series on on, bypass and READY. They were removed from the bench.
+
+## Model far from the transistors
+
+The model as first built, with Q2's base and Riso's far end on ideal ground, read the in-band S21 2.24 dB away from the amplifier at tt, with its peak near 27.5 GHz. Ccas and Cref as kit devices at their drawn sizes brought it to 1.81 dB. The rest is the drawn core's wiring capacitance, which the model leaves out by definition, since LG and LD were tuned with it in place: with the extracted capacitance at the model's nodes added, the same blocks agree within 0.36 dB. The row stays with the first model and is listed as missed (doc/model.md).
+
+## A 4 um Cex failed no row
+
+The planted Cex fault first drew Cex at 4 um on a side (24 fF), which moved S11 too little to fail any row at any corner, so the fault draws 8 um (about 100 fF). Swapping Cex and Cout in the size table disconnected Cout from coll and the operating point failed, which is a crash and not a catch, so that slip was not used.
+
+## ngspice control loops in the model's decks
+
+In a control loop, `foreach temp` breaks `option temp`, and `$var.txt` reads `.txt` as part of the variable's name. The decks loop over `celsius` and write `{$celsius}`. `.sp` needs at least two ports, so each resistor is a two-port with its far end grounded. Linear interpolation at 40 points a period read the tone 0.2% low, so the power sweep's measure uses a cubic spline.

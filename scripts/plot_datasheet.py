@@ -16,6 +16,7 @@ from measure.sparam import BAND, load
 from measure.wakeup import envelope
 
 CORNERS = ("tt", "slow_hot", "fast_cold")
+PROCESS = {"tt": "typical, 1.500 V", "slow_hot": "slow, 1.425 V", "fast_cold": "fast, 1.575 V"}
 SIZE = (6.4, 3.2)
 DPI = 100
 
@@ -84,7 +85,7 @@ def noise(run, output, label):
         frequency.plot(table["frequency_ghz"], table["nfmin_db"], color=line.get_color(), linestyle="--")
         table = read_model(run, corner, "model_nf_temperature.csv")
         temperature.plot(table["temp_c"], table["nf_db"], marker="o", color=line.get_color(),
-                         label=f"{corner} process")
+                         label=PROCESS[corner])
     frequency.axvspan(BAND[0] / 1e9, BAND[1] / 1e9, color="0.92")
     frequency.set_xlabel("frequency (GHz)")
     frequency.set_ylabel("dB")

@@ -43,61 +43,70 @@ Q1's eight devices and QR form one row with QR at the centre and a shorted dummy
 
 ## Results
 
-All figures below come from CI's run of `.ci/run` on a clean clone of commit 44bed3c (`signoff run` on signoff/lna_core.toml, signoff/lna_shifter.toml and signoff/lna.toml). Every bench simulates the extracted netlists of lna_core and lna_shifter. The kit's standard cells around them (tie cells, buffers, the synthesised sequencer in the supply bench) stay SPICE netlists, and the wakeup bench runs the sequencer in Icarus. signoff's own table says "met on the schematic" for signoff/lna.toml, since a configuration of kind models runs no LVS. The extracted netlists it simulates are the ones that signoff/lna_core.toml and signoff/lna_shifter.toml sign off with DRC and LVS. The table holds the worst figure over the five corners of the locked limits and over the 20 fixed-seed mismatch samples where a row asks for them.
+All figures below come from CI's run of `.ci/run` on a clean clone of commit a094ea6 (`signoff run` on signoff/lna_core.toml, signoff/lna_shifter.toml and signoff/lna.toml). Every bench simulates the extracted netlists of lna_core and lna_shifter. The kit's standard cells around them stay SPICE netlists: tie cells and buffers in the benches, and in the supply bench the sequencer's routed netlist from the OpenROAD flow, with each net's extracted wiring capacitance. The wakeup bench runs the sequencer in Icarus. signoff's own table says "met on the schematic" for signoff/lna.toml, since a configuration of kind models runs no LVS. The extracted netlists it simulates are the ones that signoff/lna_core.toml and signoff/lna_shifter.toml sign off with DRC and LVS. The table holds the worst figure over the five corners of the locked limits and over the 20 fixed-seed mismatch samples where a row asks for them. doc/datasheet.md gives the same run's figures for the integrator.
 
-| Row | Limit | Worst | Where | Bench |
-|---|---|---|---|---|
-| gain, \|S21\|^2 in band | >= 10 dB | 10.83 dB | slow_hot | sparam |
-| gain_mismatch, 20 samples | >= 10 dB | 13.19 dB | tt, sample 7 | sparam |
-| input_match, S11 in band | <= -10 dB | -10.51 dB | slow_hot | sparam |
-| isolation, S12 in band (stretch) | <= -35 dB | -35.58 dB | slow_hot | sparam |
-| stability, mu 1 to 60 GHz | >= 1 | 1.449 | slow_cold | sparam |
-| noise_figure at 25 GHz | <= 4.5 dB | 3.32 dB | slow_hot | noise |
-| noise_figure_typical (stretch) | <= 3.5 dB | 2.28 dB | tt | noise |
-| iip3 | >= -12 dBm | -5.42 dBm | fast_hot | twotone |
-| wakeup, settle after EN | <= 20 ns | 6.90 ns | slow_cold | wakeup |
-| function_typical, gain after wake-up | >= 10 dB | 14.49 dB | tt | wakeup |
-| function, gain after wake-up | >= 10 dB | 12.42 dB | slow_hot | wakeup |
-| off_current | <= 2 uA | 0.355 uA | fast_hot | supply |
-| power | <= 13 mW | 8.17 mW | tt | supply |
-| wakeup_missed_edge (project row) | <= 20 ns | 6.94 ns | slow_cold | supply |
-| core_gain, core alone (signoff/lna_core.toml) | >= 10 dB | 10.83 dB | slow_hot | core |
-| latchup_tie_distance, LU.b on lna_core | <= 20 um | 12.10 um | layout | rules |
-| wide_metal_spacing on lna_core | >= 0 um | 0.56 um | layout | rules |
-| shifter_function (signoff/lna_shifter.toml) | >= 90 % | 99.86 % | slow_hot | shifter |
-| model_agreement | <= 1 dB | not built | | model |
-| logic_bench, logic_reset | 0 | not built | | logic |
-| logic_routing, logic_setup, logic_hold | 0, >= 0 ns | not built | | flow |
+| Row | Limit | Worst | Where | Bench | Source |
+|---|---|---|---|---|---|
+| gain, \|S21\|^2 in band | >= 10 dB | 10.83 dB | slow_hot | sparam | extracted |
+| gain_mismatch, 20 samples | >= 10 dB | 13.19 dB | tt, sample 7 | sparam | extracted |
+| input_match, S11 in band | <= -10 dB | -10.51 dB | slow_hot | sparam | extracted |
+| isolation, S12 in band (stretch) | <= -35 dB | -35.58 dB | slow_hot | sparam | extracted |
+| stability, mu 1 to 60 GHz | >= 1 | 1.449 | slow_cold | sparam | extracted |
+| noise_figure at 25 GHz | <= 4.5 dB | 3.32 dB | slow_hot | noise | extracted |
+| noise_figure_typical (stretch) | <= 3.5 dB | 2.28 dB | tt | noise | extracted |
+| iip3 | >= -12 dBm | -5.42 dBm | fast_hot | twotone | extracted |
+| wakeup, settle after EN | <= 20 ns | 6.90 ns | slow_cold | wakeup | extracted, sequencer in Icarus |
+| function_typical, gain after wake-up | >= 10 dB | 14.49 dB | tt | wakeup | extracted, sequencer in Icarus |
+| function, gain after wake-up | >= 10 dB | 12.42 dB | slow_hot | wakeup | extracted, sequencer in Icarus |
+| off_current | <= 2 uA | 0.421 uA | fast_hot | supply | extracted, routed sequencer |
+| power | <= 13 mW | 8.19 mW | tt | supply | extracted, routed sequencer |
+| wakeup_missed_edge (project row) | <= 20 ns | 6.78 ns | slow_cold | supply | extracted, routed sequencer |
+| model_agreement | <= 1 dB | 2.76 dB, missed | slow_hot | model | model against extracted |
+| logic_bench | 0 | 0 | no corner | logic | RTL in Icarus |
+| logic_reset | 0 | 0 | no corner | logic | RTL in Icarus |
+| logic_routing | 0 | 0 | no corner | flow | routed |
+| logic_setup, 5% derate | >= 0 ns | 2.21 ns | slow_1p08V_125C | flow | routed |
+| logic_hold, 5% derate | >= 0 ns | 0.124 ns | fast_1p32V_m40C | flow | routed |
+| core_gain, core alone (signoff/lna_core.toml) | >= 10 dB | 10.83 dB | slow_hot | core | extracted |
+| latchup_tie_distance, LU.b on lna_core | <= 20 um | 12.10 um | layout | rules | layout |
+| wide_metal_spacing on lna_core | >= 0 um | 0.56 um | layout | rules | layout |
+| shifter_function (signoff/lna_shifter.toml) | >= 90 % | 99.86 % | slow_hot | shifter | extracted |
+
+signoff/lna.toml ends SIGNOFF OPEN, with 17 of its 18 rows met and model_agreement on the pending list. signoff/lna_core.toml and signoff/lna_shifter.toml end SIGNOFF PASS. All four planted faults are caught: riso_via_missing (a Via1 left out of the drawn core, by LVS), routes_counted_twice (the coils left at their tuned totals while the routes are modelled, by the gain row, 8.77 dB at slow_hot), cex_four_times (Cex drawn four times its side, by the input_match row, -8.47 dB at slow_hot, and it moves the model's S21 and NF) and count_compared_late (READY one gated edge late, by logic_bench, 902 mismatches).
 
 Per corner, from the same run:
 
-| Corner | S21 min | S21 at 25 GHz | S11 max | S22 max | NF | IIP3 | settle | settle, missed edge | gain after wake-up | off current | power |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 13.52 dB | 14.54 dB | -11.78 dB | -8.23 dB | 2.28 dB | -3.00 dBm | 4.88 ns | 4.96 ns | 14.49 dB | 0.008 uA | 8.17 mW |
-| slow_cold | 12.39 dB | 13.99 dB | -11.70 dB | -7.86 dB | 2.24 dB | -0.83 dBm | 6.90 ns | 6.94 ns | 13.87 dB | 0.001 uA | 7.70 mW |
-| slow_hot | 10.83 dB | 12.56 dB | -10.51 dB | -7.49 dB | 3.32 dB | -2.56 dBm | 5.82 ns | 6.04 ns | 12.42 dB | 0.007 uA | 7.63 mW |
-| fast_cold | 12.92 dB | 15.12 dB | -10.61 dB | -6.29 dB | 1.60 dB | -2.79 dBm | 3.95 ns | 3.94 ns | 15.20 dB | 0.019 uA | 8.59 mW |
-| fast_hot | 12.08 dB | 14.22 dB | -11.63 dB | -6.50 dB | 2.40 dB | -5.42 dBm | 3.36 ns | 3.33 ns | 14.28 dB | 0.355 uA | 8.66 mW |
+| Corner | S21 min | S21 at 25 GHz | S11 max | S22 max | NF | NF, model | IIP3 | P1dB, model | settle | settle, missed edge | gain after wake-up | off current | power | power, CLK stopped | model S21 error |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 13.52 dB | 14.54 dB | -11.78 dB | -8.23 dB | 2.28 dB | 2.28 dB | -3.00 dBm | -15.27 dBm | 4.88 ns | 4.86 ns | 14.49 dB | 0.009 uA | 8.19 mW | 8.12 mW | 1.81 dB |
+| slow_cold | 12.39 dB | 13.99 dB | -11.70 dB | -7.86 dB | 2.24 dB | 2.24 dB | -0.83 dBm | -13.57 dBm | 6.90 ns | 6.78 ns | 13.87 dB | 0.001 uA | 7.72 mW | 7.66 mW | 2.61 dB |
+| slow_hot | 10.83 dB | 12.56 dB | -10.51 dB | -7.49 dB | 3.32 dB | 3.32 dB | -2.56 dBm | -13.44 dBm | 5.82 ns | 5.90 ns | 12.42 dB | 0.008 uA | 7.65 mW | 7.60 mW | 2.76 dB |
+| fast_cold | 12.92 dB | 15.12 dB | -10.61 dB | -6.29 dB | 1.60 dB | 1.60 dB | -2.79 dBm | -15.79 dBm | 3.95 ns | 3.87 ns | 15.20 dB | 0.022 uA | 8.62 mW | 8.53 mW | 2.28 dB |
+| fast_hot | 12.08 dB | 14.22 dB | -11.63 dB | -6.50 dB | 2.40 dB | 2.40 dB | -5.42 dBm | -16.07 dBm | 3.36 ns | 3.26 ns | 14.28 dB | 0.421 uA | 8.69 mW | 8.60 mW | 2.32 dB |
 
-| Corner | mirror error Ic1 / (8 IREF) | VCE1 | IM3 slope | release step at Q1's base | READY after EN (wakeup, supply) | shifter power-up edge |
+| Corner | mirror error Ic1 / (8 IREF) | VCE1 | IM3 slope | release step at Q1's base | READY after EN (wakeup, supply) | model S21 error with wiring |
 |---|---|---|---|---|---|---|
-| tt | -2.01% | 0.590 V | 3.03 | 0.89 mV | 10.08 ns, 12.30 ns | 0.44 ns |
-| slow_cold | -1.73% | 0.468 V | 3.06 | 0.48 mV | 10.10 ns, 12.55 ns | 0.76 ns |
-| slow_hot | -2.60% | 0.550 V | 3.04 | 1.47 mV | 10.10 ns, 12.53 ns | 0.86 ns |
-| fast_cold | -2.89% | 0.635 V | 3.02 | 0.71 mV | 10.06 ns, 12.17 ns | 0.26 ns |
-| fast_hot | -1.99% | 0.724 V | 3.04 | 0.68 mV | 10.06 ns, 12.18 ns | 0.31 ns |
+| tt | -2.01% | 0.590 V | 3.03 | 0.89 mV | 10.08 ns, 12.42 ns | 0.36 dB |
+| slow_cold | -1.73% | 0.468 V | 3.06 | 0.48 mV | 10.10 ns, 12.74 ns | 0.38 dB |
+| slow_hot | -2.60% | 0.550 V | 3.04 | 1.47 mV | 10.10 ns, 12.73 ns | 0.41 dB |
+| fast_cold | -2.89% | 0.635 V | 3.02 | 0.72 mV | 10.06 ns, 12.25 ns | 0.36 dB |
+| fast_hot | -1.99% | 0.724 V | 3.04 | 0.68 mV | 10.06 ns, 12.27 ns | 0.35 dB |
 
 ![S-parameters at three corners](doc/datasheet_sparam.png)
 
 The plot is drawn by `make plots` from the sparam runs at tt, slow_hot and fast_cold of CI's run on the extracted core.
 
+The model (doc/model.md) rebuilds the amplifier from separately simulated blocks: Q1 and Q2 as three-ports under ideal bias at their nominal currents, the kit capacitors and resistors at their drawn sizes read from the extraction, and the coils and route models by their equations. It leaves out the drawn wiring, the switches and the rest of the bias network, so its row bounds what they cost, and that is 1.81 to 2.76 dB, over the 1 dB limit. The wiring is most of it: with the extracted capacitance at the model's nodes added, the same blocks agree within 0.35 to 0.41 dB. LG and LD were tuned on the extracted core with that wiring in place, so the model without it peaks about 2 GHz high. The row is listed in signoff/pending with its three attempts. The model's NF, from the amplifier's .sp noise parameters referred to 290 K, agrees with the noise bench's .noise to the printed digit at every corner. `make model-check` found the P1dB scaling law within 0.9 dB at both band edges and the IIP3 law 1.9 dB off at 23.5 GHz, which is listed too.
+
+The sequencer's self-checking testbench runs every COUNT, EN at many phases against CLK (within 50 ps of either edge too), EN falling mid-count and before READY, RST_N low mid-count, glitches, and a stopped clock, against a reference model in Icarus, and the reset test drives every input through X and Z first. The OpenROAD flow routes it on a 100 x 100 um die with 46 cells besides fillers, the clock gate as CLK's only load (`clk_loads = 1`), and EN and RST_N constrained as asynchronous in flow/lna_sequencer.sdc. On the routed netlist the supply bench's missed-edge wake-up still misses the first gated edge at every corner (READY 12.25 to 12.74 ns after EN, and the bench fails at 11 ns or less), and stopping CLK after READY saves 0.06 to 0.09 mW.
+
 Over the 20 mismatch samples at tt the mirror error spreads from -12.5% to +20.3% (sigma 8.0%), S22 from -9.2 to -7.5 dB, and the in-band gain stays between 13.19 and 13.92 dB. The spread comes from HBT mismatch between the single replica and Q1. A two-device replica would remove about 15% of it for 0.9 mW more and leaves the worst sample's gain where it is, so the replica stays single (doc/design_notes.md). The mirror error reads about 2% low at every corner because QR's own 0.92 ohm emitter route is not in any simulation (extraction is capacitance only), while the drawn ballast allows for it (doc/layout.md).
 
 The output match misses its -10 dB design target: S22 is -8.2 dB at tt, because on the extracted core a full match leaves no room for the gain row at slow_hot (10.83 dB). S11 keeps 0.5 dB of margin at slow_hot, since the drawn base wiring pulls the input's real part to about 29 ohm. The other typical targets are 15 dB at 25 GHz (14.54 dB, missed), 13.5 dB at both band edges (13.52 dB), S11 under -12 dB (-11.78 dB, missed), NF under 3 dB (2.28 dB) and IIP3 above -9 dBm (-3.00 dBm). The release step stays under 2 mV at every corner. The off current is printed as it is (`as_printed`), since a true figure of a few nA looks to signoff like a missing unit prefix.
 
-The crossings of the specification's ranges (slow and cold at both supply ends, fast and hot at the low supply, and passives against transistors) were run once outside CI on the extracted netlists, and every row of the core's and the shifter's shortest benches holds there (doc/crossings.md).
+The crossings of the specification's ranges (slow and cold at both supply ends, fast and hot at the low supply, and passives against transistors) were run once outside CI on the extracted netlists, the sequencer in the supply bench on its routed netlist, and every row holds there (doc/crossings.md).
 
-What is not built yet is listed in signoff/pending, which CI prints: the scikit-rf model, the sequencer's own bench, reset test and OpenROAD flow, the planted faults that go with those parts, the supply bench on the routed sequencer, the sequencer's crossings, the output match target and the datasheet.
+What is still open is listed in signoff/pending, which CI prints: model_agreement, the model's IIP3 scaling law at 23.5 GHz, and the output match target.
 
 ## Blocks
 
@@ -137,9 +146,9 @@ The project needs the `signoff` command, ngspice 45 with d_cosim, Icarus Verilog
 
 ## Run time
 
-Wall time of one bench at one corner in CI's run above, one ngspice thread each, with signoff running the five corners of every bench side by side on the 8-core machine: sparam and noise 1 to 2 s (the 20 mismatch samples of sparam add a few seconds at tt), twotone 287 to 301 s, wakeup 248 to 281 s and supply 404 to 454 s. The spec check of signoff/lna.toml took 746 s, the core's and the shifter's configurations about 20 s each, and the whole `.ci/run`, with the package installs, the tests, the sequencer build and the layouts, 801 s.
+Wall time of one bench at one corner in CI's run above, one ngspice thread each, with signoff running the five corners of every bench side by side on the 8-core machine: sparam and noise 1 to 3 s (the 20 mismatch samples of sparam add a few seconds at tt), model 44 to 71 s, twotone 321 to 342 s, wakeup 289 to 325 s and supply 500 to 536 s. The logic bench takes under a second and the flow bench 58 s (the OpenROAD flow itself 57 s, with two threads). The spec check of signoff/lna.toml took 876 s and its three faults 11 s, the core's and the shifter's configurations about 20 s each, and the whole `.ci/run`, with the package installs, the tests, the sequencer build, the flow run of `make flow` (60 s) and the layouts, 1009 s.
 
-Alone at tt on the idle machine, the extracted netlists take 3 s for sparam and noise (1 s on the schematic), 270 s for twotone (93 s), 223 s for wakeup (87 s) and 370 s for supply (252 s). signoff simulates each extracted MOS finger by finger, about 150 devices where the schematic has about 30, so the transients cost more per step. The wakeup bench's step limit and carrier window were cut first (from 313 s), and its remaining excess over twice the schematic time is that per-step cost (doc/design_notes.md).
+Alone at tt on the idle machine, the extracted netlists take 3 s for sparam and noise (1 s on the schematic), 70 s for the model (signoff sim, extraction included), 270 s for twotone (93 s) and 223 s for wakeup (87 s). signoff simulates each extracted MOS finger by finger, about 150 devices where the schematic has about 30, so the transients cost more per step. The wakeup bench's step limit and carrier window were cut first (from 313 s), and its remaining excess over twice the schematic time is that per-step cost (doc/design_notes.md). The supply bench took 370 s alone (252 s on the schematic) with the synthesised sequencer. With the routed one, which adds the clock tree and the port buffers, it took 450 to 510 s on a machine shared with other runs and has not been timed alone.
 
 ## Documents
 

@@ -17,7 +17,7 @@ The macro contains the drawn amplifier core (lna_core, 201 x 80 um), two drawn 1
 | EN | input | VDDD | enable, asynchronous, high powers the amplifier up |
 | RST_N | input | VDDD | asynchronous reset, active low, powers the amplifier down like EN |
 | COUNT[3:0] | input | VDDD | bypass release count in clock edges, values below 3 act as 3 (tie to 3) |
-| READY | output | VDDD | high once the bypass is released and the gain is within about 1 dB of final |
+| READY | output | VDDD | high once the bypass is released and the amplifier is in its final state |
 | VDDA | supply | | amplifier supply, 1.5 V |
 | VDDD | supply | | logic supply, 1.2 V |
 | VSS | ground | | common ground of both domains |
@@ -33,13 +33,77 @@ The macro contains the drawn amplifier core (lna_core, 201 x 80 um), two drawn 1
 | CLK frequency | | 250 | | MHz |
 | Source and load impedance | | 50 | | ohm |
 
-RESULTS
+## Electrical characteristics
+
+Every figure below comes from CI's run of `.ci/run` on a clean clone of commit a094ea6 (`signoff run signoff/lna.toml`), and the last column says where it comes from. "Extracted" figures simulate the extracted netlists of lna_core and lna_shifter (capacitance only, with the inductance of the core's RF routes estimated and modelled beside the coils), "model" figures come from the scikit-rf model bench (doc/model.md), "routed" means the sequencer's routed netlist as kit cells at transistor level, and "RTL" the sequencer in Icarus. The worst case is taken over the five corners below and, for the gain, over 20 fixed-seed mismatch samples at tt.
+
+| Parameter | Specification | Typical (tt) | Worst | Worst at | Source |
+|---|---|---|---|---|---|
+| Transducer gain \|S21\|^2, 23.5 to 26.5 GHz | >= 10 dB | 13.52 dB | 10.83 dB | slow_hot | extracted, sparam bench |
+| Gain over 20 mismatch samples | >= 10 dB | | 13.19 dB | tt, sample 7 | extracted, sparam bench |
+| Input match S11, in band | <= -10 dB | -11.78 dB | -10.51 dB | slow_hot | extracted, sparam bench |
+| Output match S22, in band | design target -10 dB at tt | -8.23 dB | -6.29 dB | fast_cold | extracted, sparam bench |
+| Isolation S12, in band | <= -35 dB (goal) | -36.27 dB | -35.58 dB | slow_hot | extracted, sparam bench |
+| Stability, lowest mu from 1 to 60 GHz | >= 1 | 1.495 | 1.449 | slow_cold | extracted, sparam bench |
+| Noise figure at 25 GHz, 290 K | <= 4.5 dB, goal 3.5 dB at tt | 2.28 dB | 3.32 dB | slow_hot | extracted, noise bench (.noise) |
+| Input IP3, 25.0 and 25.4 GHz | >= -12 dBm | -3.00 dBm | -5.42 dBm | fast_hot | extracted, twotone bench |
+| Input P1dB at 25 GHz | | -15.27 dBm | -16.07 dBm | fast_hot | model (transient sweep of the extracted amplifier) |
+| Wake-up, gain within 1 dB of final after EN | <= 20 ns | 4.88 ns | 6.90 ns | slow_cold | extracted, wakeup bench |
+| Wake-up with the first gated edge missed | <= 20 ns | 4.86 ns | 6.78 ns | slow_cold | extracted and routed, supply bench |
+| Supply current with EN low | <= 2 uA | 0.009 uA | 0.421 uA | fast_hot | extracted and routed, supply bench |
+| Power while on, IREF included, CLK running | <= 13 mW at tt | 8.19 mW | 8.69 mW | fast_hot | extracted and routed, supply bench |
+| Power while on, CLK stopped after READY | | 8.12 mW | 8.60 mW | fast_hot | extracted and routed, supply bench |
+| Model's in-band \|S21\| against the transistors | <= 1 dB | 1.81 dB | 2.76 dB | slow_hot | model, missed (below) |
+| Sequencer testbench mismatches | 0 | 0 | | | RTL, logic bench |
+| Unknown outputs after reset | 0 | 0 | | | RTL, logic bench |
+| Routing violations, sequencer | 0 | 0 | | | routed, flow bench |
+| Setup slack, 5% derate | >= 0 ns | | 2.21 ns | slow_1p08V_125C | routed, flow bench |
+| Hold slack, 5% derate | >= 0 ns | | 0.124 ns | fast_1p32V_m40C | routed, flow bench |
+
+Two figures miss. The output match reaches -8.23 dB at tt against its -10 dB design target, since a full match on the extracted core leaves no room for the gain at slow_hot. The model's S21 differs from the transistors by 1.81 to 2.76 dB, because the model leaves the drawn core's wiring capacitance out and the coils were tuned with it in place. With that capacitance added the same blocks agree within 0.41 dB at every corner (doc/model.md). Both are listed in signoff/pending.
+
+### Per corner
+
+| Corner | MOS | res, cap, hbt | VDDA | VDDD | Temperature |
+|---|---|---|---|---|---|
+| tt | tt | typical | 1.500 V | 1.20 V | 27 C |
+| slow_cold | ss | wcs | 1.425 V | 1.08 V | -20 C |
+| slow_hot | ss | wcs | 1.425 V | 1.08 V | 85 C |
+| fast_cold | ff | bcs | 1.575 V | 1.32 V | -20 C |
+| fast_hot | ff | bcs | 1.575 V | 1.32 V | 85 C |
+
+| Corner | S21 min | S21 at 25 GHz | S11 max | S22 max | NF, noise bench | NF, model | IIP3 | P1dB, model | Settle | Settle, missed edge | Off current | Power | Power, CLK stopped |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 13.52 dB | 14.54 dB | -11.78 dB | -8.23 dB | 2.28 dB | 2.28 dB | -3.00 dBm | -15.27 dBm | 4.88 ns | 4.86 ns | 0.009 uA | 8.19 mW | 8.12 mW |
+| slow_cold | 12.39 dB | 13.99 dB | -11.70 dB | -7.86 dB | 2.24 dB | 2.24 dB | -0.83 dBm | -13.57 dBm | 6.90 ns | 6.78 ns | 0.001 uA | 7.72 mW | 7.66 mW |
+| slow_hot | 10.83 dB | 12.56 dB | -10.51 dB | -7.49 dB | 3.32 dB | 3.32 dB | -2.56 dBm | -13.44 dBm | 5.82 ns | 5.90 ns | 0.008 uA | 7.65 mW | 7.60 mW |
+| fast_cold | 12.92 dB | 15.12 dB | -10.61 dB | -6.29 dB | 1.60 dB | 1.60 dB | -2.79 dBm | -15.79 dBm | 3.95 ns | 3.87 ns | 0.022 uA | 8.62 mW | 8.53 mW |
+| fast_hot | 12.08 dB | 14.22 dB | -11.63 dB | -6.50 dB | 2.40 dB | 2.40 dB | -5.42 dBm | -16.07 dBm | 3.36 ns | 3.26 ns | 0.421 uA | 8.69 mW | 8.60 mW |
+
+The model's NF comes from the amplifier's two-port noise parameters (.sp), referred to 290 K, and agrees with the noise bench's .noise figure to the printed digit at every corner. Over temperature at the typical process and supply, the model gives 1.88 dB at -20 C, 2.28 dB at 27 C and 2.80 dB at 85 C. Over the 20 mismatch samples the mirror's error Ic1 / (8 IREF) spreads from -12.5% to +20.3% (sigma 8.0%), and S22 from -9.18 to -7.53 dB.
+
+![S-parameters at three corners](datasheet_sparam.png)
+
+![Noise figure over frequency and temperature](datasheet_noise.png)
+
+![Compression at 25 GHz, P1dB and IIP3 over frequency](datasheet_compression.png)
+
+The P1dB over frequency is the 25 GHz sweep scaled by the transfer from the source to Q2's collector, where compression starts, and the IIP3 over frequency is the base-emitter junction's closed form scaled by the transfer to Q1's base-emitter voltage. At tt the P1dB law holds within 0.9 dB at both band edges against power sweeps there, while the IIP3 law reads 1.9 dB low at 23.5 GHz against a two-tone (`make model-check`, doc/model.md), so the IIP3 curve is a pessimistic shape. The iip3 row comes from the twotone bench at 25 GHz.
 
 ## Wake-up sequence
 
-EN rising powers the amplifier up at once. The shifters pull pd low, which turns on the cascode's header and closes IREF's series switch, and the bypass gates short Riso and Rrep so that IREF charges Cref and Q1's base within a few nanoseconds. The sequencer synchronises EN in two flip-flops on the gated clock and counts COUNT edges from the first edge that samples EN high. On clock edge max(COUNT, 3) it releases the bypass and raises READY. Since EN is asynchronous, the release comes 6 to 12 ns after EN depending on EN's phase against CLK and on whether the first, possibly short, gated edge is caught.
+EN rising powers the amplifier up at once. The shifters pull pd low, which turns on the cascode's header and closes IREF's series switch, and the bypass gates short Riso and Rrep so that IREF charges Cref and Q1's base within a few nanoseconds. The sequencer synchronises EN in two flip-flops on the gated clock and counts COUNT edges from the first edge that samples EN high. On clock edge max(COUNT, 3) it releases the bypass and raises READY. Since EN is asynchronous, the release comes 6.4 to 12.7 ns after EN depending on EN's phase against CLK and on whether the first, possibly short, gated edge is caught.
 
-WAKEUP
+| Time after EN rises | Event |
+|---|---|
+| 0 to 0.5 ns | shifters switch, header and IREF switch on, bypass gates closed |
+| 0 to about 5 ns | IREF charges Cref and Q1's base through the bypass |
+| 3.3 to 6.9 ns | gain within 1 dB of its final value, over the corners |
+| 6.4 to 12.7 ns | bypass released and READY raised on clock edge max(COUNT, 3) |
+
+With COUNT = 3, READY rises 6.4 ns after EN when EN comes while CLK is high (the gated clock passes an edge at once), 10.1 ns when EN comes just after CLK falls, and 12.2 to 12.7 ns when EN comes 0.1 ns after a CLK edge, so that the first gated edge falls in the flip-flops' recovery window and is missed. The release itself disturbs the gain little, since it steps Q1's base by at most 1.47 mV once the base has settled (wakeup bench, later release).
+
+![Wake-up envelope at tt](datasheet_wakeup.png)
 
 EN falling, or RST_N low, powers the amplifier down at once and clears the sequencer. A new wake-up then counts from the start.
 
@@ -49,8 +113,10 @@ IREF must be a current sourced into the pin from VDDA (0.6 mA, for example from 
 
 COUNT should be tied to 3, the value every figure in this datasheet was simulated with. A larger count holds the bypass longer and delays READY by 4 ns a count.
 
-CLK may stop once READY is high, since the sequencer then holds its state until EN falls. We recommend stopping it. The gated clock runs at 250 MHz for as long as EN is high, and its 100th harmonic lies at 25.0 GHz in the band. CLK's only load inside the macro is the clock gate, so a stopped or running CLK costs nothing while EN is low.
+CLK may stop once READY is high, since the sequencer then holds its state until EN falls. We recommend stopping it. The gated clock runs at 250 MHz for as long as EN is high, and its 100th harmonic lies at 25.0 GHz in the band. CLK's only load inside the macro is the clock gate, and the off current above is taken with CLK running.
 
 The RF ports face the inductors at the core's edge on TopMetal2. LG, LS and LD must be drawn with the values of circuits/lna.spice, which already allow for the estimated inductance of the routes inside the core.
 
-PLOTS
+## Sources
+
+The plots are drawn by `make plots` (scripts/plot_datasheet.py) from the output folder of CI's run named on each plot. The layout plot is drawn by layout/plot.py from the GDS that `make layout` writes. The sequencer is routed by `make flow` on a 100 x 100 um die with 46 cells besides fillers, and CLK's only load there is the clock gate.

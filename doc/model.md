@@ -33,7 +33,7 @@ The blocks are joined by node name in an skrf Circuit with 50 ohm ports at rfin 
 - The rest of the bias network: the cascode divider and its header, the replica QR with Rrep, Rcoll and its ballast, and the reference.
 - The mirror error. Q1 and Q2 run at the nominal 4.8 mA, where the amplifier runs at 4.62 to 4.69 mA.
 
-The row therefore bounds what these cost, and it is missed: 1.81 dB at tt. The bench also builds a second model with the extracted wiring capacitance that touches the model's nodes (`s21_error_wired_db`, other nets taken as ground), which agrees within 0.36 dB at tt. So most of the difference is the wiring. LG and LD were tuned on the extracted core with that wiring in place (doc/design_notes.md), so the model without it peaks at 27.2 GHz where the amplifier peaks at 24.9 GHz. It reads 1.81 dB low at 23.5 GHz and 1.60 dB high at 26.5 GHz (tt). The second model is printed to show this and judges nothing.
+The row therefore bounds what these cost, and it is missed: 1.81 dB at tt and 2.76 dB at slow_hot, its worst corner. The bench also builds a second model with the extracted wiring capacitance that touches the model's nodes (`s21_error_wired_db`, other nets taken as ground), which agrees within 0.36 dB at tt. So most of the difference is the wiring. LG and LD were tuned on the extracted core with that wiring in place (doc/design_notes.md), so the model without it peaks at 27.2 GHz where the amplifier peaks at 24.9 GHz. It reads 1.81 dB low at 23.5 GHz and 1.60 dB high at 26.5 GHz (tt). The second model is printed to show this and judges nothing.
 
 ## Noise
 
@@ -54,15 +54,17 @@ The IIP3 anchor is closed-form, because the twotone bench takes about 270 s on t
 
 ## Results
 
-Each figure comes from `signoff sim signoff/lna.toml model --corner CORNER --samples 0` on the extracted netlists, one corner at a time on a machine shared with other runs. The twotone and noise columns are CI's run in README.md.
+Each figure comes from CI's run of `.ci/run` on a clean clone of commit a094ea6 (`signoff run signoff/lna.toml`, model bench, extracted netlists). The twotone and noise columns are the same run's benches.
 
-| Corner | s21_error_db | S21 at 25 GHz, model / amplifier | NF at 25 GHz, model / noise bench | P1dB at 25 GHz | IIP3 closed form / twotone bench | Time |
-|---|---|---|---|---|---|---|
-| tt | 0.361 dB | 14.84 / 14.54 dB | 2.28 / 2.28 dB | -15.27 dBm | -3.82 / -3.00 dBm | 50 s |
-| slow_cold | 0.378 dB | 14.29 / 13.99 dB | 2.24 / 2.24 dB | -13.57 dBm | -4.31 / -0.83 dBm | 52 s |
-| slow_hot | 0.405 dB | 12.90 / 12.56 dB | 3.32 / 3.32 dB | -13.44 dBm | -2.31 / -2.56 dBm | 46 s |
-| fast_cold | 0.356 dB | 15.42 / 15.12 dB | 1.60 / 1.60 dB | -15.79 dBm | -5.29 / -2.79 dBm | 70 s |
-| fast_hot | 0.349 dB | 14.51 / 14.22 dB | 2.40 / 2.40 dB | -16.07 dBm | -3.60 / -5.42 dBm | 67 s |
+| Corner | s21_error_db | s21_error_wired_db | S21 at 25 GHz, model / with wiring / amplifier | NF at 25 GHz, model / noise bench | P1dB at 25 GHz | IIP3 closed form / twotone bench | Time |
+|---|---|---|---|---|---|---|---|
+| tt | 1.81 dB | 0.36 dB | 13.74 / 14.84 / 14.54 dB | 2.28 / 2.28 dB | -15.27 dBm | -3.82 / -3.00 dBm | 50 s |
+| slow_cold | 2.61 dB | 0.38 dB | 14.64 / 14.29 / 13.99 dB | 2.24 / 2.24 dB | -13.57 dBm | -4.31 / -0.83 dBm | 44 s |
+| slow_hot | 2.76 dB | 0.41 dB | 13.45 / 12.90 / 12.56 dB | 3.32 / 3.32 dB | -13.44 dBm | -2.31 / -2.56 dBm | 50 s |
+| fast_cold | 2.28 dB | 0.36 dB | 12.95 / 15.42 / 15.12 dB | 1.60 / 1.60 dB | -15.79 dBm | -5.29 / -2.79 dBm | 64 s |
+| fast_hot | 2.32 dB | 0.35 dB | 12.06 / 14.51 / 14.22 dB | 2.40 / 2.40 dB | -16.07 dBm | -3.60 / -5.42 dBm | 71 s |
+
+The times are wall time in CI, where the five corners run beside the other benches on 8 cores.
 
 The NF over temperature at the tt process is 1.88 dB at -20 C, 2.28 dB at 27 C and 2.80 dB at 85 C.
 
@@ -92,16 +94,17 @@ The wiring alone, without attempt 1, gives 1.00 dB. Attempt 2 meets the limit, b
 
 ## Planted fault
 
-tests/faults/cex_four_times.patch draws Cex 8 um on a side instead of 2 um in layout/lna_core.py, four times its size, which makes it about 100 fF where 6 fF was designed. The model reads the drawn size from the extraction and follows the slip, and the amplifier fails the input match row. At slow_hot it gave these figures on a copy of the tree with the patch applied and the GDS rebuilt. The clean sparam figures are CI's run in README.md.
+tests/faults/cex_four_times.patch draws Cex 8 um on a side instead of 2 um in layout/lna_core.py, four times its size, which makes it about 100 fF where 6 fF was designed. The model reads the drawn size from the extraction and follows the slip, and the amplifier fails the input match row, which CI's fault run shows (caught by input_match, -8.47 dB at slow_hot). The model figures below come from `signoff sim signoff/lna.toml model --corner slow_hot` on a copy of commit a094ea6 with the patch applied and the GDS rebuilt, and the clean ones from CI's run of a094ea6. The sparam figures with the fault come from the same kind of copy.
 
 | Figure | Clean | With the fault |
 |---|---|---|
 | sparam.s11_max_db | -10.51 dB | -8.47 dB |
 | sparam.s21_min_db | 10.83 dB | 9.33 dB |
-| model.s21_model_25ghz_db | 12.90 dB | 11.39 dB |
-| model.s11_model_max_db | -11.82 dB | -9.08 dB |
+| model.s21_model_25ghz_db | 13.45 dB | 11.63 dB |
+| model.s11_model_max_db | -14.93 dB | -9.48 dB |
 | model.nf_25ghz_db | 3.32 dB | 4.88 dB |
-| model.s21_error_db | 0.41 dB | 0.37 dB |
+| model.s21_error_db | 2.76 dB | 2.45 dB |
+| model.s21_error_wired_db | 0.41 dB | 0.37 dB |
 
 ## Model check
 

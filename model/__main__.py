@@ -5,7 +5,7 @@ import os
 
 import numpy as np
 
-from measure.common import MeasureError, dbm, report
+from measure.common import MeasureError, dbm, read_table, report
 from model import linearity, network, spice
 from model.netlist import Core, Offcore, reference_current
 from model.noise import NoiseParameters
@@ -62,7 +62,7 @@ def simulate_amplifier(corner):
     noise = {}
     for temp in NOISE_TEMPS:
         path = os.path.join(corner.folder, f"noise_{temp}.txt")
-        table = spice.read_columns(path, ["frequency", "nf", "nfmin", "rn", "gopt_re", "gopt_im"])
+        table = read_table(path, ["frequency", "nf", "nfmin", "rn", "gopt_re", "gopt_im"])
         spice.check_grid(path, table["frequency"], grid(NOISE_GRID))
         noise[temp] = NoiseParameters(table["frequency"], table["nf"], table["nfmin"], table["rn"],
                                       table["gopt_re"] + 1j * table["gopt_im"], temp, path)
@@ -142,13 +142,13 @@ def simulate_large_signal(corner):
     spice.run(corner.folder, "large_signal", spice.fill("large_signal.sp", values))
 
     path = os.path.join(corner.folder, "transfer.txt")
-    table = spice.read_columns(path, ["frequency", "be_re", "be_im", "coll_re", "coll_im"])
+    table = read_table(path, ["frequency", "be_re", "be_im", "coll_re", "coll_im"])
     spice.check_grid(path, table["frequency"], grid(AC_GRID))
     transfer_be = table["be_re"] + 1j * table["be_im"]
     transfer_coll = table["coll_re"] + 1j * table["coll_im"]
 
     path = os.path.join(corner.folder, "sweep.txt")
-    table = spice.read_columns(path, ["time", "v(rfout)"])
+    table = read_table(path, ["time", "v(rfout)"])
     output = sweep_output(table, CENTRE, LEVELS, path)
     return grid(AC_GRID), transfer_be, transfer_coll, output
 

@@ -10,7 +10,8 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from measure.common import MeasureError, dbm, report
+from measure import twotone
+from measure.common import read_table, report
 from model import linearity, spice
 from model.__main__ import AC_GRID, HOLD, PERIODS, STEP, common, grid, sweep_output
 
@@ -19,9 +20,6 @@ ANCHOR = 25.0e9
 SPACING = 0.4e9
 LEVELS = tuple(range(-30, -3, 2))
 TWO_TONE_LEVELS = (-45.0, -40.0)
-TWO_TONE_WINDOW = 10e-9
-TWO_TONE_END = 13.1e-9
-TWO_TONE_STEP = 0.25e-12
 
 # at most two simulators of this run at once
 WORKERS = 2
@@ -49,12 +47,12 @@ def power_sweep(corner, hertz):
     spice.run(corner.folder, name, text)
 
     path = os.path.join(corner.folder, f"{name}_transfer.txt")
-    table = spice.read_columns(path, ["frequency", "be_re", "be_im", "coll_re", "coll_im"])
+    table = read_table(path, ["frequency", "be_re", "be_im", "coll_re", "coll_im"])
     spice.check_grid(path, table["frequency"], grid(AC_GRID))
     transfers = (table["be_re"] + 1j * table["be_im"], table["coll_re"] + 1j * table["coll_im"])
 
     path = os.path.join(corner.folder, f"{name}.txt")
-    table = spice.read_columns(path, ["time", "v(rfout)"])
+    table = read_table(path, ["time", "v(rfout)"])
     p1db, _ = linearity.compression(LEVELS, sweep_output(table, hertz, LEVELS, path))
     return p1db, transfers
 
@@ -65,23 +63,14 @@ def two_tone(corner, hertz, level):
                   AMPLITUDE=f"{float(linearity.emf(level)):.6e}")
     spice.run(corner.folder, name, spice.fill("twotone.sp", values))
     path = os.path.join(corner.folder, f"{name}.txt")
-    table = spice.read_columns(path, ["time", "v(rfout)"])
-    lines = (hertz, hertz + SPACING, hertz - SPACING, hertz + 2 * SPACING)
-    powers = [float(dbm(linearity.tone_amplitude(table["time"], table["v(rfout)"], line,
-                                                 TWO_TONE_END - TWO_TONE_WINDOW, TWO_TONE_END, TWO_TONE_STEP,
-                                                 path)))
-              for line in lines]
-    return np.array(powers[:2]), np.array(powers[2:])
+    table = read_table(path, ["time", "v(rfout)"])
+    return twotone.line_powers(table["time"], table["v(rfout)"], path, tones=(hertz, hertz + SPACING))
 
 
-def intercept(low, high):
-    """IIP3 from two levels, each IM3 line against its adjacent tone, worst side."""
-    (tones_low, im3_low), (tones_high, im3_high) = low, high
-    step = TWO_TONE_LEVELS[1] - TWO_TONE_LEVELS[0]
-    slope = (im3_high - im3_low) / step
-    if np.any(np.abs(slope - 3) > 0.5):
-        raise MeasureError(f"IM3 slope {slope.round(2)} between {TWO_TONE_LEVELS} dBm, not a cubic regime")
-    return float(np.min(TWO_TONE_LEVELS[0] + (tones_low - im3_low) / 2)), float(np.max(np.abs(slope - 3)) + 3)
+def intercept(hertz, levels):
+    """IIP3 and the IM3 slope of the worse side, by the twotone bench's own measure."""
+    figures = twotone.intercept(levels, tones=(hertz, hertz + SPACING))
+    return float(figures["iip3_dbm"]), float(figures["im3_slope"])
 
 
 def bench():
@@ -97,7 +86,7 @@ def bench():
     index = {hertz: int(np.argmin(np.abs(ac_hertz - hertz))) for hertz in FREQUENCIES}
     transfer_be, transfer_coll = sweeps[ANCHOR][1]
     p1db_anchor = sweeps[ANCHOR][0]
-    iip3 = {hertz: intercept(tones[(hertz, TWO_TONE_LEVELS[0])], tones[(hertz, TWO_TONE_LEVELS[1])])
+    iip3 = {hertz: intercept(hertz, {level: tones[(hertz, level)] for level in TWO_TONE_LEVELS})
             for hertz in FREQUENCIES}
     closed_form = linearity.junction_iip3_dbm(transfer_be, corner.temp)
 

@@ -134,10 +134,6 @@ def read_sparameters(path, ports):
     return frequency, s
 
 
-def read_columns(path, names):
-    return read_table(path, names)
-
-
 def check_grid(path, frequency, expected):
     """The block's frequencies must be the model's grid, point for point."""
     if frequency.size != expected.size:

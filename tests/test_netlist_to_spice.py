@@ -11,6 +11,30 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "netlist"
 SCRIPT = ROOT / "scripts" / "netlist_to_spice.py"
 
+# parasitics of the chain case, one net by its own name and the rest through the name map
+SPEF = """*SPEF "IEEE 1481-1998"
+*DESIGN "chain"
+*C_UNIT 1 FF
+*R_UNIT 1 OHM
+
+*NAME_MAP
+*1 _00_
+*2 out
+*3 data[0]
+
+*D_NET *1 1.5
+*END
+
+*D_NET *2 2.25
+*END
+
+*D_NET *3 0.5
+*END
+
+*D_NET clk 3.0
+*END
+"""
+
 
 def convert(tmp_path, *options, netlist=CASES / "chain.json"):
     output = tmp_path / "chain.spice"
@@ -69,24 +93,28 @@ def test_open_input_fails(tmp_path):
     assert "leaves pin A open" in result.stderr
 
 
+def write_spef(tmp_path, text=SPEF):
+    path = tmp_path / "chain.spef"
+    path.write_text(text)
+    return str(path)
+
+
 def test_wiring_from_spef(tmp_path):
-    result, text = convert(tmp_path, "--liberty", str(CASES / "cells.lib"), "--spef", str(CASES / "chain.spef"))
+    result, text = convert(tmp_path, "--liberty", str(CASES / "cells.lib"), "--spef", write_spef(tmp_path))
     assert result.returncode == 0, result.stderr
     wiring = {line.split()[1]: float(line.split()[3]) for line in text.splitlines() if line.startswith("Cwire")}
     assert wiring == pytest.approx({"n00": 1.5e-15, "out": 2.25e-15, "data_0": 0.5e-15, "clk": 3.0e-15})
 
 
 def test_spef_net_missing_from_netlist_fails(tmp_path):
-    spef = tmp_path / "extra.spef"
-    spef.write_text((CASES / "chain.spef").read_text().replace("*D_NET clk 3.0", "*D_NET stray 3.0"))
-    result, _ = convert(tmp_path, "--liberty", str(CASES / "cells.lib"), "--spef", str(spef))
+    spef = write_spef(tmp_path, SPEF.replace("*D_NET clk 3.0", "*D_NET stray 3.0"))
+    result, _ = convert(tmp_path, "--liberty", str(CASES / "cells.lib"), "--spef", spef)
     assert result.returncode != 0
     assert "SPEF net stray is not in the netlist" in result.stderr
 
 
 def test_spef_without_unit_fails(tmp_path):
-    spef = tmp_path / "nounit.spef"
-    spef.write_text((CASES / "chain.spef").read_text().replace("*C_UNIT 1 FF\n", ""))
-    result, _ = convert(tmp_path, "--liberty", str(CASES / "cells.lib"), "--spef", str(spef))
+    spef = write_spef(tmp_path, SPEF.replace("*C_UNIT 1 FF\n", ""))
+    result, _ = convert(tmp_path, "--liberty", str(CASES / "cells.lib"), "--spef", spef)
     assert result.returncode != 0
     assert "no *C_UNIT" in result.stderr

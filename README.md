@@ -30,6 +30,8 @@ Q1 is eight npn13G2 devices of three emitters each at 0.2 mA per emitter, 4.8 mA
 
 ## Layout
 
+The DRC, LVS and extraction figures come from CI's run of a094ea6 (signoff/lna_core.toml and signoff/lna_shifter.toml on the drawn layouts).
+
 | Block | Size | DRC | LVS | Extracted wiring | Own configuration |
 |---|---|---|---|---|---|
 | lna_core | 201 x 80 um | no violation | 40 devices, 10 ports match | 303 fF | signoff/lna_core.toml |
@@ -39,7 +41,7 @@ Q1 is eight npn13G2 devices of three emitters each at 0.2 mA per emitter, 4.8 mA
 
 ![lna_shifter layout](doc/lna_shifter.png)
 
-Q1's eight devices and QR form one row with QR at the centre and a shorted dummy at each end, Q1's emitters meet through an H-tree on TopMetal1, and the RF ports sit on TopMetal2 at the core's edge. The shared emitter route is 0.305 ohm, so QR's ballast is 8 x (1.304 + 0.305) ohm less QR's own 0.92 ohm route, 11.96 ohm. The layout rule script (scripts/layout_rules.py) measures LU.b and the wide-metal spacing rules on the GDS. doc/layout.md has the floorplan, the route estimates, the ballast, the device probe and the parasitics.
+Q1's eight devices and QR form one row with QR at the centre and a shorted dummy at each end, Q1's emitters meet through an H-tree on TopMetal1, and the RF ports sit on TopMetal2 at the core's edge. The layout script (`make layout`) computes the shared emitter route as 0.305 ohm, so QR's ballast is 8 x (1.304 + 0.305) ohm less QR's own 0.92 ohm route, 11.96 ohm. The layout rule script (scripts/layout_rules.py) measures LU.b and the wide-metal spacing rules on the GDS. doc/layout.md has the floorplan, the route estimates, the ballast, the device probe and the parasitics.
 
 ## Results
 
@@ -100,9 +102,9 @@ The model (doc/model.md) rebuilds the amplifier from separately simulated blocks
 
 The sequencer's self-checking testbench runs every COUNT, EN at many phases against CLK (within 50 ps of either edge too), EN falling mid-count and before READY, RST_N low mid-count, glitches, and a stopped clock, against a reference model in Icarus, and the reset test drives every input through X and Z first. The OpenROAD flow routes it on a 100 x 100 um die with 46 cells besides fillers, the clock gate as CLK's only load (`clk_loads = 1`), and EN and RST_N constrained as asynchronous in flow/lna_sequencer.sdc. On the routed netlist the supply bench's missed-edge wake-up still misses the first gated edge at every corner (READY 12.25 to 12.74 ns after EN, and the bench fails at 11 ns or less), and stopping CLK after READY saves 0.06 to 0.09 mW.
 
-Over the 20 mismatch samples at tt the mirror error spreads from -12.5% to +20.3% (sigma 8.0%), S22 from -9.2 to -7.5 dB, and the in-band gain stays between 13.19 and 13.92 dB. The spread comes from HBT mismatch between the single replica and Q1. A two-device replica would remove about 15% of it for 0.9 mW more and leaves the worst sample's gain where it is, so the replica stays single (doc/design_notes.md). The mirror error reads about 2% low at every corner because QR's own 0.92 ohm emitter route is not in any simulation (extraction is capacitance only), while the drawn ballast allows for it (doc/layout.md).
+Over the 20 mismatch samples at tt the mirror error spreads from -12.5% to +20.3% (sigma 8.0%), S22 from -9.2 to -7.5 dB, and the in-band gain stays between 13.19 and 13.92 dB. The spread comes from HBT mismatch between the single replica and Q1. A two-device replica, simulated on the schematic, would remove about 15% of it for 0.9 mW more and leaves the worst sample's gain where it is, so the replica stays single (doc/design_notes.md). The mirror error reads about 2% low at every corner because QR's own 0.92 ohm emitter route is not in any simulation (extraction is capacitance only), while the drawn ballast allows for it (doc/layout.md).
 
-The output match misses its -10 dB design target: S22 is -8.2 dB at tt, because on the extracted core a full match leaves no room for the gain row at slow_hot (10.83 dB). S11 keeps 0.5 dB of margin at slow_hot, since the drawn base wiring pulls the input's real part to about 29 ohm. The other typical targets are 15 dB at 25 GHz (14.54 dB, missed), 13.5 dB at both band edges (13.52 dB), S11 under -12 dB (-11.78 dB, missed), NF under 3 dB (2.28 dB) and IIP3 above -9 dBm (-3.00 dBm). The release step stays under 2 mV at every corner. The off current is printed as it is (`as_printed`), since a true figure of a few nA looks to signoff like a missing unit prefix.
+The output match misses its -10 dB design target: S22 is -8.2 dB at tt, because on the extracted core a full match leaves no room for the gain row at slow_hot (10.83 dB). S11 keeps 0.5 dB of margin at slow_hot, since the drawn base wiring pulls the input's real part to about 29 ohm (extracted core, doc/design_notes.md). The other typical targets are 15 dB at 25 GHz (14.54 dB, missed), 13.5 dB at both band edges (13.52 dB), S11 under -12 dB (-11.78 dB, missed), NF under 3 dB (2.28 dB) and IIP3 above -9 dBm (-3.00 dBm). The release step stays under 2 mV at every corner. The off current is printed as it is (`as_printed`), since a true figure of a few nA looks to signoff like a missing unit prefix.
 
 The crossings of the specification's ranges (slow and cold at both supply ends, fast and hot at the low supply, and passives against transistors) were run once outside CI on the extracted netlists, the sequencer in the supply bench on its routed netlist, and every row holds there (doc/crossings.md).
 
@@ -123,7 +125,7 @@ What is still open is listed in signoff/pending, which CI prints: model_agreemen
 
 ## Wake-up
 
-EN powers the amplifier up at once through `on` and `bypass`, and the bypass gates short Riso and Rrep so that IREF charges Cref and Q1's base quickly. The sequencer releases the bypass and raises READY on clock edge max(COUNT, 3) after the first gated edge that samples EN high. With COUNT = 3 and a 250 MHz clock the release comes 6 to 12 ns after EN, depending on EN's phase against CLK and on whether the first, possibly short, gated edge is caught. The wakeup bench runs the sequencer in Icarus through d_cosim and wakes the amplifier at two phases, the earliest release (6.4 ns at tt) and a release after CLK falls (10.1 ns). Icarus always catches the first gated edge, so the latest release, with that edge missed, is run in the supply bench, where the sequencer is the routed netlist from the OpenROAD flow, kit cells at transistor level with each net's extracted wiring capacitance. EN rises there 0.1 ns after a CLK edge, and the bench fails unless READY comes more than 11 ns after EN, so a netlist in which routing buffers let the first edge be caught cannot pass unnoticed.
+EN powers the amplifier up at once through `on` and `bypass`, and the bypass gates short Riso and Rrep so that IREF charges Cref and Q1's base quickly. The sequencer releases the bypass and raises READY on clock edge max(COUNT, 3) after the first gated edge that samples EN high. With COUNT = 3 and a 250 MHz clock the release comes 6 to 12 ns after EN, depending on EN's phase against CLK and on whether the first, possibly short, gated edge is caught. The wakeup bench runs the sequencer in Icarus through d_cosim and wakes the amplifier at two phases, the earliest release (READY 6.4 ns after EN at tt) and a release after CLK falls (10.1 ns), both from CI's run of a094ea6 on the extracted netlists. Icarus always catches the first gated edge, so the latest release, with that edge missed, is run in the supply bench, where the sequencer is the routed netlist from the OpenROAD flow, kit cells at transistor level with each net's extracted wiring capacitance. EN rises there 0.1 ns after a CLK edge, and the bench fails unless READY comes more than 11 ns after EN, so a netlist in which routing buffers let the first edge be caught cannot pass unnoticed.
 
 ## Running it
 
@@ -148,7 +150,7 @@ The project needs the `signoff` command, ngspice 45 with d_cosim, Icarus Verilog
 
 Wall time of one bench at one corner in CI's run above, one ngspice thread each, with signoff running the five corners of every bench side by side on the 8-core machine: sparam and noise 1 to 3 s (the 20 mismatch samples of sparam add a few seconds at tt), model 44 to 71 s, twotone 321 to 342 s, wakeup 289 to 325 s and supply 500 to 536 s. The logic bench takes under a second and the flow bench 58 s (the OpenROAD flow itself 57 s, with two threads). The spec check of signoff/lna.toml took 876 s and its three faults 11 s, the core's and the shifter's configurations about 20 s each, and the whole `.ci/run`, with the package installs, the tests, the sequencer build, the flow run of `make flow` (60 s) and the layouts, 1009 s.
 
-Alone at tt on the idle machine, the extracted netlists take 3 s for sparam and noise (1 s on the schematic), 70 s for the model (signoff sim, extraction included), 270 s for twotone (93 s) and 223 s for wakeup (87 s). signoff simulates each extracted MOS finger by finger, about 150 devices where the schematic has about 30, so the transients cost more per step. The wakeup bench's step limit and carrier window were cut first (from 313 s), and its remaining excess over twice the schematic time is that per-step cost (doc/design_notes.md). The supply bench took 370 s alone (252 s on the schematic) with the synthesised sequencer. With the routed one, which adds the clock tree and the port buffers, it took 450 to 510 s on a machine shared with other runs and has not been timed alone.
+Alone at tt on the idle machine (`signoff sim ... --corner tt`, timed while the core was drawn, before the routed sequencer), the extracted netlists take 3 s for sparam and noise (1 s on the schematic), 70 s for the model (timed on a094ea6, extraction included), 270 s for twotone (93 s) and 223 s for wakeup (87 s). signoff simulates each extracted MOS finger by finger, about 150 devices where the schematic has about 30, so the transients cost more per step. The wakeup bench's step limit and carrier window were cut first (from 313 s), and its remaining excess over twice the schematic time is that per-step cost (doc/design_notes.md). The supply bench took 370 s alone (252 s on the schematic) with the synthesised sequencer. With the routed one, which adds the clock tree and the port buffers, it took 450 to 510 s on a machine shared with other runs and has not been timed alone.
 
 ## Documents
 

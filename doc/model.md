@@ -114,6 +114,8 @@ In the run below the P1dB law holds (0.89 dB at 23.5 GHz, 0.09 dB at 26.5 GHz), 
 
 The IIP3 law misses at 23.5 GHz, where the two-tone gives -2.16 dBm and the law predicts -4.10 dBm. The worst side there is the upper IM3 line at 24.3 GHz. We also tried shaping each IM3 line by the path from Q1's junction to the output at its own frequency, using the same transfers, and that prediction moves further away (-4.73 dBm). So the transfers alone do not explain the difference. The likely cause is the second-order products that mix back into the band through the impedances at the 0.4 GHz difference frequency and near 47 GHz. Until this is modelled, the model's IIP3 at the lower band edge is pessimistic: at 23.5 GHz its closed form gives -4.91 dBm where the two-tone gives -2.16 dBm at tt.
 
+The record below was written before the check measured its two-tones with the twotone bench's own code (measure.twotone, here given the tones at each frequency). Read again that way, the same run's files give the same IIP3 within 0.01 dB (-2.16, -3.00 and -1.75 dBm) and IM3 slopes of 3.02, 3.03 and 3.04 on the worse side, where the record lists the side furthest from 3.
+
 <!-- model-check record -->
 
 Written by `make model-check` from `signoff sim model/check.toml check --corner tt` in build/signoff/model_check, finished 2026-12-24 15:21 UTC at commit e036078 with local changes. Result: failed.

@@ -24,9 +24,6 @@ XLD vdda coll_coil inductor l=405p
 * Magic extracts capacitance only, so the routes' estimated inductance sits
 * here, between each port and its coil. The emitter route also carries the
 * resistance that Q1's eight devices share, which sets the mirror balance.
-Lroute_in in_coil in 51p
-Lroute_emit emit emit_route 32p
-Rroute_emit emit_route emit_coil 0.305
-Lroute_coll coll_coil coll 39p
-Lroute_out out rfout 60p
+* layout/lna_core.py writes them from the drawn shapes.
+.include circuits/lna_routes.spice
 .ends lna_offcore

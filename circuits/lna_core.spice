@@ -36,10 +36,11 @@ XQR rcoll rbase rem vss npn13G2 Nx=3
 * QR collector 400 ohm, brings its VCE down to Q1's so both run equally warm
 XRcoll ref rcoll vss rppd w=1u l=1.28u b=0
 
-* QR ballast 12.0 ohm, N times the 1.30 ohm DC resistance of LS (83 pH) and the 0.31 ohm
-* of drawn emitter route that Q1 shares, less QR's own 0.92 ohm route to it (doc/layout.md)
+* QR ballast, N times the DC resistance in a Q1 device's emitter path (LS's coil
+* resistance and the shared emitter route) less QR's own route and return, doc/layout.md.
+* One wide unit of the shortest body, since the contacts alone give 70 ohm um / w.
 * rppd rather than rsil, whose spread and temperature slope moved Ic1 by 7% at fast_cold
-XRbal rem vss vss rppd w=20u l=0.65u b=0
+XRbal rem vss vss rppd w=54.55u l=0.5u b=0
 
 * Riso 2 kohm, isolates Q1's base from the replica
 XRiso ref base vss rppd w=0.5u l=3.6u b=0
@@ -86,5 +87,15 @@ XCcas vcas vss cap_cmim w=36.5u l=36.5u
 * Minimum-size on Q1's base, where every fF costs noise; they only discharge the bases.
 XMgnd1 base pd vss vss sg13_hv_nmos w=1u l=0.45u
 XMgnd2 vcas pd vss vss sg13_hv_nmos w=2u l=0.45u
+
+* VDDA decoupling to the VSS plane
+* Cdec 3 pF sits under the vdda pad where LD's cold end lands, so the tank's RF
+* current returns beside the coll port instead of through the supply feed.
+XCdec vdda vss cap_cmim w=70u l=28.3u
+
+* Cdamp in series with Rdamp damps the resonance of Cdec with the 1 nH supply
+* feed; Rdamp is about sqrt(1 nH / Cdec).
+XCdamp vdda vdamp cap_cmim w=42u l=66u
+XRdamp vdamp vss vss rppd w=20u l=1.1u b=0
 
 .ends lna_core

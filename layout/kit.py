@@ -35,6 +35,7 @@ LABEL_DATATYPE = 25
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2")
 KLAYOUT_TECH = os.path.join(KIT, "libs.tech", "klayout")
 PRIMITIVES_GDS = os.path.join(KIT, "libs.ref", "sg13g2_pr", "gds", "sg13g2_pr.gds")
+TECH_LEF = os.path.join(KIT, "libs.ref", "sg13g2_stdcell", "lef", "sg13g2_tech.lef")
 
 
 class LayoutError(Exception):
@@ -119,3 +120,51 @@ def check_ports(cell, names):
     missing = sorted(set(names) - labelled)
     if missing:
         raise LayoutError(f"{cell.name}: port label missing for {', '.join(missing)}")
+
+
+class Layer:
+    def __init__(self, name):
+        self.name = name
+        self.height = None
+        self.thickness = None
+        self.current = None
+
+    @property
+    def top(self):
+        return self.height + self.thickness
+
+
+def tech_layers(path=TECH_LEF):
+    """Height over the substrate and thickness in um of every routing layer, and the DC
+    current limit of every routing and cut layer (mA per um of width, mA per cut), from
+    the kit's technology LEF."""
+    if not os.path.isfile(path):
+        raise LayoutError(f"kit technology LEF {path} not found")
+    layers = {}
+    current = None
+    with open(path) as handle:
+        for line in handle:
+            words = line.replace(";", " ").split()
+            if not words:
+                continue
+            if words[0] == "LAYER" and len(words) == 2:
+                current = layers.setdefault(words[1], Layer(words[1]))
+            elif words[0] == "END" and current is not None and words[1:2] == [current.name]:
+                current = None
+            elif current is None:
+                continue
+            elif words[0] == "HEIGHT":
+                current.height = float(words[1])
+            elif words[0] == "THICKNESS":
+                current.thickness = float(words[1])
+            elif words[:2] == ["DCCURRENTDENSITY", "AVERAGE"] and len(words) > 2:
+                current.current = float(words[2])
+    needed = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+    for name in needed:
+        layer = layers.get(name)
+        if layer is None or None in (layer.height, layer.thickness, layer.current):
+            raise LayoutError(f"{path}: no height, thickness or current limit for {name}")
+    for name in ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]:
+        if name not in layers or layers[name].current is None:
+            raise LayoutError(f"{path}: no current limit for {name}")
+    return layers

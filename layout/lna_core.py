@@ -4,12 +4,15 @@
 import argparse
 import math
 import os
+import re
 
 import gdstk
 
 import kit
 
 THICK_OXIDE = (44, 0)
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+ROUTES = os.path.join(ROOT, "circuits", "lna_routes.spice")
 
 PORTS = ["in", "emit", "coll", "out", "iref", "pd", "bypass", "bypass_b", "vdda", "vss"]
 
@@ -18,6 +21,8 @@ PORTS = ["in", "emit", "coll", "out", "iref", "pd", "bypass", "bypass_b", "vdda"
 # one spacing serves every array.
 METALS = [kit.METAL1, kit.METAL2, kit.METAL3, kit.METAL4, kit.METAL5, kit.TOPMETAL1, kit.TOPMETAL2]
 M1, M2, M3, M4, M5, TM1, TM2 = range(7)
+NAMES = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+VIA_NAMES = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
 VIAS = [
     (kit.VIA1, 0.19, 0.29, 0.05, 0.05),
     (kit.VIA2, 0.19, 0.29, 0.05, 0.05),
@@ -34,29 +39,42 @@ SHEET = {M1: 0.110, M2: 0.088, M3: 0.088, M4: 0.088, M5: 0.088, TM1: 0.018, TM2:
 # resistance of one via above each metal, typical, from the same file
 VIA_OHMS = {M1: 9.0, M2: 9.0, M3: 9.0, M4: 9.0, M5: 2.2, TM1: 1.1}
 
-# inductance estimate of a line over the ground plane
-PH_PER_UM = 1.0
+# The VSS plane is a Metal4 sheet with a hole round every Metal4 shape of another net. Lines
+# above it are microstrips over it, lines below it see it from above.
+PLANE = M4
+PLANE_CLEARANCE = 0.8
 
-# off-core inductors before any trim for the routes
-LG_PH = 308.0
-LS_PH = 115.0
-LD_PH = 498.0
+# The kit asks for a slit wherever a metal is wider than 30 um (Slt.c), so the plane carries
+# a grid of square holes.
+SLIT = 3.0
+SLIT_PITCH = 18.0
 
-# mirror ratio
+# mirror ratio, and the DC current of each Q1 device (0.2 mA an emitter) with 15% added for
+# the mirror's spread, for the current density check
 RATIO = 8
+DEVICE_MA = 0.6
+CURRENT_MARGIN = 1.15
+DENSITY_LIMIT = 0.8
+
+# kit layer stack, read from its technology LEF when the core is built
+LAYERS = {}
+
+# free-space impedance in ohm, and the speed of light in um per ps
+ETA0 = 376.73
+LIGHT = 299.792458
 
 # rppd from the kit's model, R = rsh l / (w + 6 nm) + 2 * 35 ohm um / w
 RPPD_SHEET = 260.0
 RPPD_END = 35.0
 
-# centre lines of the second and third levels of the emitter tree
-LEVEL2_Y = -13.6
-LEVEL3_Y = -18.5
-
 # sizes as in circuits/lna_core.spice, MIM sides and Rout's width and length in um, and each
 # MOS as (PCell, width, fingers)
 CIN, CEX, COUT, CREF, CCAS = 18.4, 2.0, 5.15, 22.4, 36.5
+CDEC = (70.0, 28.3)
+CDAMP = (42.0, 66.0)
 ROUT = (1.3, 1.0)
+RDAMP = (20.0, 1.1)
+RBAL_LENGTH = 0.5
 GATE_LENGTH = "0.45u"
 MOS = {
     "XMisoN": ("nmosHV", "10u", 2),
@@ -109,14 +127,18 @@ def snap(value):
     return round(value / 0.005) * 0.005
 
 
-def stack(cell, x0, y0, x1, y1, low, high):
+def stack(cell, x0, y0, x1, y1, low, high, plane=None):
     """Pads on every metal from LOW to HIGH over one box, and the vias between them.
 
     A TopVia1 is inset for its Metal5 pad only: the TopMetal1 above it is always a
-    wider bus or bar drawn by the caller.
+    wider bus or bar drawn by the caller. With PLANE given, the pad on the plane's
+    metal goes into that list instead, as part of the VSS plane.
     """
     for level in range(low, high + 1):
-        box(cell, level, x0, y0, x1, y1)
+        if plane is not None and level == PLANE:
+            plane.append((x0, y0, x1, y1))
+        else:
+            box(cell, level, x0, y0, x1, y1)
     counts = {}
     for level in range(low, high):
         inset = VIAS[level][3] if level == M5 else max(VIAS[level][3], VIAS[level][4])
@@ -169,9 +191,11 @@ class Core:
         self.place(device, x0, y0)
         box(self.cell, M1, x0, y0, x1, y1)
 
-    def cmim(self, name, x, y, side):
-        """A square cap_cmim with its MIM from (x, y); top plate on TopMetal1, bottom plate on Metal5."""
-        self.place(self.device(name, "cmim", w=f"{side}u", l=f"{side}u"), x, y)
+    def cmim(self, name, x, y, width, length=None):
+        """A cap_cmim with its MIM from (x, y), WIDTH along x; top plate on TopMetal1, bottom plate on Metal5."""
+        length = width if length is None else length
+        self.place(self.device(name, "cmim", w=f"{width}u", l=f"{length}u"), x, y)
+        return (x, y, x + width, y + length)
 
     def mos(self, name, x, y):
         """A MOS with its gates strapped below the active area, even strips up to a
@@ -243,29 +267,261 @@ def squares(length, width):
     return length / width
 
 
-def emitter_inductance(band, pair_mid, quad_mid, centre, bottom):
-    """Inductance from one device to the emit port, each stretch of the tree divided by
-    the number of branches that carry the current in parallel, and the length of one path."""
-    band_y = (band[0] + band[1]) / 2
-    stretches = [
-        (8, -0.785 - band_y + PITCH / 2),
-        (4, band_y - LEVEL2_Y + quad_mid[0] - pair_mid[0]),
-        (2, LEVEL2_Y - LEVEL3_Y + centre - quad_mid[0]),
-        (1, LEVEL3_Y - bottom),
+def rppd_ohms(width, length):
+    return RPPD_SHEET * length / (width + 0.006) + 2 * RPPD_END / width
+
+
+def middle(shape, axis=0):
+    return (shape[axis] + shape[axis + 2]) / 2
+
+
+def grow(shape, margin):
+    return (shape[0] - margin, shape[1] - margin, shape[2] + margin, shape[3] + margin)
+
+
+def via_count(level, x0, y0, x1, y1):
+    """Cuts that vias() puts in a box."""
+    _, size, space, _, _ = VIAS[level]
+    columns = int((x1 - x0 - size + 1e-6) // (size + space)) + 1
+    rows = int((y1 - y0 - size + 1e-6) // (size + space)) + 1
+    return max(columns, 0) * max(rows, 0)
+
+
+def contact_vias(contact):
+    """Box of the Via1 row on an rppd contact."""
+    return (contact[0] + 0.1, contact[1] + 0.055, contact[2] - 0.1, contact[3] - 0.055)
+
+
+def clear(cell, shape, levels, margin):
+    """True when no shape of the top cell on LEVELS comes within MARGIN of SHAPE."""
+    x0, y0, x1, y1 = grow(shape, margin)
+    for polygon in cell.polygons:
+        if (polygon.layer, polygon.datatype) not in [METALS[level] for level in levels]:
+            continue
+        (a0, b0), (a1, b1) = polygon.bounding_box()
+        if a0 < x1 and a1 > x0 and b0 < y1 and b1 > y0:
+            return False
+    return True
+
+
+def landing_frame(cell, mim, sides, reach=None):
+    """Metal5 strips beyond a capacitor's bottom plate on SIDES, each with a Via4 array down to
+    the plane. Returns the via boxes."""
+    reach = reach or {}
+    plate = grow(mim, 0.6)
+    found = []
+    for side in sides:
+        extent = reach.get(side, 1.5)
+        strip = {"left": (plate[0] - extent, plate[1], plate[0], plate[3]),
+                 "right": (plate[2], plate[1], plate[2] + extent, plate[3]),
+                 "bottom": (plate[0], plate[1] - extent, plate[2], plate[1]),
+                 "top": (plate[0], plate[3], plate[2], plate[3] + extent)}[side]
+        box(cell, M5, *strip)
+        inner = grow(strip, -0.1)
+        vias(cell, M4, *inner)
+        found.append(inner)
+    return found
+
+
+def frame_vias(landings):
+    return sum(via_count(M4, *inner) for inner in landings)
+
+
+def draw_plane(cell, outline, keep_off, pads, landings):
+    """The VSS plane: the outline less a clearance round every Metal4 shape already drawn, less
+    the keep-off boxes and the slits, opened so that no sliver is left, joined with the plane's
+    own pads. Pieces that hold no pad are dropped, and slits are added until no part is wider
+    than the kit allows without one."""
+    layer, datatype = METALS[PLANE]
+    foreign = [polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) == (layer, datatype)]
+    rectangles = lambda shapes: [gdstk.rectangle(shape[:2], shape[2:]) for shape in shapes]
+    cleared = gdstk.offset(foreign, PLANE_CLEARANCE, use_union=True)
+    own = rectangles(pads)
+    if gdstk.boolean(own, gdstk.offset(foreign, 0.6, use_union=True), "and"):
+        raise kit.LayoutError("a plane pad comes within 0.6 um of another net's Metal4")
+    taken = pads + landings
+    slits = []
+    for column in range(int((outline[2] - outline[0]) // SLIT_PITCH) + 1):
+        for row in range(int((outline[3] - outline[1]) // SLIT_PITCH) + 1):
+            slit_at(slits, taken, outline[0] + SLIT_PITCH / 2 + column * SLIT_PITCH,
+                    outline[1] + SLIT_PITCH / 2 + row * SLIT_PITCH)
+
+    for _ in range(40):
+        sheet = gdstk.boolean(rectangles([outline]), cleared + rectangles(keep_off + slits), "not")
+        sheet = gdstk.offset(sheet, -0.3, use_union=True)
+        sheet = gdstk.offset(sheet, 0.3, use_union=True)
+        merged = gdstk.boolean(sheet, own, "or", layer=layer, datatype=datatype)
+        kept = [piece for piece in merged if any(gdstk.boolean(piece, pad, "and") for pad in own)]
+        wide = too_wide(kept)
+        if not wide:
+            break
+        added = [slit_at(slits, taken, *centre) for centre in wide]
+        if not any(added):
+            raise kit.LayoutError(f"plane without a slit round {wide[0]}")
+    else:
+        raise kit.LayoutError("plane still needs slits after 40 rounds")
+    for landing in rectangles(landings):
+        if gdstk.boolean(landing, kept, "not"):
+            raise kit.LayoutError(f"Via4 landing at {landing.bounding_box()} is off the plane")
+    cell.add(*kept)
+    return kept
+
+
+def slit_at(slits, taken, x, y):
+    """Add a slit at (x, y), or at the nearest of a few places round it clear of TAKEN."""
+    for dx, dy in ((0, 0), (4, 0), (-4, 0), (0, 4), (0, -4), (4, 4), (-4, -4), (4, -4), (-4, 4),
+                   (8, 0), (-8, 0), (0, 8), (0, -8)):
+        slit = (snap(x + dx - SLIT / 2), snap(y + dy - SLIT / 2), snap(x + dx + SLIT / 2), snap(y + dy + SLIT / 2))
+        if all(not overlap(grow(slit, 1.0), shape) for shape in taken):
+            slits.append(slit)
+            return True
+    return False
+
+
+def too_wide(polygons):
+    """Centres of the parts of a metal that the kit's Slt.c check finds without a slit."""
+    import klayout.db as db
+
+    region = db.Region()
+    for polygon in polygons:
+        region.insert(db.Polygon([db.Point(round(x * 1000), round(y * 1000)) for x, y in polygon.points]))
+    region.merge()
+    # the deck's own sizing steps, with acute corners limited as it limits them
+    found = region.sized(-3000, 3).sized(-12000, 3).sized(15000, 3)
+    return [((shape.bbox().left + shape.bbox().right) / 2000, (shape.bbox().bottom + shape.bbox().top) / 2000)
+            for shape in found.each()]
+
+
+def overlap(a, b):
+    return a[0] < b[2] and a[2] > b[0] and a[1] < b[3] and a[3] > b[1]
+
+
+def microstrip_inductance(width, height, thickness):
+    """Inductance in pH per um of a line over its plane, from the impedance of the same
+    microstrip in air (Hammerstad and Jensen), L = Z0 / c."""
+    u = width / height
+    t = thickness / height
+    coth = 1 / math.tanh(math.sqrt(6.517 * u))
+    u += t / math.pi * math.log(1 + 4 * math.e / (t * coth ** 2))
+    shape = 6 + (2 * math.pi - 6) * math.exp(-(30.666 / u) ** 0.7528)
+    impedance = ETA0 / (2 * math.pi) * math.log(shape / u + math.sqrt(1 + 4 / u ** 2))
+    return impedance / LIGHT
+
+
+class Line:
+    """One stretch of an RF route on LEVELS (lowest and highest metal), LENGTH long and WIDTH
+    wide, that counts SHARE of its inductance at the port. A stack of two metals is taken as
+    its lower metal alone."""
+
+    def __init__(self, piece, levels, length, width, share):
+        if length <= 0 or width <= 0:
+            raise kit.LayoutError(f"route stretch '{piece}' is {length:.2f} by {width:.2f} um")
+        self.piece, self.levels, self.length, self.width, self.share = piece, levels, length, width, share
+
+    def height(self):
+        metal = LAYERS[NAMES[self.levels[0]]]
+        plane = LAYERS[NAMES[PLANE]]
+        if self.levels[0] > PLANE:
+            return metal.height - plane.top
+        return plane.height - metal.top
+
+    def per_um(self):
+        return microstrip_inductance(self.width, self.height(), LAYERS[NAMES[self.levels[0]]].thickness)
+
+    def inductance(self):
+        return self.share * self.length * self.per_um()
+
+
+def tapered_sheet(sheet, length, wide, narrow):
+    """Resistance of a sheet that narrows evenly from WIDE to NARROW over LENGTH."""
+    if abs(wide - narrow) < 1e-9:
+        return sheet * length / wide
+    return sheet * length * math.log(wide / narrow) / (wide - narrow)
+
+
+def qr_side(qr, width, right_end, jog_y, stub, pad, pad_vias, rbal_top):
+    """QR's emitter route and return, each piece as (name, ohms), the ballast left out."""
+    left = right_end - width
+    height = jog_y[1] - jog_y[0]
+    parallel = SHEET[M2] * SHEET[M3] / (SHEET[M2] + SHEET[M3])
+    landing_top = rbal_top - 0.86 - RBAL_LENGTH
+    landing = (left + 0.12, landing_top - 2.0, right_end - 0.12, landing_top)
+    return [
+        ("QR's emitter stub, Metal2", SHEET[M2] * squares(stub[3] - jog_y[1], stub[2] - stub[0])),
+        ("jog from the stub to the ballast, Metal2", SHEET[M2] * squares(middle(stub) - right_end, height)),
+        ("jog along the ballast, Metal2 and Metal3, a third", parallel * squares(width / 3, height)),
+        ("Via1 onto the ballast", VIA_OHMS[M1] / via_count(M1, left + 0.12, 0.055, right_end - 0.12, 0.245)),
+        ("Via1 to Via3 under the ballast",
+         sum(VIA_OHMS[level] / via_count(level, *grow(landing, -0.05)) for level in (M1, M2, M3))),
+        ("plane from the ballast to the vss pad, Metal4",
+         tapered_sheet(SHEET[M4], landing[1] - pad[3], landing[2] - landing[0], pad[2] - pad[0])),
+        ("vss pad, Via4 to TopVia2", sum(VIA_OHMS[level] / count for level, count in pad_vias.items())),
     ]
-    inductance = PH_PER_UM * sum(length / branches for branches, length in stretches)
-    return inductance, sum(length for _, length in stretches)
 
 
-def rppd_length(resistance, width):
-    return (resistance - 2 * RPPD_END / width) * (width + 0.006) / RPPD_SHEET
+def rppd_width(resistance, length):
+    low, high = 0.5, 2000.0
+    if resistance <= rppd_ohms(high, length):
+        raise kit.LayoutError(f"no rppd of length {length} um gives {resistance:.3f} ohm")
+    for _ in range(100):
+        width = (low + high) / 2
+        low, high = (width, high) if rppd_ohms(width, length) > resistance else (low, width)
+    return (low + high) / 2
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumkgt])?", text.strip().lower())
+    if not match:
+        raise kit.LayoutError(f"'{text}' is not a SPICE number")
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6,
+             "g": 1e9, "t": 1e12, None: 1.0}[match.group(2)]
+    return float(match.group(1)) * scale
+
+
+def coil_dc_resistance(name):
+    """DC resistance of one coil of lna_offcore, from its l in circuits/lna.spice and the
+    rdc expression of circuits/inductor.spice."""
+    with open(os.path.join(ROOT, "circuits", "lna.spice")) as handle:
+        found = re.findall(rf"^{name}\s.*\bl=(\S+)", handle.read(), re.MULTILINE | re.IGNORECASE)
+    if len(found) != 1:
+        raise kit.LayoutError(f"circuits/lna.spice: {len(found)} lines for {name}")
+    names = {"l": spice_number(found[0])}
+    with open(os.path.join(ROOT, "circuits", "inductor.spice")) as handle:
+        for line in handle:
+            match = re.match(r"\s*\.param\s+(\w+)\s*=\s*\{([-+*/(). 0-9eEa-z_]+)\}\s*$", line, re.IGNORECASE)
+            if match:
+                names[match.group(1).lower()] = eval(match.group(2), {"__builtins__": {}}, names)
+    if "rdc" not in names:
+        raise kit.LayoutError("circuits/inductor.spice: no rdc parameter")
+    return names["rdc"]
+
+
+def check_schematic(name, width, length):
+    """Stop unless an rppd of circuits/lna_core.spice has the drawn size."""
+    with open(os.path.join(ROOT, "circuits", "lna_core.spice")) as handle:
+        found = re.findall(rf"^{name}\s.*\bw=([0-9.]+)u\s+l=([0-9.]+)u", handle.read(), re.MULTILINE)
+    if len(found) != 1 or abs(float(found[0][0]) - width) > 1e-3 or abs(float(found[0][1]) - length) > 1e-3:
+        raise kit.LayoutError(f"circuits/lna_core.spice: {name} must be rppd w={width:g}u l={length:g}u")
+
+
+def mid_strap_current(q1, q2, device_ma):
+    """Largest current along the mid strap, from Q1's collectors to Q2's emitters."""
+    events = sorted([(x + 1.85, device_ma) for x in q1] + [(x + 1.85, -2 * device_ma) for x in q2])
+    running, worst = 0.0, 0.0
+    for _, current in events:
+        running += current
+        worst = max(worst, abs(running))
+    return worst
 
 
 def build(library):
+    LAYERS.update(kit.tech_layers())
     core = Core(library)
     c = core.cell
     row = supply_row()
-    right = row["right"]
+    cdamp_x = row["right"] + 1.0
+    right = cdamp_x + CDAMP[0] + 3.0
+    plane = []
     x_of = [index * PITCH for index in range(len(ROW))]
     q1 = [x for x, role in zip(x_of, ROW) if role == "Q1"]
     qr = x_of[ROW.index("QR")]
@@ -307,15 +563,18 @@ def build(library):
         box(c, M2, x + 0.55, rail_b[1], x + 3.15, -0.785)
         vias(c, M1, x + 0.6, rail_b[1] + 0.05, x + 3.1, rail_b[3] - 0.05)
 
-    # mid strap, Q1 collectors on Metal1 and Metal2 with Q2's emitters dropped onto it
+    # mid strap, Q1 collectors on Metal1 to Metal3 with Q2's emitters dropped onto it
+    mid = (q1[0] - 0.925, 2.0, q1[7] + 4.625, 3.8)
     for x in q1:
-        box(c, M1, x - 0.925, 1.02, x + 4.625, 2.6)
-        vias(c, M1, x - 0.8, 2.05, x + 4.5, 2.55)
-    box(c, M1, q1[0] - 0.925, 2.0, q1[3] + 4.625, 2.6)
-    box(c, M1, q1[4] - 0.925, 2.0, q1[7] + 4.625, 2.6)
-    box(c, M2, q1[0] - 0.925, 2.0, q1[7] + 4.625, 2.6)
+        box(c, M1, x - 0.925, 1.02, x + 4.625, mid[3])
+        vias(c, M1, x - 0.8, 2.05, x + 4.5, mid[3] - 0.05)
+    box(c, M1, mid[0], mid[1], q1[3] + 4.625, mid[3])
+    box(c, M1, q1[4] - 0.925, mid[1], mid[2], mid[3])
+    box(c, M2, *mid)
+    box(c, M3, *mid)
+    vias(c, M2, mid[0] + 0.05, mid[1] + 0.05, mid[2] - 0.05, mid[3] - 0.05)
     for x in Q2_X:
-        box(c, M2, x + 0.55, 2.0, x + 3.15, Q2_Y - 0.785)
+        box(c, M2, x + 0.55, mid[1], x + 3.15, Q2_Y - 0.785)
 
     # Q1 bases up to the TopMetal1 base bus
     base_bus = (-6.4, -2.6, 95.0, -0.9)
@@ -349,17 +608,24 @@ def build(library):
     trunk_vias = vias(c, TM1, landing[0] + 0.5, landing[1] + 0.5, landing[2] - 0.5, landing[3] - 0.5)
     kit.port(c, kit.TOPMETAL2, "emit", trunk[0], BOTTOM, trunk[2], BOTTOM + 3.0)
 
+    # vss pads either side of emit, down to the plane; the outside ground lands here
+    vss_pads = [(trunk[0] - 10.5, BOTTOM, trunk[0] - 2.5, BOTTOM + 8.0),
+                (trunk[2] + 2.5, BOTTOM, trunk[2] + 10.5, BOTTOM + 8.0)]
+    for pad in vss_pads:
+        pad_vias = stack(c, *pad, M4, TM2, plane)
+    kit.port(c, kit.TOPMETAL2, "vss", vss_pads[0][0], BOTTOM, vss_pads[0][2], BOTTOM + 3.0)
+
     # shared emitter resistance, each piece weighted by the devices whose current it carries
     pieces = [
         ("device stub, Metal2", 1, SHEET[M2] * squares(-0.785 - band[1], 1.2)),
         ("stub vias, Via2 to TopVia1", 1, sum(VIA_OHMS[level] / count for level, count in stub_vias.items())),
-        ("first level", 1, SHEET[TM1] * squares(PITCH / 2, band[1] - band[0])),
-        ("first drop", 2, SHEET[TM1] * squares(band[0] - LEVEL2_Y, 2.4)),
-        ("second level", 2, SHEET[TM1] * squares(PITCH, 2.4)),
-        ("second drop", 4, SHEET[TM1] * squares(-14.8 - LEVEL3_Y, 2.4)),
+        ("first level", 1, SHEET[TM1] * squares(pair_mid[0] - pairs[0][0] - 1.85, band[1] - band[0])),
+        ("first drop", 2, SHEET[TM1] * squares((band[0] + band[1]) / 2 - middle(level2[0], 1), 2.4)),
+        ("second level", 2, SHEET[TM1] * squares(quad_mid[0] - pair_mid[0], 2.4)),
+        ("second drop", 4, SHEET[TM1] * squares(middle(level2[0], 1) - middle(level3, 1), 2.4)),
         ("third level", 4, SHEET[TM1] * squares(centre - quad_mid[0], 3.0)),
         ("TopVia2 to the trunk", 8, VIA_OHMS[TM1] / trunk_vias),
-        ("trunk, TopMetal2", 8, SHEET[TM2] * squares((landing[1] + landing[3]) / 2 - BOTTOM - 1.5, 8.0)),
+        ("trunk, TopMetal2", 8, SHEET[TM2] * squares(middle(landing, 1) - BOTTOM - 1.5, 8.0)),
     ]
     shared = sum(weight * ohms for _, weight, ohms in pieces) / RATIO
 
@@ -369,17 +635,21 @@ def build(library):
 
     # Cin from the in port to the base bus
     cin_x = -8.0 - CIN
-    core.cmim("cmim_cin", cin_x, -7.0 - CIN / 2, CIN)
-    box(c, M5, -7.4, -3.1, -3.9, -0.7)
+    cin = core.cmim("cmim_cin", cin_x, -7.0 - CIN / 2, CIN)
+    cin_tap = (-7.4, -3.1, -3.9, -0.7)
+    box(c, M5, *cin_tap)
     vias(c, M5, -5.9, -2.5, -4.1, -1.3)
     box(c, TM1, LEFT, -9.0, cin_x + 0.5, -3.0)
     box(c, TM2, LEFT, -9.0, cin_x, -3.0)
     vias(c, TM1, LEFT + 0.5, -8.5, cin_x - 0.5, -3.5)
     kit.port(c, kit.TOPMETAL2, "in", LEFT, -9.0, LEFT + 3.0, -3.0)
 
-    # Q2 bases to the vcas line on Metal3, collectors up to the TopMetal1 coll bar
-    vcas_line = (27.4, 9.0, row["XMgnd2"] + 1.2, 9.8)
+    # Q2 bases to the vcas line on Metal3, widened along the row, collectors up to the
+    # TopMetal1 coll bar
+    vcas_line = (Q2_X[0] - 1.0, 9.0, row["XMgnd2"] + 1.2, 9.8)
+    vcas_row = (Q2_X[0] - 1.0, 7.4, Q2_X[-1] + 5.5, 9.8)
     box(c, M3, *vcas_line)
+    box(c, M3, *vcas_row)
     coll_bar = (Q2_X[0] - 1.0, 12.0, 75.5, 14.0)
     box(c, TM1, *coll_bar)
     for x in Q2_X:
@@ -387,24 +657,26 @@ def build(library):
             box(c, M1, left, 9.0, left + 0.8, Q2_Y - 1.02)
             stack(c, left, 9.0, left + 0.8, 9.8, M1, M3)
         box(c, M1, x - 0.925, Q2_Y + 1.02, x + 4.625, 13.4)
-        stack(c, x - 0.9, 12.6, x + 4.6, 13.4, M1, TM1)
+        collector_vias = stack(c, x - 0.9, 12.6, x + 4.6, 13.4, M1, TM1)
 
     # coll up to its port
     coll = (centre - 1.5, 12.0, centre + 1.5, TOP)
     box(c, TM2, *coll)
-    vias(c, TM1, coll[0] + 0.5, 12.5, coll[2] - 0.5, 13.5)
+    coll_foot = (centre - 2.5, 12.0, centre + 2.5, 17.0)
+    box(c, TM1, *coll_foot)
+    box(c, TM2, *coll_foot)
+    coll_riser_vias = vias(c, TM1, *grow(coll_foot, -0.5))
     kit.port(c, kit.TOPMETAL2, "coll", coll[0], TOP - 3.0, coll[2], TOP)
 
-    # Ccas, vcas from its top plate down to the line
-    ccas_x = 31.5 - CCAS
-    core.cmim("cmim_ccas", ccas_x, 10.5, CCAS)
+    # Ccas, its bottom plate stitched to the plane round three sides and its top plate on a
+    # wide TopMetal1 strap that feeds the vcas line at the centre of the Q2 row
+    ccas = core.cmim("cmim_ccas", 31.5 - CCAS, 10.5, CCAS)
+    ccas_landings = landing_frame(c, ccas, ("left", "bottom", "top"))
     box(c, TM1, 27.0, 6.8, 31.0, 12.0)
-    box(c, M5, 27.4, 7.6, 30.6, 8.9)
-    vias(c, M5, 27.5, 7.7, 30.5, 8.8)
-    stack(c, 27.4, 7.6, 30.6, 8.9, M3, M5)
-    box(c, M3, 27.4, 7.6, 30.6, 9.8)
-    box(c, M5, ccas_x + 2.0, 10.0 + CCAS, ccas_x + 5.0, TOP)
-    stack(c, ccas_x + 2.0, TOP - RING, ccas_x + 5.0, TOP, M2, M5)
+    vcas_feed = (Q2_X[1] + 3.9, 4.4, Q2_X[2] - 0.2, 8.3)
+    vcas_strap = (27.0, 2.5, vcas_feed[2] + 0.5, 8.8)
+    box(c, TM1, *vcas_strap)
+    vcas_vias = stack(c, *vcas_feed, M3, TM1)
 
     # Cout and Rout, out up to its port
     core.cmim("cmim_cout", 75.0, 10.2, COUT)
@@ -428,32 +700,38 @@ def build(library):
     stack(c, qr + 3.6, 1.17, qr + 4.6, 1.46, M1, M3)
     box(c, M3, qr + 3.7, -10.4, qr + 4.5, 1.46)
     box(c, M3, qr + 3.7, -10.4, 67.0, -9.8)
-    jog = (29.0, -12.35, qr + 3.15, -10.4)
-    box(c, M2, qr + 0.55, jog[1], qr + 3.15, -0.785)
-    box(c, M2, *jog)
+    qr_stub = (qr + 0.55, -12.35, qr + 3.15, -0.785)
+    box(c, M2, *qr_stub)
 
-    # ballast, N times LS's series R and the shared route less QR's own route
-    route_ph, route_um = emitter_inductance(band, pair_mid, quad_mid, centre, BOTTOM)
-    ls_ph = LS_PH - route_ph if route_ph > 0.1 * LS_PH else LS_PH
-    ls_ohms = 2 * math.pi * 25e9 * ls_ph * 1e-12 / 10
-    ballast_width = 20.0
+    # ballast, N times the DC resistance in a Q1 device's emitter path less QR's own route
+    # and return. The rppd contacts alone give 2 x 35 ohm um / w, so the ballast is one wide
+    # unit of the shortest body the kit allows, fed along its width by a Metal2 and Metal3 jog.
+    ls_dc = coil_dc_resistance("XLS")
+    target = RATIO * (ls_dc + shared)
+    ballast_right = qr - 1.3
+    jog_y = (-12.35, -9.2)
     rbal_top = -12.0
-    # The jog feeds the ballast along its whole width, which counts as a third of its length.
-    ballast_x = 29.0
-    ballast_vias = int((ballast_width - 0.24 - 0.19) // 0.48) + 1
-    qr_route = (SHEET[M2] * squares(-0.785 - jog[3], 2.6)
-                + SHEET[M2] * squares(qr + 0.55 - ballast_x - ballast_width + ballast_width / 3,
-                                      jog[3] - jog[1])
-                + VIA_OHMS[M1] / ballast_vias)
-    ballast = RATIO * (ls_ohms + shared) - qr_route
-    length = snap(rppd_length(ballast, ballast_width))
-    bottom, top = core.rppd("rppd_ballast", ballast_x, rbal_top - 0.43 - length, ballast_width, length)
-    if vias(c, M1, top[0] + 0.1, top[1] + 0.055, top[2] - 0.1, top[3] - 0.055) != ballast_vias:
+    width = 40.0
+    for _ in range(30):
+        qr_pieces = qr_side(qr, width, ballast_right, jog_y, qr_stub, vss_pads[0], pad_vias, rbal_top)
+        width = rppd_width(target - sum(ohms for _, ohms in qr_pieces), RBAL_LENGTH)
+    width = snap(width)
+    qr_pieces = qr_side(qr, width, ballast_right, jog_y, qr_stub, vss_pads[0], pad_vias, rbal_top)
+    ballast = rppd_ohms(width, RBAL_LENGTH)
+    check_schematic("XRbal", width, RBAL_LENGTH)
+    ballast_x = ballast_right - width
+    box(c, M2, ballast_x, jog_y[0], qr_stub[2], jog_y[1])
+    box(c, M3, ballast_x, jog_y[0], ballast_right - 0.1, jog_y[1])
+    vias(c, M2, ballast_x + 0.05, jog_y[0] + 0.05, ballast_right - 0.15, jog_y[1] - 0.05)
+    bottom, top = core.rppd("rppd_ballast", ballast_x, rbal_top - 0.43 - RBAL_LENGTH, width, RBAL_LENGTH)
+    if vias(c, M1, *contact_vias(top)) != via_count(M1, *contact_vias(top)):
         raise kit.LayoutError("ballast contact vias differ from the count in its estimate")
-    box(c, M1, 30.0, BOTTOM, 31.0, bottom[3])
-    mirror = {"route_um": route_um, "route_ph": route_ph, "ls_ph": ls_ph, "ls_ohms": ls_ohms,
-              "shared": shared, "qr_route": qr_route, "ballast": ballast, "length": length,
-              "pieces": pieces}
+    ballast_landing = (bottom[0] + 0.1, bottom[1] - 2.0, bottom[2] - 0.1, bottom[1])
+    box(c, M1, bottom[0], ballast_landing[1], bottom[2], bottom[3])
+    stack(c, *ballast_landing, M1, M4, plane)
+    qr_pieces.insert(4, ("ballast, rppd w = %.3f um, l = %.2f um" % (width, RBAL_LENGTH), ballast))
+    mirror = {"ls_dc": ls_dc, "shared": shared, "target": target, "pieces": pieces,
+              "qr_pieces": qr_pieces, "ballast": ballast, "width": width}
 
     # Riso and Rrep in one array with Riso in the centre, the chain running from ref to rbase
     array_x = 48.75
@@ -542,15 +820,13 @@ def build(library):
     box(c, M1, x0 + 0.2, y0, x0 + 0.8, rail_b[3])
     kit.rectangle(c, THICK_OXIDE, gnd1 - 1.7, base_line[1] - 0.2, gnd1 + 2.8, y1 + 0.6)
 
-    # Cref, ref from its top plate down to the track
-    cref_x = row["XMiref"]
-    core.cmim("cmim_cref", cref_x, -7.0, CREF)
+    # Cref, ref from its top plate down to the track, its bottom plate stitched to the plane
+    cref = core.cmim("cmim_cref", row["XMiref"], -7.0, CREF)
     box(c, TM1, 107.0, -12.0, 116.0, -4.0)
     stack(c, 107.5, -11.5, 110.0, -9.5, M2, M5)
     vias(c, M5, 107.6, -11.4, 109.9, -9.6)
     box(c, M2, 107.5, ref_track[1], 108.5, -9.5)
-    box(c, M5, cref_x + CREF - 3.6, CREF - 7.6, cref_x + CREF - 0.6, TOP)
-    stack(c, cref_x + CREF - 3.6, TOP - RING, cref_x + CREF - 0.6, TOP, M2, M5)
+    cref_landings = landing_frame(c, cref, ("right", "top"), reach={"top": 1.95})
 
     # IREF switch and the header, each in its own n-well with the tie on its source
     supply = {}
@@ -579,8 +855,8 @@ def build(library):
     x0, y0, x1, y1 = supply["XMhead"]["upper"]
     box(c, M1, x0 + 2.0, y1, x0 + 2.6, -6.8)
     vias(c, M1, x0 + 2.05, -7.35, x0 + 2.55, -6.85)
-    box(c, M2, x0 + 2.0, -7.4, right, -6.8)
-    kit.port(c, kit.METAL2, "vdda", right - 1.0, -7.4, right, -6.8)
+    vdda_drop = (row["right"] - 4.0, -7.9, row["right"] - 1.0, 21.0)
+    box(c, M2, x0 + 2.0, -7.4, vdda_drop[2], -6.8)
 
     # divider from the header's drain through Rtop and Rbot, and the vcas ground switch
     x0, y0, x1, y1 = supply["XMhead"]["lower"]
@@ -609,47 +885,196 @@ def build(library):
         box(c, M4, x, BOTTOM, x + 0.8, tracks[name][1])
         vias(c, M3, x + 0.05, tracks[name][0] + 0.05, x + 0.75, tracks[name][1] - 0.05)
         kit.port(c, kit.METAL4, name, x, BOTTOM, x + 0.8, BOTTOM + 0.8)
-    kit.port(c, kit.METAL1, "vss", LEFT, BOTTOM, LEFT + RING, BOTTOM + RING)
 
-    # RF routes: length to the farthest device and the inductance seen at the port, where a
-    # bus feeding devices along its length counts as its feed plus a third of its span
-    span = q1[-1] - q1[0]
-    to_cin = -7.6 - CIN - LEFT
-    feed = q1[0] + 1.85 + 5.0
-    half = (Q2_X[-1] - Q2_X[0]) / 2
-    riser = TOP - 13.0
-    mirror["routes"] = [
-        ("in", to_cin + feed + span, to_cin + feed + span / 3, "LG", LG_PH),
-        ("emit", route_um, route_ph, "LS", LS_PH),
-        ("coll", half + riser, half / 6 + riser, "LD", LD_PH),
-        ("out", 75.0 - centre + riser, 75.0 - centre + riser, None, None),
+    # VDDA decoupling to the plane. LD's cold end lands on the vdda pad over Cdec, which
+    # closes the tank's RF loop beside the coll port. Cdamp and Rdamp damp the resonance of
+    # Cdec with the supply's feed inductance.
+    cdec = core.cmim("cmim_cdec", 91.0, 18.5, *CDEC)
+    cdec_landings = landing_frame(c, cdec, ("left", "right", "top"))
+    vdda_pad = (cdec[0] + 0.5, 30.0, cdec[0] + 5.3, TOP)
+    box(c, TM2, *vdda_pad)
+    vdda_pad_vias = vias(c, TM1, vdda_pad[0] + 0.5, vdda_pad[1] + 0.5, vdda_pad[2] - 0.5, cdec[3] - 0.65)
+    kit.port(c, kit.TOPMETAL2, "vdda", vdda_pad[0], TOP - 3.0, vdda_pad[2], TOP)
+    cdamp = core.cmim("cmim_cdamp", cdamp_x, BOTTOM + 3.5, *CDAMP)
+    box(c, TM1, cdec[2] - 1.0, 20.0, cdamp[0] + 1.0, 40.0)
+    box(c, TM1, *grow(vdda_drop, 0.5))
+    stack(c, vdda_drop[0], -7.6, vdda_drop[2], -6.3, M2, TM1)
+    bottom, top = core.rppd("rppd_rdamp", cdamp_x + 11.0, cdamp[3] + 2.0, *RDAMP)
+    box(c, M5, bottom[0], cdamp[3], bottom[2], bottom[3])
+    stack(c, bottom[0], cdamp[3] + 0.8, bottom[2], bottom[3], M1, M5)
+    rdamp_landing = (top[0] + 0.1, top[1], top[2] - 0.1, top[3] + 1.6)
+    box(c, M1, top[0], top[1], top[2], rdamp_landing[3])
+    stack(c, *rdamp_landing, M1, M4, plane)
+
+    # ring stitched to the plane wherever Metal3 and Metal4 are free
+    stitches = 0
+    for x in range(int(LEFT) + 2, int(right) - 4, 6):
+        for y0, y1 in ((BOTTOM, BOTTOM + RING), (TOP - RING, TOP)):
+            if clear(c, (x, y0, x + 3.0, y1), (M3, M4), 0.9):
+                stack(c, x, y0, x + 3.0, y1, M2, M4, plane)
+                stitches += 1
+    for y in range(int(BOTTOM) + 4, int(TOP) - 4, 6):
+        for x0, x1 in ((LEFT, LEFT + RING), (right - RING, right)):
+            # the right-hand ring is open on Metal2 where iref leaves
+            if x0 > 0 and y < -4.5 and y + 3.0 > -11.0:
+                continue
+            if clear(c, (x0, y, x1, y + 3.0), (M3, M4), 0.9):
+                stack(c, x0, y, x1, y + 3.0, M2, M4, plane)
+                stitches += 1
+
+    # VSS plane, kept off the plates of Cin, Cex and Cout, whose nets would gain capacitance
+    keep_off = [grow(cin, 1.4), (cin_tap[0] - 0.8, cin_tap[1] - 0.8, cin_tap[2] + 0.8, cin_tap[3] + 0.8),
+                (43.2, -7.8, 49.4, 0.5), (74.4 - 0.8, 9.6 - 0.8, 80.75 + 0.8, 15.95 + 0.8)]
+    draw_plane(c, (LEFT, BOTTOM, right, TOP), keep_off, plane,
+               ccas_landings + cref_landings + cdec_landings)
+
+    # RF routes from each port to its devices, every stretch from the drawn shapes. A bus that
+    # feeds devices along its length counts a third of that length, and parallel branches
+    # divide their stretch by their number.
+    q1_base = q1[0] - 0.975 + 0.4
+    routes = {
+        "in": [
+            Line("in port to Cin, TopMetal2 on TopMetal1", (TM1, TM2), cin[0] - LEFT, 6.0, 1),
+            Line("Cin's tap, Metal5", (M5, M5), middle(cin_tap) - cin[2] - 0.6, cin_tap[3] - cin_tap[1], 1),
+            Line("base bus to the first device, TopMetal1", (TM1, TM1), q1_base - middle(cin_tap),
+                 base_bus[3] - base_bus[1], 1),
+            Line("base bus along the row, a third", (TM1, TM1), q1[-1] - q1[0], base_bus[3] - base_bus[1], 1 / 3),
+        ],
+        "emit": [
+            Line("device stub, Metal2 under the plane", (M2, M2), -0.785 - (band[0] + band[1]) / 2, 1.2, 1 / 8),
+            Line("first level, TopMetal1", (TM1, TM1), pair_mid[0] - pairs[0][0] - 1.85, band[1] - band[0], 1 / 8),
+            Line("first drop", (TM1, TM1), (band[0] + band[1]) / 2 - middle(level2[0], 1), 2.4, 1 / 4),
+            Line("second level", (TM1, TM1), quad_mid[0] - pair_mid[0], 2.4, 1 / 4),
+            Line("second drop", (TM1, TM1), middle(level2[0], 1) - middle(level3, 1), 2.4, 1 / 2),
+            Line("third level", (TM1, TM1), centre - quad_mid[0], level3[3] - level3[1], 1 / 2),
+            Line("trunk, TopMetal2 on TopMetal1", (TM1, TM2), middle(level3, 1) - BOTTOM, 8.0, 1),
+        ],
+        "coll": [
+            Line("coll bar, each half a third, halves in parallel", (TM1, TM1), centre - Q2_X[0] - 1.85,
+                 coll_bar[3] - coll_bar[1], 1 / 6),
+            Line("riser, TopMetal2", (TM2, TM2), TOP - middle(coll_bar, 1), coll[2] - coll[0], 1),
+        ],
+        "out": [
+            Line("coll bar to Cout, TopMetal1", (TM1, TM1), 75.0 - centre, coll_bar[3] - coll_bar[1], 1),
+            Line("riser, TopMetal2", (TM2, TM2), TOP - middle(coll_bar, 1), out[2] - out[0], 1),
+        ],
+    }
+    vcas_lines = [
+        Line("strap from Ccas, TopMetal1", (TM1, TM1), middle(vcas_feed) - ccas[2], vcas_strap[3] - vcas_strap[1], 1),
+        Line("vcas line, each half a third, halves in parallel", (M3, M3), middle(vcas_feed) - Q2_X[0] + 0.575,
+             vcas_row[3] - vcas_row[1], 1 / 6),
     ]
+
+    # RF returns and feeds, each as (name, resistance, inductance)
+    def array_ohms(counts):
+        return sum(VIA_OHMS[level] / count for level, count in counts.items())
+
+    returns = [
+        ("Ccas's bottom plate, Via4 to the plane", VIA_OHMS[M4] / frame_vias(ccas_landings), 0.0),
+        ("Ccas's top plate to Q2's bases (vcas feed)",
+         SHEET[TM1] * squares(middle(vcas_feed) - ccas[2], vcas_strap[3] - vcas_strap[1]) + array_ohms(vcas_vias),
+         sum(line.inductance() for line in vcas_lines)),
+        ("Cdec's bottom plate, Via4 to the plane", VIA_OHMS[M4] / frame_vias(cdec_landings), 0.0),
+        ("vdda pad to Cdec's top plate, TopVia2", VIA_OHMS[TM1] / vdda_pad_vias, 0.0),
+        ("Cref's bottom plate, Via4 to the plane", VIA_OHMS[M4] / frame_vias(cref_landings), 0.0),
+        ("vss pad, Via4 to TopVia2 (each of two)", array_ohms(pad_vias), 0.0),
+    ]
+
+    # DC paths above 1 mA, each as (path, layer, current in mA, width in um or cut count)
+    device_ma = DEVICE_MA * CURRENT_MARGIN
+    strap = mid_strap_current(q1, Q2_X, device_ma)
+    conductance = {level: (mid[3] - mid[1]) / SHEET[level] for level in (M1, M2, M3)}
+    paths = [(f"mid strap, {NAMES[level]} share", NAMES[level], strap * share / sum(conductance.values()),
+              mid[3] - mid[1]) for level, share in conductance.items()]
+    paths += [
+        ("Q2 emitter drop", "Metal2", 2 * device_ma, 2.6),
+        ("Q2 collector strip", "Metal1", 2 * device_ma, 5.55),
+    ]
+    paths += [(f"Q2 collector stack, {VIA_NAMES[level]}", VIA_NAMES[level], 2 * device_ma, count)
+              for level, count in collector_vias.items()]
+    paths += [
+        ("coll bar, each half", "TopMetal1", 4 * device_ma, coll_bar[3] - coll_bar[1]),
+        ("coll bar to riser", "TopVia2", 8 * device_ma, coll_riser_vias),
+        ("coll riser", "TopMetal2", 8 * device_ma, coll[2] - coll[0]),
+        ("emitter tree, first drop", "TopMetal1", 2 * device_ma, 2.4),
+        ("emitter tree, second level", "TopMetal1", 2 * device_ma, 2.4),
+        ("emitter tree, second drop", "TopMetal1", 4 * device_ma, 2.4),
+        ("emitter tree, third level", "TopMetal1", 4 * device_ma, level3[3] - level3[1]),
+        ("emitter tree to trunk", "TopVia2", 8 * device_ma, trunk_vias),
+        ("emitter trunk", "TopMetal2", 8 * device_ma, trunk[2] - trunk[0]),
+    ]
+    mirror.update(routes=routes, vcas=vcas_lines, returns=returns, paths=paths, stitches=stitches)
     return core, mirror
+
+
+def routes_text(routes, shared):
+    inductance = {name: sum(line.inductance() for line in lines) for name, lines in routes.items()}
+    return "\n".join([
+        "* generated by layout/lna_core.py, do not edit",
+        "* drawn routes between the core's RF ports and their coils, estimated in doc/layout.md",
+        f"Lroute_in in_coil in {{route_scale*{inductance['in']:.1f}p}}",
+        f"Lroute_emit emit emit_route {{route_scale*{inductance['emit']:.1f}p}}",
+        f"Rroute_emit emit_route emit_coil {{route_scale*{shared:.3f}}}",
+        f"Lroute_coll coll_coil coll {{route_scale*{inductance['coll']:.1f}p}}",
+        f"Lroute_out out rfout {{route_scale*{inductance['out']:.1f}p}}",
+    ]) + "\n"
+
+
+def report(mirror):
+    """Print the estimates and the current densities; returns the paths over the limit."""
+    for name, lines in list(mirror["routes"].items()) + [("vcas feed", mirror["vcas"])]:
+        total = sum(line.inductance() for line in lines)
+        print(f"route {name}: {total:.1f} pH")
+        for line in lines:
+            print(f"  {line.piece}: {line.length:.1f} um long, {line.width:.2f} um wide, "
+                  f"{line.height():.2f} um from the plane, {line.per_um():.3f} pH/um, "
+                  f"counted x {line.share:.3f}: {line.inductance():.1f} pH")
+    for name, ohms, inductance in mirror["returns"]:
+        print(f"return {name}: {ohms * 1e3:.0f} mohm, {inductance:.1f} pH")
+    print(f"plane stitched to the ring at {mirror['stitches']} places")
+
+    print(f"LS DC resistance (coil model): {mirror['ls_dc'] * 1e3:.1f} mohm, carries {RATIO} of {RATIO} devices")
+    for name, weight, ohms in mirror["pieces"]:
+        print(f"  {name}: {ohms * 1e3:.1f} mohm, carries {weight} of {RATIO} devices")
+    print(f"shared emitter route: {mirror['shared'] * 1e3:.0f} mohm")
+    print(f"Q1 side: {RATIO} x ({mirror['ls_dc']:.3f} + {mirror['shared']:.3f}) = {mirror['target']:.3f} ohm")
+    for name, ohms in mirror["qr_pieces"]:
+        print(f"  {name}: {ohms * 1e3:.1f} mohm")
+    print(f"QR side: {sum(ohms for _, ohms in mirror['qr_pieces']):.3f} ohm, "
+          f"ballast {mirror['ballast']:.3f} ohm, rppd w={mirror['width']:.3f}u l={RBAL_LENGTH}u")
+
+    over = []
+    for path, layer, current, size in mirror["paths"]:
+        cut = layer.startswith(("Via", "TopVia"))
+        density = current / size
+        limit = LAYERS[layer].current
+        unit = "mA per cut" if cut else "mA/um"
+        print(f"density {path}: {current:.2f} mA on {size:g} {'cuts' if cut else 'um'} of {layer}, "
+              f"{density:.3f} {unit} against {limit:g}, {100 * density / limit:.0f}%")
+        if density > DENSITY_LIMIT * limit:
+            over.append(path)
+    return over
 
 
 def main():
     arguments = argparse.ArgumentParser(description=__doc__)
     arguments.add_argument("gds", help="GDS file to write")
+    arguments.add_argument("--routes", default=ROUTES, help="route models to write (default: %(default)s)")
     options = arguments.parse_args()
 
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     core, mirror = build(library)
     library.add(core.cell)
     kit.check_ports(core.cell, PORTS)
+    over = report(mirror)
+    if over:
+        raise SystemExit(f"current density above {DENSITY_LIMIT:.0%} of the kit's limit in: {', '.join(over)}")
 
-    for name, length, inductance, inductor, value in mirror["routes"]:
-        share = f", {100 * inductance / value:.0f}% of {inductor} {value:.0f} pH" if inductor else ""
-        print(f"route {name}: {length:.1f} um, {inductance:.1f} pH{share}")
-    print(f"LS taken as {mirror['ls_ph']:.1f} pH ({mirror['ls_ohms']:.3f} ohm)")
-    for name, weight, ohms in mirror["pieces"]:
-        print(f"  {name}: {ohms * 1e3:.1f} mohm, carries {weight} of {RATIO} devices")
-    print(f"shared emitter route: {mirror['shared'] * 1e3:.0f} mohm")
-    print(f"QR's own emitter route: {mirror['qr_route'] * 1e3:.0f} mohm")
-    print(f"ballast: {RATIO} x ({mirror['ls_ohms']:.3f} + {mirror['shared']:.3f}) ohm "
-          f"less QR's route = {mirror['ballast']:.2f} ohm, rppd w=20u l={mirror['length']:.3f}u")
     os.makedirs(os.path.dirname(os.path.abspath(options.gds)), exist_ok=True)
     library.write_gds(options.gds)
-    print(f"wrote {options.gds}")
+    with open(options.routes, "w") as handle:
+        handle.write(routes_text(mirror["routes"], mirror["shared"]))
+    print(f"wrote {options.gds} and {options.routes}")
 
 
 if __name__ == "__main__":

@@ -83,3 +83,15 @@ def test_netlist_of_the_cell(tmp_path, netlist, words):
         assert figures(result.stdout)["tie_distance_max_um"] == pytest.approx(2.0, abs=GRID_ERROR)
     else:
         assert result.returncode != 0 and words in result.stderr
+
+
+def test_route_models_are_current(tmp_path):
+    """circuits/lna_routes.spice must be what the layout script writes from today's drawing."""
+    written = tmp_path / "lna_routes.spice"
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "layout", "lna_core.py"),
+                             str(tmp_path / "lna_core.gds"), "--routes", str(written)],
+                            cwd=ROOT, capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stdout + result.stderr
+    with open(os.path.join(ROOT, "circuits", "lna_routes.spice")) as handle:
+        committed = handle.read()
+    assert written.read_text() == committed, "circuits/lna_routes.spice is stale: run make layout"

@@ -563,16 +563,14 @@ def build(library):
         box(c, M2, x + 0.55, rail_b[1], x + 3.15, -0.785)
         vias(c, M1, x + 0.6, rail_b[1] + 0.05, x + 3.1, rail_b[3] - 0.05)
 
-    # mid strap, Q1 collectors on Metal1 to Metal3 with Q2's emitters dropped onto it
-    mid = (q1[0] - 0.925, 2.0, q1[7] + 4.625, 3.8)
+    # mid strap, Q1 collectors on Metal1 and Metal2 with Q2's emitters dropped onto it
+    mid = (q1[0] - 0.925, 2.0, q1[7] + 4.625, 3.6)
     for x in q1:
         box(c, M1, x - 0.925, 1.02, x + 4.625, mid[3])
         vias(c, M1, x - 0.8, 2.05, x + 4.5, mid[3] - 0.05)
     box(c, M1, mid[0], mid[1], q1[3] + 4.625, mid[3])
     box(c, M1, q1[4] - 0.925, mid[1], mid[2], mid[3])
     box(c, M2, *mid)
-    box(c, M3, *mid)
-    vias(c, M2, mid[0] + 0.05, mid[1] + 0.05, mid[2] - 0.05, mid[3] - 0.05)
     for x in Q2_X:
         box(c, M2, x + 0.55, mid[1], x + 3.15, Q2_Y - 0.785)
 
@@ -673,13 +671,16 @@ def build(library):
     ccas = core.cmim("cmim_ccas", 31.5 - CCAS, 10.5, CCAS)
     ccas_landings = landing_frame(c, ccas, ("left", "bottom", "top"))
     box(c, TM1, 27.0, 6.8, 31.0, 12.0)
-    vcas_feed = (Q2_X[1] + 3.9, 4.4, Q2_X[2] - 0.2, 8.3)
-    vcas_strap = (27.0, 2.5, vcas_feed[2] + 0.5, 8.8)
+    # Three stacks between the Q2 bases, the centre one counted in the estimate
+    feeds = [(Q2_X[index] + 4.9, 4.4, Q2_X[index + 1] - 1.2, 8.3) for index in range(3)]
+    vcas_feed = feeds[1]
+    vcas_strap = (27.0, 0.8, feeds[-1][2] + 0.5, 8.8)
     box(c, TM1, *vcas_strap)
-    vcas_vias = stack(c, *vcas_feed, M3, TM1)
+    for feed in feeds:
+        vcas_vias = stack(c, *feed, M3, TM1)
 
     # Cout and Rout, out up to its port
-    core.cmim("cmim_cout", 75.0, 10.2, COUT)
+    cout = core.cmim("cmim_cout", 75.0, 10.2, COUT)
     out = (76.7 + COUT, 11.0, 81.0 + COUT, TOP)
     box(c, M5, 75.6 + COUT, 11.0, out[0] + 2.5, 14.5)
     vias(c, M5, out[0] + 0.5, 11.5, out[0] + 2.3, 14.0)
@@ -924,7 +925,7 @@ def build(library):
 
     # VSS plane, kept off the plates of Cin, Cex and Cout, whose nets would gain capacitance
     keep_off = [grow(cin, 1.4), (cin_tap[0] - 0.8, cin_tap[1] - 0.8, cin_tap[2] + 0.8, cin_tap[3] + 0.8),
-                (43.2, -7.8, 49.4, 0.5), (74.4 - 0.8, 9.6 - 0.8, 80.75 + 0.8, 15.95 + 0.8)]
+                (43.2, -7.8, 49.4, 0.5), grow(cout, 1.4)]
     draw_plane(c, (LEFT, BOTTOM, right, TOP), keep_off, plane,
                ccas_landings + cref_landings + cdec_landings)
 
@@ -955,7 +956,7 @@ def build(library):
             Line("riser, TopMetal2", (TM2, TM2), TOP - middle(coll_bar, 1), coll[2] - coll[0], 1),
         ],
         "out": [
-            Line("coll bar to Cout, TopMetal1", (TM1, TM1), 75.0 - centre, coll_bar[3] - coll_bar[1], 1),
+            Line("coll bar to Cout, TopMetal1", (TM1, TM1), cout[0] - centre, coll_bar[3] - coll_bar[1], 1),
             Line("riser, TopMetal2", (TM2, TM2), TOP - middle(coll_bar, 1), out[2] - out[0], 1),
         ],
     }
@@ -972,7 +973,8 @@ def build(library):
     returns = [
         ("Ccas's bottom plate, Via4 to the plane", VIA_OHMS[M4] / frame_vias(ccas_landings), 0.0),
         ("Ccas's top plate to Q2's bases (vcas feed)",
-         SHEET[TM1] * squares(middle(vcas_feed) - ccas[2], vcas_strap[3] - vcas_strap[1]) + array_ohms(vcas_vias),
+         SHEET[TM1] * squares(middle(vcas_feed) - ccas[2], vcas_strap[3] - vcas_strap[1])
+         + array_ohms(vcas_vias) / len(feeds),
          sum(line.inductance() for line in vcas_lines)),
         ("Cdec's bottom plate, Via4 to the plane", VIA_OHMS[M4] / frame_vias(cdec_landings), 0.0),
         ("vdda pad to Cdec's top plate, TopVia2", VIA_OHMS[TM1] / vdda_pad_vias, 0.0),
@@ -983,7 +985,7 @@ def build(library):
     # DC paths above 1 mA, each as (path, layer, current in mA, width in um or cut count)
     device_ma = DEVICE_MA * CURRENT_MARGIN
     strap = mid_strap_current(q1, Q2_X, device_ma)
-    conductance = {level: (mid[3] - mid[1]) / SHEET[level] for level in (M1, M2, M3)}
+    conductance = {level: (mid[3] - mid[1]) / SHEET[level] for level in (M1, M2)}
     paths = [(f"mid strap, {NAMES[level]} share", NAMES[level], strap * share / sum(conductance.values()),
               mid[3] - mid[1]) for level, share in conductance.items()]
     paths += [

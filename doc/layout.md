@@ -2,30 +2,32 @@
 
 ## Amplifier core
 
-The core (lna_core) is drawn by one gdstk script, `python3 layout/lna_core.py build/gds/lna_core.gds`, which `make layout` runs. It takes every device from the kit's KLayout PCells, generated one at a time, and wires them with straight rectangles. The script also works out the RF route estimates and the mirror ballast from the metal it draws and prints them, so the numbers below can be reproduced from a clean build. Device sizes sit in one table at the top of the script and must follow circuits/lna_core.spice, which LVS checks. The core is signed off on its own in signoff/lna_core.toml (DRC, LVS, extraction and the core bench).
+The core (lna_core) is drawn by one gdstk script, `python3 layout/lna_core.py build/gds/lna_core.gds`, which `make layout` runs. It takes every device from the kit's KLayout PCells, generated one at a time, and wires them with straight rectangles. The script also works out the route and return estimates, the mirror ballast and the DC current densities from the metal it draws, prints them, and writes the route models to circuits/lna_routes.spice, so every number below comes from a clean build. Device sizes sit in one table at the top of the script and must follow circuits/lna_core.spice, which LVS checks; the script itself stops if the ballast it computes differs from XRbal. The core is signed off on its own in signoff/lna_core.toml (DRC, LVS, extraction and the core bench).
 
 ![lna_core](lna_core.png)
 
-The plot is drawn by `python3 layout/plot.py build/gds/lna_core.gds doc/lna_core.png`. The core covers 15,991 um², about 201 by 80 um.
+The plot is drawn by `python3 layout/plot.py build/gds/lna_core.gds doc/lna_core.png`. The core covers 19,651 um², about 248 by 80 um.
 
 ### Floorplan
 
-Q1, QR and two dummies form one row of eleven npn13G2 devices at a 10 um pitch, which is where the PCell's substrate rings abut. Q2's four devices sit in a second row above, centred on QR. Below the row the emitter tree and the bias circuitry share the area, the tree on TopMetal1 and the bias wiring on Metal1 to Metal3 underneath it. The large capacitors sit at the sides.
+Q1, QR and two dummies form one row of eleven npn13G2 devices at a 10 um pitch, which is where the PCell's substrate rings abut. Q2's four devices sit in a second row above, centred on QR. Below the row the emitter tree and the bias circuitry share the area, the tree on TopMetal1 and the bias wiring on Metal1 to Metal3 underneath it. A Metal4 VSS plane covers the whole core, and the large capacitors sit at the sides and along the top.
 
 | Region | Placement | Reason |
 |---|---|---|
 | Q1 and QR | one row, QR in the centre at x = 50 um, the eight Q1 devices four a side, a dummy at each end, all in the same orientation | QR sees the same surroundings as Q1 |
 | Dummies | collector, base and emitter tied to vss | signoff's LVS drops shorted dummies, so the schematic needs none |
 | Q2 | a row of four at y = 11 um, its emitters on Metal2 straight down onto the mid strap | short mid node |
-| mid | Metal1 along each half of the Q1 row, Metal2 over the whole row | joins both halves across QR |
+| mid | 1.6 um of Metal1 along each half of the Q1 row, 1.6 um of Metal2 over the whole row | joins both halves across QR within the current limits |
 | Q1 bases | a stack from each end of every base strip up to a TopMetal1 bus under the row | low base resistance |
 | Q1 emitters | an H-tree on TopMetal1 with a TopMetal2 trunk at the centre | equal emitter paths |
 | Cex | under the base bus beside QR, its top plate part of the bus and its bottom plate on device 4's first-level pad | no extra base wiring |
 | Cin | left of the row, its top plate facing the in port and its bottom plate tapped onto the base bus | |
 | Cout, Rout | right of the Q2 row, fed from the end of the coll bar | |
-| Ccas | above Cin, left of Q2, its top plate on the vcas line on Metal3 | keeps Q2's base at ac ground through a short path |
+| Ccas | above Cin, left of Q2, its top plate on an 8 um TopMetal1 strap that feeds the vcas line at three points between Q2's bases | Q2's base returns through 3.7 pH and 0.19 ohm |
+| Cdec | top right, under the vdda pad | LD's cold end returns to the plane beside the coll port |
+| Cdamp, Rdamp | right edge, Rdamp above Cdamp | damps Cdec against the supply feed |
 | Riso and Rrep | nine equal rppd units (0.5 by 3.6 um) in one array under QR, Riso in the centre | Rrep = 8 Riso with the same surroundings |
-| Rcoll, ballast | Rcoll beside the array, the 20 um wide ballast left of it under Q1 | QR's collector and emitter reach them without crossing the tree |
+| Rcoll, ballast | Rcoll beside the array, the 54.55 um wide ballast left of it under Q1 | QR's collector and emitter reach them without crossing the tree |
 | Bypass gates, XMgnd1 | right of the array, the pMOS halves in one n-well tied to ref | |
 | Cref, XMiref, header, divider, XMgnd2 | a separate corner on the right, each pMOS in its own n-well tied to its source | away from the RF nets |
 
@@ -37,92 +39,175 @@ The architecture places Ccas in the bias corner. We moved it next to Q2 because 
 |---|---|---|---|
 | in | TopMetal2 | left | LG |
 | emit | TopMetal2 | bottom, centre | LS |
+| vss | TopMetal2 | bottom, two 8 by 8 um pads either side of emit (the left one labelled) | LS's ground and the outside ground |
 | coll | TopMetal2 | top | LD |
 | out | TopMetal2 | top, right of coll | the RFOUT pad |
-| iref, vdda | Metal2 | right | |
+| vdda | TopMetal2 | top, right of out | LD's cold end and the supply feed |
+| iref | Metal2 | right | |
 | pd, bypass, bypass_b | Metal4 | bottom, right of emit | |
-| vss | Metal1 | the ring, labelled at the lower left corner | |
+
+LD's cold end and the supply both land on the vdda pad, so the tank's 4.8 mA reaches LD without crossing the core's metal. The vdda pad sits 42 um right of coll, on Cdec's top plate.
+
+### VSS plane and returns
+
+The benches tie vss to one node and the extraction carries no resistance or inductance, so an RF return drawn through a thin line would be invisible to every signed-off figure. The core therefore has a VSS plane on Metal4 under its devices and its RF routes. Metal4 carries little else here (the gate drops of the switches and the control ports), so the plane is one sheet with a 0.8 um clearance round every Metal4 shape of another net. It is kept off the bottom plates of Cin, Cex and Cout, whose nets would otherwise gain capacitance. The kit asks for a slit in any metal wider than 30 um (Slt.c), so the plane carries 3 um square holes on an 18 um grid, and the script adds more until the kit's own sizing test finds no solid 30 um square. The ring is stitched to the plane at 100 places through Metal2 to Metal4 stacks.
+
+Every RF return lands on the plane next to the device that needs it, and the outside ground meets it at the two vss pads beside emit, which is also where LS returns. Each return is computed from its drawn vias and metal by `make layout`.
+
+| Return | Path | R | L |
+|---|---|---|---|
+| Ccas's bottom plate | Metal5 frame on three sides, Via4 to the plane | 13 mohm | below 1 pH |
+| Cdec's bottom plate | Metal5 frame on three sides, Via4 to the plane | 11 mohm | below 1 pH |
+| Cref's bottom plate | Metal5 frame on two sides, Via4 to the plane | 26 mohm | below 1 pH |
+| vdda pad to Cdec | TopVia2 array under the pad | 69 mohm | below 1 pH |
+| vss pad | Via4, TopVia1 and TopVia2 under each of the two pads | 127 mohm each | below 1 pH |
+| vcas feed | Ccas's top plate along the strap and down three stacks to the vcas line | 185 mohm | 3.7 pH |
+
+Every return is under 5 pH and 0.2 ohm, so none needs its own port. The vcas feed is on the signal side of Ccas and sits in series with Q2's base, whose own resistance is several ohms, so its 0.19 ohm costs nothing measurable. Via inductance is left out of the table: a via array a few um tall over a plane is well under 1 pH.
+
+The core carries its own VDDA decoupling. Cdec (3 pF, cap_cmim 70 by 28.3 um) sits under the vdda pad, so LD's RF current closes its loop through Cdec and the plane right beside the coll port instead of through the supply's feed. On its own, Cdec would ring with the 1 nH supply feed near 2.9 GHz. Cdamp (4.2 pF, 42 by 66 um) in series with Rdamp (17.8 ohm, rppd 20 by 1.1 um, about the square root of 1 nH over Cdec) damps that resonance. With a 1 nH, 1 ohm feed, a hand calculation of the three branches puts the impedance at the vdda pad at a peak of 29 ohm near 2.2 GHz and 2.1 ohm at 25 GHz, against a peak of 141 ohm with Cdamp undamped and 337 ohm with Cdec alone.
 
 ### RF routes
 
-Magic extracts no inductance, so each RF route is estimated at 1 pH per um of line over the ground plane. A bus that feeds devices spread along it counts as its feed length plus a third of its span, which is what a uniformly loaded line gives, and parallel branches of the emitter tree divide their stretch by the number of branches.
+Magic extracts no inductance, so the inductance of each RF route from its port to its devices is estimated from the drawn shapes and placed in series with the coils in lna_offcore. Each route is cut into straight stretches, and each stretch is taken as a microstrip over the plane with its drawn width and its height from the kit's technology LEF (libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef). Its inductance per length is the impedance of the same line in air divided by the speed of light, with the impedance and the correction for strip thickness from E. Hammerstad and Ø. Jensen, "Accurate models for microstrip computer-aided design", IEEE MTT-S International Microwave Symposium Digest, 1980, pp. 407-409:
 
-| Route | Path | Length | Estimate | Adjacent coil | Share of the total |
+    Z0 = (377 / 2 pi) ln( f(u) / u + sqrt(1 + 4 / u^2) ),  f(u) = 6 + (2 pi - 6) exp(-(30.666 / u)^0.7528)
+    u = w / h + (t / pi h) ln( 1 + 4 e / ((t / h) coth^2 sqrt(6.517 w / h)) )
+    L' = Z0 / c
+
+A line above the plane is measured from the plane's top (Metal4 top at 4.33 um, so TopMetal1 sits 1.83 um and TopMetal2 6.83 um above it); a line below it, such as a Metal2 stub, is measured to the plane's underside. A line on two stacked metals is taken as its lower metal alone. A bus that feeds devices spread along it counts a third of that span, which is what a uniformly loaded line gives, and parallel branches divide their stretch by their number. The plane has holes round other nets' stacks and its slits, so the figures are a little low where a line passes over many holes, as the base bus does. The crossings take every estimate at 0.7 and 1.3 times its value through `route_scale` (circuits/route_scale.spice).
+
+| Route | Stretch | Layer | Width | Length | Height | L per um | Counted | L |
+|---|---|---|---|---|---|---|---|---|
+| in | in port to Cin | TopMetal2 on TopMetal1 | 6.0 um | 7.0 um | 1.83 um | 0.189 pH | 1 | 1.3 pH |
+| | Cin's tap | Metal5 | 2.4 um | 1.7 um | 0.55 um | 0.163 pH | 1 | 0.3 pH |
+| | base bus to the first device | TopMetal1 | 1.7 um | 15.1 um | 1.83 um | 0.320 pH | 1 | 4.8 pH |
+| | base bus along the row | TopMetal1 | 1.7 um | 80.0 um | 1.83 um | 0.320 pH | 1/3 | 8.5 pH |
+| | total | | | | | | | 14.9 pH |
+| emit | device stub | Metal2 under the plane | 1.2 um | 6.5 um | 1.55 um | 0.403 pH | 1/8 | 0.3 pH |
+| | first level | TopMetal1 | 3.0 um | 5.0 um | 1.83 um | 0.263 pH | 1/8 | 0.2 pH |
+| | first drop | TopMetal1 | 2.4 um | 6.3 um | 1.83 um | 0.286 pH | 1/4 | 0.4 pH |
+| | second level | TopMetal1 | 2.4 um | 10.0 um | 1.83 um | 0.286 pH | 1/4 | 0.7 pH |
+| | second drop | TopMetal1 | 2.4 um | 4.9 um | 1.83 um | 0.286 pH | 1/2 | 0.7 pH |
+| | third level | TopMetal1 | 3.0 um | 25.0 um | 1.83 um | 0.263 pH | 1/2 | 3.3 pH |
+| | trunk | TopMetal2 on TopMetal1 | 8.0 um | 11.5 um | 1.83 um | 0.160 pH | 1 | 1.8 pH |
+| | total | | | | | | | 7.5 pH |
+| coll | coll bar, two halves | TopMetal1 | 2.0 um | 15.0 um | 1.83 um | 0.304 pH | 1/6 | 0.8 pH |
+| | riser | TopMetal2 | 3.0 um | 36.5 um | 6.83 um | 0.447 pH | 1 | 16.3 pH |
+| | total | | | | | | | 17.1 pH |
+| out | coll bar to Cout | TopMetal1 | 2.0 um | 23.2 um | 1.83 um | 0.304 pH | 1 | 7.0 pH |
+| | riser | TopMetal2 | 4.3 um | 36.5 um | 6.83 um | 0.408 pH | 1 | 14.9 pH |
+| | total | | | | | | | 21.9 pH |
+| vcas | strap from Ccas | TopMetal1 | 8.0 um | 20.3 um | 1.83 um | 0.160 pH | 1 | 3.3 pH |
+| | vcas line, two halves | Metal3 under the plane | 2.4 um | 17.4 um | 0.55 um | 0.163 pH | 1/6 | 0.5 pH |
+
+The script writes the four port routes to circuits/lna_routes.spice (Lroute_in, Lroute_emit, Rroute_emit, Lroute_coll, Lroute_out), which lna_offcore includes between each port and its coil, and tests/test_layout_rules.py fails when that file differs from what the script would write. The flat 1 pH per um of the first drawing gave 51, 32, 39 and 60 pH for the same four routes. Over the plane the lines sit 1.8 um above their return rather than several um above the substrate, which is why the figures are so much lower.
+
+The coils in circuits/lna.spice were tuned against the flat estimate and are not changed here. The routes now add 36 pH less to LG, 24.5 pH less to LS and 22 pH less to LD, and the plane adds capacitance to every RF net (see Parasitics), so the input and the tank have to be re-centred.
+
+### DC current density
+
+`make layout` prints the worst DC current density of every path that carries more than 1 mA and stops if one passes 80% of the kit's limit for its layer (technology LEF, DCCURRENTDENSITY AVERAGE: 1 mA/um on Metal1, 2 mA/um on Metal2 to Metal5, 15 on TopMetal1, 16 on TopMetal2, 0.4 mA a cut on Via1 to Via4, 1.4 on TopVia1 and 10 on TopVia2). Currents are the design's 0.6 mA a device with 15% added for the mirror's spread. Along the mid strap the largest current is where three Q1 devices feed the nearest Q2 (2.07 mA), shared between Metal1 and Metal2 by their sheet conductance.
+
+| Path | Layer | Current | Width or cuts | Density | Share of the limit |
 |---|---|---|---|---|---|
-| in | in port to Cin's top plate, then the base bus from Cin to the farthest Q1 device | 104 um | 51 pH | LG, 295 pH | 15% |
-| emit | one Q1 device through the stub, three tree levels and the trunk to the port | 69 um | 32 pH | LS, 83 pH | 28% |
-| coll | Q2's collectors along the coll bar to its centre, then up to the port | 52 um | 39 pH | LD, 405 pH | 9% |
-| out | coll bar to Cout, then from Cout's bottom plate up to the port | 60 um | 60 pH | none, in series with Cout | |
+| mid strap | Metal1 | 0.92 mA | 1.6 um | 0.575 mA/um | 57% |
+| mid strap | Metal2 | 1.15 mA | 1.6 um | 0.719 mA/um | 36% |
+| Q2 emitter drop | Metal2 | 1.38 mA | 2.6 um | 0.531 mA/um | 27% |
+| Q2 collector strip | Metal1 | 1.38 mA | 5.55 um | 0.249 mA/um | 25% |
+| Q2 collector stack | Via1 to Via4, each | 1.38 mA | 22 cuts | 0.063 mA a cut | 16% |
+| Q2 collector stack | TopVia1 | 1.38 mA | 6 cuts | 0.230 mA a cut | 16% |
+| coll bar, each half | TopMetal1 | 2.76 mA | 2 um | 1.38 mA/um | 9% |
+| coll bar to riser | TopVia2 | 5.52 mA | 4 cuts | 1.38 mA a cut | 14% |
+| coll riser | TopMetal2 | 5.52 mA | 3 um | 1.84 mA/um | 12% |
+| emitter tree, first drop and second level | TopMetal1 | 1.38 mA | 2.4 um | 0.575 mA/um | 4% |
+| emitter tree, second drop | TopMetal1 | 2.76 mA | 2.4 um | 1.15 mA/um | 8% |
+| emitter tree, third level | TopMetal1 | 2.76 mA | 3 um | 0.92 mA/um | 6% |
+| emitter tree to trunk | TopVia2 | 5.52 mA | 20 cuts | 0.276 mA a cut | 3% |
+| emitter trunk | TopMetal2 | 5.52 mA | 8 um | 0.69 mA/um | 4% |
 
-Each coil in circuits/lna.spice is the tuned total less its route's estimate, so the coils are drawn smaller than the totals (LG 346, LS 115 and LD 444 pH in all). The extracted netlist carries no route inductance, so the routes are modelled in circuits/lna.spice as inductors between each core port and its coil, and the emitter route also carries the 0.305 ohm that Q1's devices share. Without them a bench would simulate 83 pH less at the input than the silicon has, which moved S11 from -10.5 to -9.0 dB at tt. The coll route is under 10% of LD and is modelled and trimmed all the same, since the tank's centre moves about 4% with it.
+The first drawing's mid strap was 0.6 um of Metal1 under 0.6 um of Metal2, over the Metal2 limit. A Metal3 layer on the strap was tried and dropped: it sat 0.55 um under the plane and added about 10 fF to mid, while 1.6 um of Metal1 and Metal2 alone stays under 60%.
 
 ### Emitter tree and mirror balance
 
-Each Q1 device drops its emitter on a 1.2 um wide Metal2 stub into a stack that reaches a TopMetal1 pad in the first level of the tree. The first level joins the devices in pairs, the second level joins the pairs, and the third level joins the two halves at the centre, where a TopVia2 array lands on the TopMetal2 trunk to the emit port. Every device therefore sees the same path. The levels are separate bands on TopMetal1 (-8.8 to -5.8, -14.8 to -12.4 and -20 to -17 um), joined by short drops.
+Each Q1 device drops its emitter on a 1.2 um wide Metal2 stub into a stack that reaches a TopMetal1 pad in the first level of the tree. The first level joins the devices in pairs, the second level joins the pairs, and the third level joins the two halves at the centre, where a TopVia2 array lands on the TopMetal2 trunk to the emit port. Every device therefore sees the same path.
 
-The mirror balances QR's ballast against the DC resistance in Q1's emitter, which is LS's series resistance plus the drawn emitter route. The script adds up the route piece by piece, each weighted by the number of devices whose current it carries, and divides by N = 8. Sheet and via resistances are the typical values of the kit's SG13G2 interconnect description (libs.tech/parasitics/itf/sg13g2_typ.itf). Metal1 is 0.110, Metal2 to Metal5 0.088, TopMetal1 0.018 and TopMetal2 0.011 ohm per square, and one via is 9 ohm from Via1 to Via4, 2.2 ohm for TopVia1 and 1.1 ohm for TopVia2.
+The mirror balances QR's emitter path against N = 8 times the DC resistance in a Q1 device's emitter path. On the Q1 side that is LS's DC resistance and the drawn emitter route, each piece weighted by the number of devices whose current it carries and divided by N. LS's DC resistance comes from the coil model: circuits/inductor.spice gives rdc = 0.02 omega0 l, 0.261 ohm for LS at 83 pH, and the script reads both files, so the ballast follows LS whenever LS changes. On the QR side it is QR's own route, the ballast and the ballast's return to the vss pad, where LS also returns. Sheet and via resistances are the typical values of the kit's interconnect description (libs.tech/parasitics/itf/sg13g2_typ.itf): Metal1 0.110, Metal2 to Metal5 0.088, TopMetal1 0.018 and TopMetal2 0.011 ohm per square, and 9 ohm a via from Via1 to Via4, 2.2 ohm for TopVia1 and 1.1 ohm for TopVia2.
 
-| Piece | Resistance | Devices carried |
+| Q1 side | Resistance | Devices carried |
 |---|---|---|
-| device stub, Metal2 | 368 mohm | 1 |
-| stub vias, Via2 to TopVia1 (60, 60, 60 and 15 vias) | 597 mohm | 1 |
-| first level | 30 mohm | 1 |
-| first drop | 36 mohm | 2 |
-| second level | 75 mohm | 2 |
-| second drop | 28 mohm | 4 |
-| third level | 150 mohm | 4 |
-| TopVia2 array to the trunk | 55 mohm | 8 |
-| trunk, TopMetal2 | 9 mohm | 8 |
-| shared route, sum of weight times resistance over 8 | 305 mohm | |
+| LS, DC resistance of the coil model | 260.8 mohm | 8 |
+| device stub, Metal2 | 367.8 mohm | 1 |
+| stub vias, Via2 to TopVia1 | 596.7 mohm | 1 |
+| first level | 30.0 mohm | 1 |
+| first drop | 47.3 mohm | 2 |
+| second level | 75.0 mohm | 2 |
+| second drop | 36.7 mohm | 4 |
+| third level | 150.0 mohm | 4 |
+| TopVia2 array to the trunk | 55.0 mohm | 8 |
+| trunk, TopMetal2 | 8.9 mohm | 8 |
+| shared route, sum of weight times resistance over 8 | 312 mohm | |
+| N times (LS + shared route) | 4.583 ohm | |
 
-QR's own route to its ballast also counts, since it is in series with the ballast. It is 0.92 ohm, made of its Metal2 stub, the Metal2 jog along the ballast's contact (a third of the contact's width counts, since the contact takes current along its length) and 41 Via1 onto the contact.
+| QR side | Resistance |
+|---|---|
+| QR's emitter stub, Metal2 | 284.8 mohm |
+| jog from the stub to the ballast, Metal2 | 88.0 mohm |
+| jog along the ballast, Metal2 and Metal3, a third of its width | 254.0 mohm |
+| Via1 onto the ballast | 79.6 mohm |
+| ballast, rppd w = 54.55 um, l = 0.5 um | 3666.1 mohm |
+| Via1 to Via3 under the ballast onto the plane | 59.7 mohm |
+| plane from the ballast to the vss pad, Metal4 | 24.2 mohm |
+| vss pad, Via4 to TopVia2 | 127.1 mohm |
+| total | 4.584 ohm |
 
-With LS trimmed to 83 pH its series resistance is 2 pi 25 GHz L / 10 = 1.304 ohm, so the ballast is 8 x (1.304 + 0.305) - 0.916 = 11.96 ohm. The kit's rppd model gives R = 260 l / (w + 6 nm) + 2 x 35 ohm um / w, so the ballast is drawn as rppd w = 20 um, l = 0.65 um, and XRbal in circuits/lna_core.spice carries the same size. Had the coil stayed at 115 pH (1.806 ohm), the ballast would have been 15.97 ohm (l = 0.96 um). The high-end corner of the kit's metal resistances (Metal1 0.135, Metal2 to Metal5 0.103, TopMetal1 0.021 ohm per square) raises the shared route by about 17%, or 0.05 ohm, which moves Ic1 by about 1%.
+The plane's share is a sheet narrowing evenly from the 54 um landing to the 8 um pad over 6.6 um, R = rho_s d ln(w1 / w2) / (w1 - w2). The kit's rppd model gives R = 260 l / (w + 6 nm) + 2 x 35 ohm um / w, so the contacts alone set a floor of 70 ohm um / w, and 3.67 ohm needs a unit 54.55 um wide at the shortest body the kit allows (0.5 um, Rppd.e). The script solves the width and stops unless XRbal in circuits/lna_core.spice has it. The ballast's lower contact is strapped down to the plane along its whole width; the first drawing returned it through a 1 um Metal1 strip to the ring, about 3.8 ohm that no estimate counted.
 
-The shared route's 0.305 ohm is simulated as part of the emitter route in circuits/lna.spice, so the sparam bench's mirror error on the extracted core includes it. QR's own 0.92 ohm route is inside the core and no simulation sees it, because extraction is capacitance only. The simulated ballast side is therefore 0.92 ohm short, which reads Ic1 about 2% low against the drawn circuit, and the sparam bench gives -1.7% to -2.9% over the five corners.
+The shared route's 0.312 ohm is simulated as Rroute_emit, and LS's DC resistance is in the coil model, so the sparam bench's mirror error on the extracted core includes both. QR's own route and return (0.918 ohm) are inside the core and no simulation sees them, because extraction is capacitance only. The simulated ballast side is therefore 0.918 ohm short, which reads Ic1 about 2% low against the drawn circuit: the sparam bench gives -2.08% at tt and -2.99% at slow_hot (runs build/signoff/layout-sparam and layout-sparam-slow_hot, extracted core). The high-end corner of the kit's metal resistances raises every metal piece by about 17% on both sides alike, so it moves the balance far less than that.
 
 ### Substrate ties and wells
 
-A ptap ring runs round the core on Metal1, with Metal2 over it except where iref and vdda leave on the right. Three ptap rails run along the device rows, between Q1 and Q2, below Q1 and above Q2, each joined to the ring on Metal1. Every N+ area outside a well lies within 12.1 um of a contacted tie, the farthest being XMisoN. The npn13G2 PCell's own p+ ring is left without contacts, as in the probe. The bypass pMOS share an n-well tied to ref through an ntap, XMiref has an ntap at each end of its 25 um wide well (tied to iref), and the header's well is tied to vdda. The MOS devices sit under one thick-oxide rectangle per group.
+A ptap ring runs round the core on Metal1, with Metal2 over it except where iref leaves on the right, and it is stitched to the plane. Three ptap rails run along the device rows, between Q1 and Q2, below Q1 and above Q2, each joined to the ring on Metal1. Every N+ area outside a well lies within 12.1 um of a contacted tie, the farthest being XMisoN. The npn13G2 PCell's own p+ ring is left without contacts, as in the probe. The bypass pMOS share an n-well tied to ref through an ntap, XMiref has an ntap at each end of its 25 um wide well (tied to iref), and the header's well is tied to vdda. The MOS devices sit under one thick-oxide rectangle per group.
 
 ### Parasitics
 
-`signoff extract signoff/lna_core.toml lna_core` takes about 2 s and writes build/extracted/lna_core.spice with 313 fF of wiring capacitance. The RF nets carry the following.
+`signoff run signoff/lna_core.toml` extracts the core into build/signoff/layout-core/netlists/lna_core.spice with 760 fF of wiring capacitance, 217 fF of which is Cdamp's bottom plate over the plane. The RF nets carry the following, beside the first drawing's figures.
 
-| Nets | Capacitance |
-|---|---|
-| emit to vss | 32.3 fF |
-| base to vss | 24.0 fF |
-| mid to vss | 17.0 fF |
-| coll to vss | 12.9 fF |
-| base to emit | 11.8 fF |
-| out to vss | 5.8 fF |
-| emit to mid | 5.6 fF |
-| in to vss | 4.6 fF |
-| coll to mid | 4.2 fF |
-| base to ref | 4.1 fF |
-| base to in | 2.1 fF |
+| Nets | With the plane | First drawing |
+|---|---|---|
+| vcas to vss | 66.6 fF | 25.9 fF |
+| emit to vss | 59.5 fF | 32.2 fF |
+| base to vss | 35.4 fF | 22.0 fF |
+| mid to vss | 29.0 fF | 17.0 fF |
+| coll to vss | 19.8 fF | 12.9 fF |
+| base to emit | 9.9 fF | 11.6 fF |
+| out to vss | 8.6 fF | 5.8 fF |
+| mid to vcas | 7.6 fF | 5.4 fF |
+| emit to mid | 5.5 fF | 5.6 fF |
+| in to vss | 5.4 fF | 4.1 fF |
+| coll to mid | 3.3 fF | 4.2 fF |
 
-Base capacitance is what costs most, since it pulls the real part of the input impedance down (about 26 ohm at tt against 38 ohm on the bare schematic). Extracting each base structure alone gave 8.7 fF for the TopMetal1 base bus, 6.3 fF for Cin's bottom plate and 3.9 fF for the Metal2 base line to the bypass gates. Turning Cin round (base on the top plate) moved the same capacitance onto in and made S11 slightly worse, so Cin keeps its orientation. A larger LS does not help either, because the real part hardly follows LS here (38 to 45 ohm on the schematic for twice the LS). The 13 fF on coll and 4 fF from coll to mid pull the output tank below the frequency that LD was tuned for on the schematic (next section).
+The RF nets in the extracted netlist are in, emit, coll and out (the ports), base for Q1's bases, mid for the cascode node and vcas for Q2's bases. The plane is the price of a return the benches can trust: most of the emitter tree sits 1.83 um over it, which nearly doubles emit's capacitance, and base gains 13 fF. Extracting each base structure alone on the first drawing gave 8.7 fF for the TopMetal1 base bus, 6.3 fF for Cin's bottom plate and 3.9 fF for the Metal2 base line to the bypass gates; Cin's plate is now kept off the plane.
 
 ### Sign-off
 
-DRC runs the kit's KLayout deck with its maximal rules and finds no violation (5 to 8 s). LVS matches 40 devices and 10 ports (2 s). A whole `signoff run signoff/lna_core.toml` takes 10 to 20 s and also runs the layout rule script (scripts/layout_rules.py) as the bench rules: the farthest N+ area lies 12.1 um from a substrate tie (LU.b, at most 20 um) and the smallest wide-metal spacing margin is 0.56 um.
+DRC runs the kit's KLayout deck with its maximal rules and finds no violation. LVS matches 43 devices and 10 ports. `signoff run signoff/lna_core.toml --out build/signoff/layout-core` passes (SIGNOFF PASS) and also runs the layout rule script (scripts/layout_rules.py) as the bench rules: the farthest N+ area lies 12.1 um from a substrate tie (LU.b, at most 20 um) and the smallest wide-metal spacing margin is 0.16 um.
 
-The core bench (benches/core.sp) simulates the extracted core alone with the coils and route models of circuits/lna.spice, the bench reference and 50 ohm ports, in 3 s a corner. Its row core_gain is met at every corner (10.83 dB at slow_hot).
+The core bench (benches/core.sp) simulates the extracted core alone with the coils and route models of circuits/lna.spice, the bench reference and 50 ohm ports. Its row core_gain is met at every corner, at 10.02 dB at slow_hot, with very little margin.
 
-LG and LD were retuned on the extracted netlist. With LD at 498 pH, the value tuned on the schematic, the extracted coll capacitance put the tank below the band and S21 fell to 8.9 dB at slow_hot. The extracted base capacitance also pulls the input's real part from about 38 to 29 ohm, and neither a larger LS (55 to 180 pH) nor more current (IREF 0.75 mA) raised it, so S11 settles near -10.5 dB at its worst corner. The table gives the whole amplifier's sparam bench on the extracted core with a few of the coil values tried (LS 83 pH, routes modelled, coil values as drawn).
+The whole amplifier's sparam bench on the extracted core, with the coils as tuned for the first drawing (LG 295, LS 83 and LD 405 pH), gives the following (`signoff sim signoff/lna.toml sparam --corner tt --out build/signoff/layout-sparam`, and the same at slow_hot).
 
-| LG | LD | Worst S21 min | Worst S11 max | S22 max at tt |
-|---|---|---|---|---|
-| 265 pH | 411 pH | 10.80 dB (slow_hot) | -9.56 dB (fast_cold) | -8.71 dB |
-| 279 pH | 400 pH | 11.05 dB (slow_hot) | -10.02 dB (fast_cold) | -7.80 dB |
-| 295 pH | 400 pH | 10.97 dB (slow_hot) | -10.45 dB (slow_hot) | -7.82 dB |
-| 295 pH | 405 pH | 10.83 dB (slow_hot) | -10.51 dB (slow_hot) | -8.23 dB |
-| 295 pH | 411 pH | 10.65 dB (slow_hot) | -10.58 dB (slow_hot) | -8.77 dB |
-| 295 pH | 420 pH | 10.40 dB (slow_hot) | -10.67 dB (fast_cold) | -8.67 dB |
+| Figure | tt | slow_hot |
+|---|---|---|
+| s21_min_db | 12.67 dB | 10.02 dB |
+| s11_max_db | -9.00 dB | -8.76 dB |
+| s22_max_db | -8.61 dB | -8.07 dB |
+| mu_min | 1.43 | 1.39 |
+| mirror_error_pct | -2.08% | -2.99% |
+| worst of 20 mismatch samples, s11_max_db | -8.87 dB | -8.52 dB |
+| worst of 20 mismatch samples, s21_min_db | 11.93 dB | 9.29 dB |
 
-The design takes LG 295 pH and LD 405 pH, the most gain at slow_hot that keeps S11 under -10.5 dB. S22 stays above the -10 dB design target (-8.2 dB at tt).
+S11 misses -10 dB at both corners until the input is re-centred. With the coils set to the first drawing's tuned totals less the new routes (LG 331, LS 107.5 and LD 427 pH), S11 comes back to -10.07 dB at tt and -9.84 dB at slow_hot, but the gain at slow_hot falls to 8.47 dB, because the extra capacitance on coll and mid pulls the tank low (runs build/signoff/layout-exp-tt and layout-exp-sh, not kept in the design). LD has to come down as LG and LS go up.
 
 The planted layout fault (tests/faults/riso_via_missing.patch) leaves out the Via1 between Riso's upper contact and the base column, and LVS catches it.
 

@@ -275,6 +275,14 @@ def middle(shape, axis=0):
     return (shape[axis] + shape[axis + 2]) / 2
 
 
+def width(shape):
+    return shape[2] - shape[0]
+
+
+def height(shape):
+    return shape[3] - shape[1]
+
+
 def grow(shape, margin):
     return (shape[0] - margin, shape[1] - margin, shape[2] + margin, shape[3] + margin)
 
@@ -572,7 +580,8 @@ def build(library):
     box(c, M1, q1[4] - 0.925, mid[1], mid[2], mid[3])
     box(c, M2, *mid)
     for x in Q2_X:
-        box(c, M2, x + 0.55, mid[1], x + 3.15, Q2_Y - 0.785)
+        q2_drop = (x + 0.55, mid[1], x + 3.15, Q2_Y - 0.785)
+        box(c, M2, *q2_drop)
 
     # Q1 bases up to the TopMetal1 base bus
     base_bus = (-6.4, -2.6, 95.0, -0.9)
@@ -586,7 +595,8 @@ def build(library):
     band = (-8.8, -5.8)
     stub_vias = {}
     for x in q1:
-        box(c, M2, x + 1.25, band[0], x + 2.45, -0.785)
+        stub = (x + 1.25, band[0], x + 2.45, -0.785)
+        box(c, M2, *stub)
         stub_vias = stack(c, x - 0.5, band[0], x + 4.2, band[1], M2, M5)
         stub_vias[M5] = vias(c, M5, x - 0.08, band[0] + 0.42, x + 3.78, band[1] - 0.42)
     pairs = [(q1[i], q1[i + 1]) for i in range(0, 8, 2)]
@@ -615,15 +625,15 @@ def build(library):
 
     # shared emitter resistance, each piece weighted by the devices whose current it carries
     pieces = [
-        ("device stub, Metal2", 1, SHEET[M2] * squares(-0.785 - band[1], 1.2)),
+        ("device stub, Metal2", 1, SHEET[M2] * squares(stub[3] - band[1], width(stub))),
         ("stub vias, Via2 to TopVia1", 1, sum(VIA_OHMS[level] / count for level, count in stub_vias.items())),
         ("first level", 1, SHEET[TM1] * squares(pair_mid[0] - pairs[0][0] - 1.85, band[1] - band[0])),
-        ("first drop", 2, SHEET[TM1] * squares((band[0] + band[1]) / 2 - middle(level2[0], 1), 2.4)),
-        ("second level", 2, SHEET[TM1] * squares(quad_mid[0] - pair_mid[0], 2.4)),
-        ("second drop", 4, SHEET[TM1] * squares(middle(level2[0], 1) - middle(level3, 1), 2.4)),
-        ("third level", 4, SHEET[TM1] * squares(centre - quad_mid[0], 3.0)),
+        ("first drop", 2, SHEET[TM1] * squares((band[0] + band[1]) / 2 - middle(level2[0], 1), width(drop1[0]))),
+        ("second level", 2, SHEET[TM1] * squares(quad_mid[0] - pair_mid[0], height(level2[0]))),
+        ("second drop", 4, SHEET[TM1] * squares(middle(level2[0], 1) - middle(level3, 1), width(drop2[0]))),
+        ("third level", 4, SHEET[TM1] * squares(centre - quad_mid[0], height(level3))),
         ("TopVia2 to the trunk", 8, VIA_OHMS[TM1] / trunk_vias),
-        ("trunk, TopMetal2", 8, SHEET[TM2] * squares(middle(landing, 1) - BOTTOM - 1.5, 8.0)),
+        ("trunk, TopMetal2", 8, SHEET[TM2] * squares(middle(landing, 1) - BOTTOM - 1.5, width(trunk))),
     ]
     shared = sum(weight * ohms for _, weight, ohms in pieces) / RATIO
 
@@ -637,8 +647,9 @@ def build(library):
     cin_tap = (-7.4, -3.1, -3.9, -0.7)
     box(c, M5, *cin_tap)
     vias(c, M5, -5.9, -2.5, -4.1, -1.3)
+    in_line = (LEFT, -9.0, cin_x, -3.0)
     box(c, TM1, LEFT, -9.0, cin_x + 0.5, -3.0)
-    box(c, TM2, LEFT, -9.0, cin_x, -3.0)
+    box(c, TM2, *in_line)
     vias(c, TM1, LEFT + 0.5, -8.5, cin_x - 0.5, -3.5)
     kit.port(c, kit.TOPMETAL2, "in", LEFT, -9.0, LEFT + 3.0, -3.0)
 
@@ -654,7 +665,8 @@ def build(library):
         for left in (x - 0.975, x + 3.875):
             box(c, M1, left, 9.0, left + 0.8, Q2_Y - 1.02)
             stack(c, left, 9.0, left + 0.8, 9.8, M1, M3)
-        box(c, M1, x - 0.925, Q2_Y + 1.02, x + 4.625, 13.4)
+        collector_strip = (x - 0.925, Q2_Y + 1.02, x + 4.625, 13.4)
+        box(c, M1, *collector_strip)
         collector_vias = stack(c, x - 0.9, 12.6, x + 4.6, 13.4, M1, TM1)
 
     # coll up to its port
@@ -712,27 +724,27 @@ def build(library):
     ballast_right = qr - 1.3
     jog_y = (-12.35, -9.2)
     rbal_top = -12.0
-    width = 40.0
+    ballast_width = 40.0
     for _ in range(30):
-        qr_pieces = qr_side(qr, width, ballast_right, jog_y, qr_stub, vss_pads[0], pad_vias, rbal_top)
-        width = rppd_width(target - sum(ohms for _, ohms in qr_pieces), RBAL_LENGTH)
-    width = snap(width)
-    qr_pieces = qr_side(qr, width, ballast_right, jog_y, qr_stub, vss_pads[0], pad_vias, rbal_top)
-    ballast = rppd_ohms(width, RBAL_LENGTH)
-    check_schematic("XRbal", width, RBAL_LENGTH)
-    ballast_x = ballast_right - width
+        qr_pieces = qr_side(qr, ballast_width, ballast_right, jog_y, qr_stub, vss_pads[0], pad_vias, rbal_top)
+        ballast_width = rppd_width(target - sum(ohms for _, ohms in qr_pieces), RBAL_LENGTH)
+    ballast_width = snap(ballast_width)
+    qr_pieces = qr_side(qr, ballast_width, ballast_right, jog_y, qr_stub, vss_pads[0], pad_vias, rbal_top)
+    ballast = rppd_ohms(ballast_width, RBAL_LENGTH)
+    check_schematic("XRbal", ballast_width, RBAL_LENGTH)
+    ballast_x = ballast_right - ballast_width
     box(c, M2, ballast_x, jog_y[0], qr_stub[2], jog_y[1])
     box(c, M3, ballast_x, jog_y[0], ballast_right - 0.1, jog_y[1])
     vias(c, M2, ballast_x + 0.05, jog_y[0] + 0.05, ballast_right - 0.15, jog_y[1] - 0.05)
-    bottom, top = core.rppd("rppd_ballast", ballast_x, rbal_top - 0.43 - RBAL_LENGTH, width, RBAL_LENGTH)
+    bottom, top = core.rppd("rppd_ballast", ballast_x, rbal_top - 0.43 - RBAL_LENGTH, ballast_width, RBAL_LENGTH)
     if vias(c, M1, *contact_vias(top)) != via_count(M1, *contact_vias(top)):
         raise kit.LayoutError("ballast contact vias differ from the count in its estimate")
     ballast_landing = (bottom[0] + 0.1, bottom[1] - 2.0, bottom[2] - 0.1, bottom[1])
     box(c, M1, bottom[0], ballast_landing[1], bottom[2], bottom[3])
     stack(c, *ballast_landing, M1, M4, plane)
-    qr_pieces.insert(4, ("ballast, rppd w = %.3f um, l = %.2f um" % (width, RBAL_LENGTH), ballast))
+    qr_pieces.insert(4, ("ballast, rppd w = %.3f um, l = %.2f um" % (ballast_width, RBAL_LENGTH), ballast))
     mirror = {"ls_dc": ls_dc, "shared": shared, "target": target, "pieces": pieces,
-              "qr_pieces": qr_pieces, "ballast": ballast, "width": width}
+              "qr_pieces": qr_pieces, "ballast": ballast, "ballast_width": ballast_width}
 
     # Riso and Rrep in one array with Riso in the centre, the chain running from ref to rbase
     array_x = 48.75
@@ -935,20 +947,20 @@ def build(library):
     q1_base = q1[0] - 0.975 + 0.4
     routes = {
         "in": [
-            Line("in port to Cin, TopMetal2 on TopMetal1", (TM1, TM2), cin[0] - LEFT, 6.0, 1),
-            Line("Cin's tap, Metal5", (M5, M5), middle(cin_tap) - cin[2] - 0.6, cin_tap[3] - cin_tap[1], 1),
+            Line("in port to Cin, TopMetal2 on TopMetal1", (TM1, TM2), width(in_line), height(in_line), 1),
+            Line("Cin's tap, Metal5", (M5, M5), middle(cin_tap) - cin_tap[0], height(cin_tap), 1),
             Line("base bus to the first device, TopMetal1", (TM1, TM1), q1_base - middle(cin_tap),
                  base_bus[3] - base_bus[1], 1),
             Line("base bus along the row, a third", (TM1, TM1), q1[-1] - q1[0], base_bus[3] - base_bus[1], 1 / 3),
         ],
         "emit": [
-            Line("device stub, Metal2 under the plane", (M2, M2), -0.785 - (band[0] + band[1]) / 2, 1.2, 1 / 8),
+            Line("device stub, Metal2 under the plane", (M2, M2), stub[3] - (band[0] + band[1]) / 2, width(stub), 1 / 8),
             Line("first level, TopMetal1", (TM1, TM1), pair_mid[0] - pairs[0][0] - 1.85, band[1] - band[0], 1 / 8),
-            Line("first drop", (TM1, TM1), (band[0] + band[1]) / 2 - middle(level2[0], 1), 2.4, 1 / 4),
-            Line("second level", (TM1, TM1), quad_mid[0] - pair_mid[0], 2.4, 1 / 4),
-            Line("second drop", (TM1, TM1), middle(level2[0], 1) - middle(level3, 1), 2.4, 1 / 2),
+            Line("first drop", (TM1, TM1), (band[0] + band[1]) / 2 - middle(level2[0], 1), width(drop1[0]), 1 / 4),
+            Line("second level", (TM1, TM1), quad_mid[0] - pair_mid[0], height(level2[0]), 1 / 4),
+            Line("second drop", (TM1, TM1), middle(level2[0], 1) - middle(level3, 1), width(drop2[0]), 1 / 2),
             Line("third level", (TM1, TM1), centre - quad_mid[0], level3[3] - level3[1], 1 / 2),
-            Line("trunk, TopMetal2 on TopMetal1", (TM1, TM2), middle(level3, 1) - BOTTOM, 8.0, 1),
+            Line("trunk, TopMetal2 on TopMetal1", (TM1, TM2), middle(level3, 1) - BOTTOM, width(trunk), 1),
         ],
         "coll": [
             Line("coll bar, each half a third, halves in parallel", (TM1, TM1), centre - Q2_X[0] - 1.85,
@@ -989,8 +1001,8 @@ def build(library):
     paths = [(f"mid strap, {NAMES[level]} share", NAMES[level], strap * share / sum(conductance.values()),
               mid[3] - mid[1]) for level, share in conductance.items()]
     paths += [
-        ("Q2 emitter drop", "Metal2", 2 * device_ma, 2.6),
-        ("Q2 collector strip", "Metal1", 2 * device_ma, 5.55),
+        ("Q2 emitter drop", "Metal2", 2 * device_ma, width(q2_drop)),
+        ("Q2 collector strip", "Metal1", 2 * device_ma, width(collector_strip)),
     ]
     paths += [(f"Q2 collector stack, {VIA_NAMES[level]}", VIA_NAMES[level], 2 * device_ma, count)
               for level, count in collector_vias.items()]
@@ -998,9 +1010,9 @@ def build(library):
         ("coll bar, each half", "TopMetal1", 4 * device_ma, coll_bar[3] - coll_bar[1]),
         ("coll bar to riser", "TopVia2", 8 * device_ma, coll_riser_vias),
         ("coll riser", "TopMetal2", 8 * device_ma, coll[2] - coll[0]),
-        ("emitter tree, first drop", "TopMetal1", 2 * device_ma, 2.4),
-        ("emitter tree, second level", "TopMetal1", 2 * device_ma, 2.4),
-        ("emitter tree, second drop", "TopMetal1", 4 * device_ma, 2.4),
+        ("emitter tree, first drop", "TopMetal1", 2 * device_ma, width(drop1[0])),
+        ("emitter tree, second level", "TopMetal1", 2 * device_ma, height(level2[0])),
+        ("emitter tree, second drop", "TopMetal1", 4 * device_ma, width(drop2[0])),
         ("emitter tree, third level", "TopMetal1", 4 * device_ma, level3[3] - level3[1]),
         ("emitter tree to trunk", "TopVia2", 8 * device_ma, trunk_vias),
         ("emitter trunk", "TopMetal2", 8 * device_ma, trunk[2] - trunk[0]),
@@ -1043,7 +1055,7 @@ def report(mirror):
     for name, ohms in mirror["qr_pieces"]:
         print(f"  {name}: {ohms * 1e3:.1f} mohm")
     print(f"QR side: {sum(ohms for _, ohms in mirror['qr_pieces']):.3f} ohm, "
-          f"ballast {mirror['ballast']:.3f} ohm, rppd w={mirror['width']:.3f}u l={RBAL_LENGTH}u")
+          f"ballast {mirror['ballast']:.3f} ohm, rppd w={mirror['ballast_width']:.3f}u l={RBAL_LENGTH}u")
 
     over = []
     for path, layer, current, size in mirror["paths"]:

@@ -80,7 +80,7 @@ A line above the plane is measured from the plane's top (Metal4 top at 4.33 um, 
 | Route | Stretch | Layer | Width | Length | Height | L per um | Counted | L |
 |---|---|---|---|---|---|---|---|---|
 | in | in port to Cin | TopMetal2 on TopMetal1 | 6.0 um | 7.0 um | 1.83 um | 0.189 pH | 1 | 1.3 pH |
-| | Cin's tap | Metal5 | 2.4 um | 1.7 um | 0.55 um | 0.163 pH | 1 | 0.3 pH |
+| | Cin's tap | Metal5 | 2.4 um | 1.8 um | 0.55 um | 0.163 pH | 1 | 0.3 pH |
 | | base bus to the first device | TopMetal1 | 1.7 um | 15.1 um | 1.83 um | 0.320 pH | 1 | 4.8 pH |
 | | base bus along the row | TopMetal1 | 1.7 um | 80.0 um | 1.83 um | 0.320 pH | 1/3 | 8.5 pH |
 | | total | | | | | | | 14.9 pH |
@@ -142,7 +142,7 @@ The mirror balances QR's emitter path against N = 8 times the DC resistance in a
 | first level | 30.0 mohm | 1 |
 | first drop | 47.3 mohm | 2 |
 | second level | 75.0 mohm | 2 |
-| second drop | 36.7 mohm | 4 |
+| second drop | 36.8 mohm | 4 |
 | third level | 150.0 mohm | 4 |
 | TopVia2 array to the trunk | 55.0 mohm | 8 |
 | trunk, TopMetal2 | 8.9 mohm | 8 |

@@ -653,6 +653,10 @@ def build(library):
     vias(c, TM1, LEFT + 0.5, -8.5, cin_x - 0.5, -3.5)
     kit.port(c, kit.TOPMETAL2, "in", LEFT, -9.0, LEFT + 3.0, -3.0)
 
+    # the input's ground pad below in, down to the plane
+    in_ground = (LEFT, BOTTOM + 2.0, LEFT + 8.0, BOTTOM + 10.0)
+    ground_vias = {"in": stack(c, *in_ground, M4, TM2, plane)}
+
     # Q2 bases to the vcas line on Metal3, widened along the row, collectors up to the
     # TopMetal1 coll bar
     vcas_line = (Q2_X[0] - 1.0, 9.0, row["XMgnd2"] + 1.2, 9.8)
@@ -700,6 +704,10 @@ def build(library):
     vias(c, TM1, out[0] + 0.5, 11.5, out[2] - 0.5, 14.5)
     box(c, TM1, out[0], 11.0, out[2], 15.0)
     kit.port(c, kit.TOPMETAL2, "out", out[0], TOP - 3.0, out[2], TOP)
+
+    # the output's ground pad left of out, where the next stage's ground lands
+    out_ground = (out[0] - 12.0, TOP - 8.0, out[0] - 4.0, TOP)
+    ground_vias["out"] = stack(c, *out_ground, M4, TM2, plane)
     bottom, top = core.rppd("rppd_rout", out[0] + 5.5, 9.5, *ROUT)
     stack(c, top[0], top[1], top[2], top[3] + 0.5, M1, M5)
     box(c, M5, out[0] + 2.5, 13.0, top[2], top[3] + 0.5)
@@ -992,6 +1000,8 @@ def build(library):
         ("vdda pad to Cdec's top plate, TopVia2", VIA_OHMS[TM1] / vdda_pad_vias, 0.0),
         ("Cref's bottom plate, Via4 to the plane", VIA_OHMS[M4] / frame_vias(cref_landings), 0.0),
         ("vss pad, Via4 to TopVia2 (each of two)", array_ohms(pad_vias), 0.0),
+        ("in's ground pad, Via4 to TopVia2", array_ohms(ground_vias["in"]), 0.0),
+        ("out's ground pad, Via4 to TopVia2", array_ohms(ground_vias["out"]), 0.0),
     ]
 
     # DC paths above 1 mA, each as (path, layer, current in mA, width in um or cut count)

@@ -39,7 +39,7 @@ The architecture places Ccas in the bias corner. We moved it next to Q2 because 
 |---|---|---|---|
 | in | TopMetal2 | left | LG |
 | emit | TopMetal2 | bottom, centre | LS |
-| vss | TopMetal2 | bottom, two 8 by 8 um pads either side of emit (the left one labelled) | LS's ground and the outside ground |
+| vss | TopMetal2 | bottom, two 8 by 8 um pads either side of emit (the left one labelled), and one 8 by 8 um pad each at in (left edge, below it) and out (top edge, left of it) | LS's ground and the outside ground, the input's and the next stage's grounds |
 | coll | TopMetal2 | top | LD |
 | out | TopMetal2 | top, right of coll | the RFOUT pad |
 | vdda | TopMetal2 | top, right of out | LD's cold end and the supply feed |
@@ -52,7 +52,7 @@ LD's cold end and the supply both land on the vdda pad, so the tank's 4.8 mA rea
 
 The benches tie vss to one node and the extraction carries no resistance or inductance, so an RF return drawn through a thin line would be invisible to every signed-off figure. The core therefore has a VSS plane on Metal4 under its devices and its RF routes. Metal4 carries little else here (the gate drops of the switches and the control ports), so the plane is one sheet with a 0.8 um clearance round every Metal4 shape of another net. It is kept off the bottom plates of Cin, Cex and Cout, whose nets would otherwise gain capacitance. The kit asks for a slit in any metal wider than 30 um (Slt.c), so the plane carries 3 um square holes on an 18 um grid, and the script adds more until the kit's own sizing test finds no solid 30 um square. The ring is stitched to the plane at 100 places through Metal2 to Metal4 stacks.
 
-Every RF return lands on the plane next to the device that needs it, and the outside ground meets it at the two vss pads beside emit, which is also where LS returns. Each return is computed from its drawn vias and metal by `make layout`.
+Every RF return lands on the plane next to the device that needs it, and the outside ground meets it at the two vss pads beside emit, which is also where LS returns. The in and out ports each have a vss pad of their own beside them, so the input's ground and the next stage's ground land on the plane at their port. Each return is computed from its drawn vias and metal by `make layout`.
 
 | Return | Path | R | L |
 |---|---|---|---|
@@ -60,7 +60,7 @@ Every RF return lands on the plane next to the device that needs it, and the out
 | Cdec's bottom plate | Metal5 frame on three sides, Via4 to the plane | 11 mohm | below 1 pH |
 | Cref's bottom plate | Metal5 frame on two sides, Via4 to the plane | 26 mohm | below 1 pH |
 | vdda pad to Cdec | TopVia2 array under the pad | 69 mohm | below 1 pH |
-| vss pad | Via4, TopVia1 and TopVia2 under each of the two pads | 127 mohm each | below 1 pH |
+| vss pads beside emit, in and out | Via4, TopVia1 and TopVia2 under each 8 by 8 um pad | 127 mohm each | below 1 pH |
 | vcas feed | Ccas's top plate along the strap and down three stacks to the vcas line | 185 mohm | 3.7 pH |
 
 Every return is under 5 pH and 0.2 ohm, so none needs its own port. The vcas feed is on the signal side of Ccas and sits in series with Q2's base, whose own resistance is several ohms, so its 0.19 ohm costs nothing measurable. Via inductance is left out of the table: a via array a few um tall over a plane is well under 1 pH.
@@ -181,7 +181,7 @@ A ptap ring runs round the core on Metal1, with Metal2 over it except where iref
 | mid to vss | 29.0 fF | 17.0 fF |
 | coll to vss | 19.8 fF | 12.9 fF |
 | base to emit | 9.9 fF | 11.6 fF |
-| out to vss | 8.6 fF | 5.8 fF |
+| out to vss | 8.8 fF | 5.8 fF |
 | mid to vcas | 7.6 fF | 5.4 fF |
 | emit to mid | 5.5 fF | 5.6 fF |
 | in to vss | 5.4 fF | 4.1 fF |
@@ -201,7 +201,7 @@ The whole amplifier's sparam bench on the extracted core, with the coils as tune
 |---|---|---|
 | s21_min_db | 12.67 dB | 10.02 dB |
 | s11_max_db | -9.00 dB | -8.76 dB |
-| s22_max_db | -8.61 dB | -8.07 dB |
+| s22_max_db | -8.60 dB | -8.08 dB |
 | mu_min | 1.43 | 1.39 |
 | mirror_error_pct | -2.08% | -2.99% |
 | worst of 20 mismatch samples, s11_max_db | -8.87 dB | -8.52 dB |

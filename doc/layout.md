@@ -75,7 +75,7 @@ Magic extracts no inductance, so the inductance of each RF route from its port t
     u = w / h + (t / pi h) ln( 1 + 4 e / ((t / h) coth^2 sqrt(6.517 w / h)) )
     L' = Z0 / c
 
-A line above the plane is measured from the plane's top (Metal4 top at 4.33 um, so TopMetal1 sits 1.83 um and TopMetal2 6.83 um above it); a line below it, such as a Metal2 stub, is measured to the plane's underside. A line on two stacked metals is taken as its lower metal alone. A bus that feeds devices spread along it counts a third of that span, which is what a uniformly loaded line gives, and parallel branches divide their stretch by their number. The plane has holes round other nets' stacks and its slits, so the figures are a little low where a line passes over many holes, as the base bus does. The crossings take every estimate at 0.7 and 1.3 times its value through `route_scale` (circuits/route_scale.spice).
+A line above the plane is measured from the plane's top (Metal4 top at 4.33 um, so TopMetal1 sits 1.83 um and TopMetal2 6.83 um above it); a line below it, such as a Metal2 stub, is measured to the plane's underside. A line on two stacked metals is taken as its lower metal alone. A bus that feeds devices spread along it counts a third of that span, which is what a uniformly loaded line gives, and parallel branches divide their stretch by their number. The plane has holes round other nets' stacks and its slits, so the figures are a little low where a line passes over many holes, as the base bus does. The crossings take every estimate at 0.7 and 1.3 times its value through `route_scale` (circuits/route_scale.spice). At slow_hot that moves S11 from -8.76 dB to -8.65 and -8.87 dB and the lowest in-band gain from 10.02 dB to 10.27 and 9.78 dB (sparam bench on the extracted core, runs build/signoff/layout-rs0.7-sh and layout-rs1.3-sh), so the routes are now a small part of the input's error.
 
 | Route | Stretch | Layer | Width | Length | Height | L per um | Counted | L |
 |---|---|---|---|---|---|---|---|---|
@@ -207,7 +207,7 @@ The whole amplifier's sparam bench on the extracted core, with the coils as tune
 | worst of 20 mismatch samples, s11_max_db | -8.87 dB | -8.52 dB |
 | worst of 20 mismatch samples, s21_min_db | 11.93 dB | 9.29 dB |
 
-S11 misses -10 dB at both corners until the input is re-centred. With the coils set to the first drawing's tuned totals less the new routes (LG 331, LS 107.5 and LD 427 pH), S11 comes back to -10.07 dB at tt and -9.84 dB at slow_hot, but the gain at slow_hot falls to 8.47 dB, because the extra capacitance on coll and mid pulls the tank low (runs build/signoff/layout-exp-tt and layout-exp-sh, not kept in the design). LD has to come down as LG and LS go up.
+S11 misses -10 dB until the input is re-centred; over the five corners it is worst at fast_cold (-8.49 dB, run build/signoff/layout-sparam-fast_cold), and the gain is lowest at slow_hot. With the coils set to the first drawing's tuned totals less the new routes (LG 331, LS 107.5 and LD 427 pH), S11 comes back to -10.07 dB at tt and -9.84 dB at slow_hot, but the gain at slow_hot falls to 8.47 dB, because the extra capacitance on coll and mid pulls the tank low (runs build/signoff/layout-exp-tt and layout-exp-sh, not kept in the design). LD has to come down as LG and LS go up.
 
 The planted layout fault (tests/faults/riso_via_missing.patch) leaves out the Via1 between Riso's upper contact and the base column, and LVS catches it.
 

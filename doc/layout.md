@@ -63,7 +63,7 @@ Every RF return lands on the plane next to the device that needs it, and the out
 | vss pads beside emit, in and out | Via4, TopVia1 and TopVia2 under each 8 by 8 um pad | 127 mohm each | below 1 pH |
 | vcas feed | Ccas's top plate along the strap and down three stacks to the vcas line | 185 mohm | 3.7 pH |
 
-Every return is under 5 pH and 0.2 ohm, so none needs its own port. The vcas feed is on the signal side of Ccas and sits in series with Q2's base, whose own resistance is several ohms, so its 0.19 ohm costs nothing measurable. Via inductance is left out of the table: a via array a few um tall over a plane is well under 1 pH.
+Every return is under 5 pH and 0.2 ohm, so none needs its own port. The vcas feed is on the signal side of Ccas and sits in series with Q2's base, whose own base resistance is far larger, so its 0.19 ohm costs little. Via inductance is left out of the table: a via array a few um tall over a plane is well under 1 pH.
 
 The core carries its own VDDA decoupling. Cdec (3 pF, cap_cmim 70 by 28.3 um) sits under the vdda pad, so LD's RF current closes its loop through Cdec and the plane right beside the coll port instead of through the supply's feed. On its own, Cdec would ring with the 1 nH supply feed near 2.9 GHz. Cdamp (4.2 pF, 42 by 66 um) in series with Rdamp (17.8 ohm, rppd 20 by 1.1 um, about the square root of 1 nH over Cdec) damps that resonance. With a 1 nH, 1 ohm feed, a hand calculation of the three branches puts the impedance at the vdda pad at a peak of 29 ohm near 2.2 GHz and 2.1 ohm at 25 GHz, against a peak of 141 ohm with Cdamp undamped and 337 ohm with Cdec alone.
 

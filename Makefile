@@ -4,8 +4,10 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/lna.toml
 CONFIGS := signoff/lna_core.toml signoff/lna_shifter.toml signoff/lna.toml
-BENCHES := sparam noise twotone wakeup supply model logic flow
+BENCHES := sparam integration noise twotone wakeup supply model logic flow
 CORNER ?= tt
+JOBS ?= 4
+SIM_OUT ?= build/signoff/lna.sim.$(CORNER)
 
 .PHONY: all build sequencer layout flow logic probe sim test pytest signoff sweep model-check plots clean
 
@@ -53,13 +55,14 @@ probe:
 	$(PYTHON) layout/probe.py build/probe
 	$(SIGNOFF) run layout/probe/probe.toml --only drc,lvs -v
 
-# main job: every bench at one corner
+# main job: every bench at one corner, side by side
+# A missed row still writes the table, so it is printed before the exit status is passed on.
 sim: build
-	@for bench in $(BENCHES); do \
-	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
-	done
-	@echo; echo "Results at $(CORNER)"; head -n 2 build/signoff/lna.sim.sparam/spec/table.md
-	@for bench in $(BENCHES); do tail -n +3 build/signoff/lna.sim.$$bench/spec/table.md; done
+	@status=0; \
+	$(SIGNOFF) sim $(CONFIG) $(BENCHES) -j $(JOBS) --corner $(CORNER) --out $(SIM_OUT) || status=$$?; \
+	echo; echo "Results at $(CORNER) ($(SIM_OUT))"; \
+	cat $(SIM_OUT)/spec/table.md || status=1; \
+	exit $$status
 
 test: pytest signoff
 

@@ -133,7 +133,7 @@ The project needs the `signoff` command, ngspice 45 with d_cosim, Icarus Verilog
 
 | Command | What it does |
 |---|---|
-| `make sim` | the main job: builds the sequencer, its routed netlist and the layouts, and runs every bench at tt on the extracted blocks (`CORNER=slow_hot` for another corner; logic and flow have no corner) |
+| `make sim` | the main job: builds the sequencer, its routed netlist and the layouts, runs every bench at tt on the extracted blocks in one `signoff sim`, four at a time, and prints the table of rows from build/signoff/lna.sim.tt even when a row is missed (`CORNER=slow_hot` for another corner, `JOBS=2` for fewer cores; logic and flow have no corner) |
 | `make test` | the measurement and layout-rule tests (pytest) and `signoff run` on signoff/lna_core.toml, signoff/lna_shifter.toml and signoff/lna.toml, whole |
 | `make layout` | build/gds/lna_core.gds and build/gds/lna_shifter.gds from layout/lna_core.py and layout/lna_shifter.py |
 | `make flow` | the sequencer through the kit's OpenROAD flow into build/flow, with its routed netlist as SPICE for the supply bench |

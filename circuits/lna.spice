@@ -13,12 +13,15 @@ Xshift_bypass bypass bypass_hv bypass_hv_b vddd vdda vss lna_shifter
 * off-core coils and the drawn routes that reach them, around the core's RF ports
 .subckt lna_offcore rfin rfout in emit coll out vdda vss
 
-* coils
-* Each coil is the tuned total less the estimated inductance of its drawn route.
-* LS sets the 50 ohm real input, LG the S11 null, LD with Cout the output match.
-XLG rfin in_coil inductor l=295p
-XLS emit_coil vss inductor l=83p
-XLD vdda coll_coil inductor l=405p
+* coils and the input's shunt capacitor
+* Q1's current gain has turned well past -90 degrees at 25 GHz, so more LS adds
+* negative reactance rather than resistance and the real input stays near 30 ohm.
+* Cpad and LG therefore form an L section from 30 to 50 ohm. LS is kept small for
+* gain at slow_hot, LD and Cout set the tank and the output match.
+XLG rfin in_coil inductor l=405p
+XCpad rfin vss cap_cmim w=8.4u l=8.4u
+XLS emit_coil vss inductor l=60p
+XLD vdda coll_coil inductor l=366p
 
 * drawn routes from the core's RF ports to their devices (doc/layout.md)
 * Magic extracts capacitance only, so the routes' estimated inductance sits

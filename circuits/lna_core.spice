@@ -23,12 +23,12 @@ XCex base emit cap_cmim w=2u l=2u
 * Cin 0.51 pF, absorbed by LG, small enough that the base settles before the bypass opens
 XCin in base cap_cmim w=18.4u l=18.4u
 
-* Cout 41 fF, series match of coll to 50 ohm with LD
-XCout coll out cap_cmim w=5.15u l=5.15u
+* Cout 46 fF, series match of coll to 50 ohm with LD
+XCout coll out cap_cmim w=5.45u l=5.45u
 
-* Rout 250 ohm widens the output match. LD's tank alone keeps S22 under -10 dB
-* over only 2 GHz, so this load trades about 1.5 dB of gain for the whole band.
-XRout out vss vss rppd w=1.3u l=1.0u b=0
+* Rout 330 ohm widens the output match. LD's tank alone keeps S22 under -10 dB
+* over only 2 GHz, so this load trades about 1.2 dB of gain for a wider band.
+XRout out vss vss rppd w=1.3u l=1.4u b=0
 
 * replica, one group of Q1, N = 8
 XQR rcoll rbase rem vss npn13G2 Nx=3
@@ -40,7 +40,7 @@ XRcoll ref rcoll vss rppd w=1u l=1.28u b=0
 * resistance and the shared emitter route) less QR's own route and return, doc/layout.md.
 * One wide unit of the shortest body, since the contacts alone give 70 ohm um / w.
 * rppd rather than rsil, whose spread and temperature slope moved Ic1 by 7% at fast_cold
-XRbal rem vss vss rppd w=54.55u l=0.5u b=0
+XRbal rem vss vss rppd w=65.27u l=0.5u b=0
 
 * Riso 2 kohm, isolates Q1's base from the replica
 XRiso ref base vss rppd w=0.5u l=3.6u b=0

@@ -69,10 +69,10 @@ RPPD_END = 35.0
 
 # sizes as in circuits/lna_core.spice, MIM sides and Rout's width and length in um, and each
 # MOS as (PCell, width, fingers)
-CIN, CEX, COUT, CREF, CCAS = 18.4, 2.0, 5.15, 22.4, 36.5
+CIN, CEX, COUT, CREF, CCAS = 18.4, 2.0, 5.45, 22.4, 36.5
 CDEC = (70.0, 28.3)
 CDAMP = (42.0, 66.0)
-ROUT = (1.3, 1.0)
+ROUT = (1.3, 1.4)
 RDAMP = (20.0, 1.1)
 RBAL_LENGTH = 0.5
 GATE_LENGTH = "0.45u"

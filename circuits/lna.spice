@@ -17,7 +17,8 @@ Xshift_bypass bypass bypass_hv bypass_hv_b vddd vdda vss lna_shifter
 * Q1's current gain has turned well past -90 degrees at 25 GHz, so more LS adds
 * negative reactance rather than resistance and the real input stays near 30 ohm.
 * Cpad and LG therefore form an L section from 30 to 50 ohm. LS is kept small for
-* gain at slow_hot, LD and Cout set the tank and the output match.
+* gain at slow_hot, LD and Cout set the tank and the output match. Each coil is
+* its tuned total less the estimated inductance of its drawn route.
 XLG rfin in_coil inductor l=405p
 XCpad rfin vss cap_cmim w=8.4u l=8.4u
 XLS emit_coil vss inductor l=60p

@@ -23,7 +23,7 @@ XCex base emit cap_cmim w=2u l=2u
 * Cin 0.51 pF, absorbed by LG, small enough that the base settles before the bypass opens
 XCin in base cap_cmim w=18.4u l=18.4u
 
-* Cout 46 fF, series match of coll to 50 ohm with LD
+* Cout 45 fF, series match of coll to 50 ohm with LD
 XCout coll out cap_cmim w=5.45u l=5.45u
 
 * Rout 330 ohm widens the output match. LD's tank alone keeps S22 under -10 dB

@@ -211,3 +211,157 @@ gives the planned run.
      - ``supply.ready_ns`` checked by the supply bench's measurement on the
        routed netlist (the run fails at 11 ns or less), and row
        wakeup_missed_edge
+
+Review of the drawn core
+------------------------
+
+The drawn and extracted core, the model, the sequencer's flow and the datasheet
+were read as a design review, with a clean-clone CI run, the mismatch run
+repeated at slow_hot and sparam runs with ground and supply impedance added.
+Cases W1 to W9 came out of that.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The model left the drawn wiring out by definition, while LG and LD are
+       tuned with it in place, so it could never agree within 1 dB.
+     - serious
+     - The extracted capacitance at the model's nodes is read from the
+       extracted core like a drawn size and is part of the model. The model
+       without it is printed as the wiring's cost.
+     - ``model.s21_error_db`` (row model_agreement) at every corner,
+       ``model.s21_error_unwired_db`` printed beside it, and the planted fault
+       cex_four_times, which moves the model's figures (doc/model.md)
+   * - W2
+     - The model's IIP3 anchor was 3.5 dB off at slow_cold and its frequency
+       law 1.9 dB off at 23.5 GHz, because both left out the second-order
+       products mixing back at the tone spacing and near twice the carrier.
+     - serious
+     - A third-order Volterra expression of the degenerated input stage on
+       the model's own small-signal network, with those products.
+     - ``make model-check`` at tt, slow_cold and fast_hot against two-tones at
+       23.5, 25.0 and 26.5 GHz, recorded in doc/model.md with its misses
+   * - W3
+     - Over 20 mismatch samples at slow_hot the worst S11 was -10.06 dB and
+       the worst gain 10.45 dB, far too close to the limits.
+     - serious
+     - The real input sat near 30 ohm whatever LS did, so the input became an
+       L section (Cpad at RFIN and LG), LS was cut for gain, and LD, Cout and
+       Rout were retuned on the redrawn core.
+     - Project rows input_match_mismatch and gain_mismatch_slow_hot (20
+       samples at slow_hot), and rows input_match and gain at every corner
+   * - W4
+     - Q2's base reached ground only through the core's ring (about 5.4 ohm
+       and 111 pH), which no bench saw. With it, mu fell to 0.37.
+     - serious
+     - A Metal4 VSS plane under the devices and routes, every RF return
+       landing on it beside its device, and vcas fed from Ccas at three
+       points on an 8 um strap. Every return is under 5 pH and 0.2 ohm, so
+       none needed a port of its own.
+     - The returns table of doc/layout.md, printed by ``make layout``, and the
+       integration bench's rows at every corner
+   * - W5
+     - Route inductance was a flat 1 pH per um, and S11's margin was smaller
+       than that estimate's error.
+     - serious
+     - Each route's inductance from its drawn width, length and height over
+       the plane with the microstrip formulas of Hammerstad and Jensen,
+       written to circuits/lna_routes.spice by the layout script.
+     - ``make crossings`` corners with every route at 0.7 and 1.3 times its
+       estimate (doc/crossings.md), and tests/test_layout_rules.py, which
+       fails when the route file is stale
+   * - W6
+     - QR's ballast balanced LS's 25 GHz loss, not its DC resistance, and the
+       ballast's own return was never counted.
+     - serious
+     - The coil model carries a DC resistance and a loss rising with
+       frequency, the ballast's return is strapped to the plane, and every
+       resistance of the balance is computed from the drawn shapes.
+     - ``sparam.mirror_error_pct`` at every corner, and the balance tables of
+       doc/layout.md from ``make layout``
+   * - W7
+     - The mid strap carried 2.13 mA per um on Metal2, over the kit's 2 mA
+       per um.
+     - serious
+     - The strap was widened to 1.6 um of Metal1 under 1.6 um of Metal2.
+     - ``make layout`` prints the density of every DC path above 1 mA against
+       the kit's limit and stops above 80% (doc/layout.md)
+   * - W8
+     - The macro stated no ground or supply that it tolerates and had no
+       decoupling, and LD's cold end is the tank's RF return.
+     - serious
+     - Cdec (3 pF) under the vdda pad with Cdamp (4.2 pF) and Rdamp
+       (17.8 ohm) across it, and an integration section in the datasheet.
+     - Project rows integration_stability and integration_gain on the
+       integration bench at every corner
+   * - W9
+     - The layout script kept stale constants, a 10% trim threshold and
+       typed-in route lengths.
+     - minor
+     - Every estimate is computed from the drawn shapes, and the threshold and
+       constants are gone.
+     - ``make layout`` output quoted in doc/layout.md, and
+       tests/test_layout_rules.py
+
+Review of the second stage's plan
+---------------------------------
+
+Cases X1 to X5 concern the second gain stage, which is not built yet and is
+listed in signoff/pending, so their last column gives the planned run. Only X3
+bears on the present macro, through its integration network.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - Current steering cannot meet NF, IIP3 and gain together in the default
+       mode, because of its partition noise.
+     - serious
+     - All of Q3's current stays in the tank, and the gain step comes from a
+       switched shunt across LD2 or switched degeneration.
+     - planned: noise, twotone and sparam rows in the default mode at every
+       corner, and the high-gain rows
+   * - X2
+     - Stage 2's reactive input pulls S11 past the locked row through stage
+       1's reverse transfer.
+     - serious
+     - The interstage loads stage 1 with close to 50 ohm, or the coils are
+       re-centred on the whole cascade.
+     - planned: ``sparam.s11_max_db`` on the cascade at every corner and the
+       slow_hot mismatch rows
+   * - X3
+     - Inductance shared by the two port returns makes the two-stage
+       amplifier oscillate.
+     - serious
+     - The RF output returns on the macro's own VSS, only the input's return
+       shares the package ground, and the datasheet forbids inductance shared
+       by the two returns.
+     - The integration bench, which returns the output on the macro's VSS,
+       with its rows at every corner for the present amplifier; planned in
+       both modes for the cascade
+   * - X4
+     - A degeneration resistor large enough for IIP3 leaves the second
+       cascode no headroom at slow_cold.
+     - minor
+     - At most 40 mV of DC drop in Q3's emitter, the rest of the degeneration
+       from an off-core LS2.
+     - planned: VCE3 printed by the sparam bench at every corner in both modes
+   * - X5
+     - CI time passes 30 minutes with every high-gain record in it.
+     - minor
+     - Printed-only high-gain records become make targets with recorded
+       results.
+     - planned: CI's run time in the README

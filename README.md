@@ -7,26 +7,26 @@ The amplifier core (lna_core) and the level shifter (lna_shifter) are drawn from
 ## Block diagram
 
 ```
-                                     VDDA
+                                     VDDA (Cdec 3 pF, Cdamp 4.2 pF + Rdamp 17.8 ohm to VSS)
                                       |
-                               LD 405 + 39 pH route
+                               LD 366 + 17.1 pH route
                                       |
-                              coll o--+--||-------o RFOUT (60 pH route)
-                                      |  Cout 41 fF, Rout 252 ohm to VSS
+                              coll o--+--||-------o RFOUT (21.9 pH route)
+                                      |  Cout 45 fF, Rout 330 ohm to VSS
                                 Q2 4 x Nx=3 ---- Vcas (rppd divider, pMOS header, Ccas)
                                       |
- RFIN --LG 295 + 51 pH--||--+---- Q1 8 x Nx=3
-                       Cin  |      |    Cex 6 fF base to emitter
-                    0.51 pF |    emit -- 32 pH route, 0.3 ohm -- LS 83 pH -- VSS
-                            +-- Riso 2k (bypass gate) -- ref -- QR 1 x Nx=3 replica
-                                                           |
- IREF ----------------------------- series switch (pd) ----+-- Cref 0.76 pF
+ RFIN --LG 405 + 14.9 pH--||--+---- Q1 8 x Nx=3
+   |                     Cin  |      |    Cex 6 fF base to emitter
+ Cpad 0.11 pF         0.51 pF |    emit -- 7.5 pH route, 0.31 ohm -- LS 60 pH -- VSS
+                              +-- Riso 2k (bypass gate) -- ref -- QR 1 x Nx=3 replica
+                                                             |
+ IREF ------------------------------- series switch (pd) ----+-- Cref 0.76 pF
 
  CLK RST_N EN COUNT[3:0] -> lna_sequencer -> on, bypass (1.2 V) -> lna_shifter x2 -> pd, bypass, bypass_b (1.5 V)
                                  '-> READY
 ```
 
-Q1 is eight npn13G2 devices of three emitters each at 0.2 mA per emitter, 4.8 mA in all, which is the noise-optimal density from the device sweep (doc/device_sweep.md, `make sweep`). The replica QR is one of those devices, so IREF is 0.6 mA. The inductors are lumped models with a Q of 10 at 25 GHz and stay outside the drawn core. Each coil is drawn smaller than its tuned total by the estimated inductance of its route inside the core, and circuits/lna.spice models those routes beside the coils, since the extraction carries no inductance (doc/layout.md).
+Q1 is eight npn13G2 devices of three emitters each at 0.2 mA per emitter, 4.8 mA in all, which is the noise-optimal density from the device sweep (doc/device_sweep.md, `make sweep`). The replica QR is one of those devices, so IREF is 0.6 mA. The inductors are lumped models with a Q of 10 at 25 GHz, a DC resistance of a fifth of their 25 GHz loss and a loss that rises with frequency, and they stay outside the drawn core with Cpad. Each route inside the core is estimated from its drawn shape over the core's VSS plane and modelled beside its coil, since the extraction carries no inductance (doc/layout.md). Q1's real input stays near 30 ohm whatever LS does, because its current gain has turned well past -90 degrees at 25 GHz, so Cpad and LG form an L section up to 50 ohm.
 
 ## Layout
 
@@ -114,10 +114,10 @@ What is still open is listed in signoff/pending, which CI prints: model_agreemen
 
 | Block | File | Contents |
 |---|---|---|
-| lna_core | circuits/lna_core.spice | Q1, Q2, replica QR, Cin, Cex, Cout, Riso and Rrep with their bypass transmission gates, ballast, Cref, IREF series switch, cascode divider with its header, Ccas, base ground switches |
+| lna_core | circuits/lna_core.spice | Q1, Q2, replica QR, Cin, Cex, Cout, Riso and Rrep with their bypass transmission gates, ballast, Cref, IREF series switch, cascode divider with its header, Ccas, base ground switches, VDDA decoupling (Cdec, Cdamp, Rdamp) |
 | lna_shifter | circuits/lna_shifter.spice | 1.2 V to 1.5 V cross-coupled level shifter, static in both states |
-| inductor | circuits/inductor.spice | lumped L with a series R for Q = 10 at 25 GHz |
-| lna | circuits/lna.spice | the core, two shifters, LG, LS, LD and the estimated inductance of the core's RF routes |
+| inductor | circuits/inductor.spice | lumped L with a DC resistance and a loss rising with frequency, Q = 10 at 25 GHz |
+| lna | circuits/lna.spice | the core, two shifters, LG, LS, LD, Cpad and the core's RF routes (circuits/lna_routes.spice, written by layout/lna_core.py) |
 | lna_sequencer | rtl/lna_sequencer.sv | EN clock gate, two-stage synchroniser, 4-bit release counter |
 | sequencer testbenches | tb/lna_sequencer_tb.sv, tb/lna_sequencer_reset_tb.sv | self-checking bench against a reference model, and the reset test (Icarus) |
 | sequencer flow | flow/ | the kit's stock OpenROAD flow with the sequencer's own SDC, and its routed netlist as SPICE |

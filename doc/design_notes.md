@@ -205,3 +205,31 @@ The planted Cex fault first drew Cex at 4 um on a side (24 fF), which moved S11 
 ## ngspice control loops in the model's decks
 
 In a control loop, `foreach temp` breaks `option temp`, and `$var.txt` reads `.txt` as part of the variable's name. The decks loop over `celsius` and write `{$celsius}`. `.sp` needs at least two ports, so each resistor is a two-port with its far end grounded. Linear interpolation at 40 points a period read the tone 0.2% low, so the power sweep's measure uses a cubic spline.
+
+## A solid Metal4 plane broke the slit rule
+
+The first VSS plane was one Metal4 sheet, and the kit's DRC deck asks for slits in any metal wider than 30 um (Slt.c.M4). The plane now carries 3 um holes on an 18 um grid, and the layout script adds more wherever the deck's own sizing test still finds a solid 30 um square. An earlier check with gdstk's negative offset missed such squares on polygons with holes, so it passed while DRC failed; the script now uses the same sizing test as the deck.
+
+## Stacks that ended on their own TopMetal1 pad
+
+The vss pads' stacks carried Metal5's enclosure only and failed TopVia1 enclosure (TV1.d). The TopMetal1 under each pad is drawn 0.5 um wider and the pads are 8 um square.
+
+## Metal3 on the mid strap cost gain
+
+Metal3 added over the mid strap to cut its current density sat 0.55 um under the plane, put about 10 fF on mid and took core_gain at slow_hot to 9.99 dB. It was dropped. 1.6 um of Metal1 under 1.6 um of Metal2 keeps the strap at 57% of the Metal1 limit.
+
+## Ballast narrower than its contacts allow
+
+With LS's DC resistance in place of its 25 GHz loss the ballast falls to about 3 to 4 ohm, below what a 20 um wide rppd can reach, since its contacts alone are 70 ohm um / w. The ballast is one wide unit at the shortest body the kit allows, and the layout script solves its width and stops when XRbal in the schematic differs.
+
+## The plane pulled the input and the tank low
+
+The plane under the emitter tree nearly doubled emit's capacitance and added 7 to 40 fF to base, mid, coll and vcas, while the route estimates fell by 60 to 75% against the flat 1 pH per um. With the first drawing's coils S11 missed -10 dB at every corner (-8.49 dB at fast_cold), and putting back the old tuned totals less the new routes cost 1.5 dB of gain at slow_hot. The coils were retuned on the redrawn core (next note).
+
+## More LS did not raise the real input
+
+On the extracted core the input's real part sat near 29 ohm at every corner, which limits S11 to about -11.5 dB however well the reactance is tuned out. Raising LS from 83 to 150 pH lowered the real part at 25 GHz and added negative reactance, because Q1's current gain has turned well past -90 degrees there, so the term that LS feeds back is mostly reactive. The fix is an L section: Cpad (cap_cmim 8.4 um, 0.11 pF) at RFIN with a larger LG (405 pH) lifts the 30 ohm to 50 ohm. LS was then cut to 60 pH, which gains about 1 dB, and LD, Cout and Rout were set for the lowest in-band gain over the corners. S22 pays for it (-6.0 dB at tt).
+
+## Stability needs a soft VDDA feed
+
+With the VDDA feed made ideal against the package ground, the core's decoupling is shorted out and LD's RF current returns through the 20 pH that the input shares, so mu falls to -1.1 to -1.2 near 18 GHz (integration deck at tt and slow_hot with the feed set to 1 mohm and 1 fH, runs not kept). With 0.1 nH and 0.1 ohm, mu is 0.62 at fast_cold; with either 1 ohm or 1 nH it stays at 1.31 or above. Without any decoupling in the core the gain in the integration network fell to about 0 dB, since LD's cold end then returns through the 1 nH feed. The datasheet states the feed that the macro needs.

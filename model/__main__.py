@@ -178,13 +178,18 @@ def db20(values):
     return 20 * np.log10(np.abs(values))
 
 
-def write_sparameters(corner, hertz, model, wired, amplifier, transistors):
+def wiring_at(wiring, net):
+    """Extracted capacitance from one net to every other net."""
+    return sum(capacitance for pair, capacitance in wiring.items() if net in pair)
+
+
+def write_sparameters(corner, hertz, model, unwired, amplifier, transistors):
     pairs = ((0, 0), (1, 0), (0, 1), (1, 1))
-    rows = [[frequency / 1e9] + [float(db20(network_s[index, i, j])) for network_s in (model, wired, amplifier)
+    rows = [[frequency / 1e9] + [float(db20(network_s[index, i, j])) for network_s in (model, unwired, amplifier)
                                  for i, j in pairs] for index, frequency in enumerate(hertz)]
-    columns = ["frequency_ghz"] + [f"{name}_s{i + 1}{j + 1}_db" for name in ("model", "wired", "amplifier")
+    columns = ["frequency_ghz"] + [f"{name}_s{i + 1}{j + 1}_db" for name in ("model", "unwired", "amplifier")
                                    for i, j in pairs]
-    write_csv(corner.folder, "model_sparam.csv", corner, "S-parameters of the model, of the model with the "
+    write_csv(corner.folder, "model_sparam.csv", corner, "S-parameters of the model, of the model without the "
               "extracted wiring capacitance, and of the transistor-level amplifier", columns, rows)
 
     pairs = [(i, j) for i in range(3) for j in range(3)]
@@ -263,23 +268,27 @@ def compute(corner):
     q2 = simulate_transistors(corner, core, "q2", current, operating["vce2"], operating["base2"])
     passives = [simulate_passive(corner, core, name) for name in PASSIVE_NAMES]
 
-    # The row's model leaves the wiring out, so the row bounds what it costs. The
-    # same model with the extracted wiring capacitance added shows how much of the
-    # difference that is.
-    model = build_model(hertz, (q1, q2), passives, offcore, {}).s
-    wired = build_model(hertz, (q1, q2), passives, offcore, core.wiring(MODEL_NETS)).s
-    write_sparameters(corner, hertz, model, wired, amplifier, (q1, q2))
+    # The extracted capacitance at the model's nodes is part of the drawn core, like a
+    # drawn size. The model without it is printed as the wiring's cost and judges nothing.
+    wiring = core.wiring(MODEL_NETS)
+    model = build_model(hertz, (q1, q2), passives, offcore, wiring).s
+    unwired = build_model(hertz, (q1, q2), passives, offcore, {}).s
+    write_sparameters(corner, hertz, model, unwired, amplifier, (q1, q2))
     write_noise(corner, noise)
 
     centre = int(np.argmin(np.abs(hertz - CENTRE)))
     here = noise[corner.temp]
     figures = {
         "s21_error_db": network.s21_error_db(hertz, model, amplifier),
-        "s21_error_wired_db": network.s21_error_db(hertz, wired, amplifier),
+        "s21_error_unwired_db": network.s21_error_db(hertz, unwired, amplifier),
+        "wiring_cost_db": network.s21_error_db(hertz, unwired, model),
         "s21_model_25ghz_db": float(db20(model[centre, 1, 0])),
-        "s21_wired_25ghz_db": float(db20(wired[centre, 1, 0])),
+        "s21_unwired_25ghz_db": float(db20(unwired[centre, 1, 0])),
         "s21_amplifier_25ghz_db": float(db20(amplifier[centre, 1, 0])),
         "s11_model_max_db": float(db20(model[network.in_band(hertz), 0, 0]).max()),
+        "wiring_base_ff": wiring_at(wiring, "base") * 1e15,
+        "wiring_emit_ff": wiring_at(wiring, "emit") * 1e15,
+        "wiring_coll_ff": wiring_at(wiring, "coll") * 1e15,
         "nf_25ghz_db": here.nf50_at(CENTRE),
         "nfmin_25ghz_db": here.at(CENTRE, 10 * np.log10(here.fmin)),
         "nf_25ghz_m20c_db": noise[-20].nf50_at(CENTRE),

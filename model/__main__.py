@@ -110,7 +110,7 @@ def simulate_passive(corner, core, name):
 def offcore_blocks(hertz, offcore):
     blocks = []
     for coil in offcore.coils:
-        impedance = network.coil_impedance(hertz, coil.inductance, coil.capacitance)
+        impedance = network.coil_impedance(hertz, coil.elements)
         blocks.append((network.series(coil.name, hertz, impedance), coil.nodes))
     for name, kind, nodes, value in offcore.elements:
         blocks.append((network.series(name, hertz, network.element_impedance(hertz, kind, value)), nodes))
@@ -123,14 +123,27 @@ def wiring_blocks(hertz, wiring):
             for (first, second), capacitance in sorted(wiring.items())]
 
 
-def build_model(hertz, transistors, passives, offcore, wiring):
-    """The model's two-port from rfin to rfout."""
+def build_model(hertz, transistors, passives, offcore, wiring, node):
+    """The model's two-port from rfin to rfout, the core's nets named by `node`."""
     q1, q2 = transistors
     blocks = [(q1, ["base", "mid", "emit"]), (q2, ["vcas", "coll", "mid"])]
     blocks += [(block, nodes) for block, nodes, _ in passives]
-    blocks += offcore_blocks(hertz, offcore)
     blocks += wiring_blocks(hertz, wiring)
+    blocks = [(block, [node(net) for net in nodes]) for block, nodes in blocks]
+    blocks += offcore_blocks(hertz, offcore)
     return network.assemble(hertz, blocks, "rfin", "rfout", ground=GROUND_NODES)
+
+
+def core_naming(core, offcore):
+    """Core nets named as the lna subcircuit names them, the inner ones with a core. prefix."""
+    ports = core.nets(offcore.core_nets)
+
+    def node(net):
+        if net == "ground":
+            return net
+        return ports.get(net, f"core.{net}")
+
+    return node
 
 
 def simulate_large_signal(corner):
@@ -270,9 +283,10 @@ def compute(corner):
 
     # The extracted capacitance at the model's nodes is part of the drawn core, like a
     # drawn size. The model without it is printed as the wiring's cost and judges nothing.
-    wiring = core.wiring(MODEL_NETS)
-    model = build_model(hertz, (q1, q2), passives, offcore, wiring).s
-    unwired = build_model(hertz, (q1, q2), passives, offcore, {}).s
+    node = core_naming(core, offcore)
+    wiring = core.wiring(MODEL_NETS + tuple(core.returns))
+    model = build_model(hertz, (q1, q2), passives, offcore, wiring, node).s
+    unwired = build_model(hertz, (q1, q2), passives, offcore, {}, node).s
     write_sparameters(corner, hertz, model, unwired, amplifier, (q1, q2))
     write_noise(corner, noise)
 

@@ -1,5 +1,7 @@
 """Drawn sizes from the extracted core and coil values from circuits/lna.spice."""
 
+import ast
+import operator
 import os
 import re
 
@@ -17,6 +19,10 @@ PASSIVES = {
     "ccas": ("cap_cmim", ("vcas", "vss")),
     "cref": ("cap_cmim", ("ref", "vss")),
 }
+
+# ports of lna_core that the model knows; any other one is a return brought out on its own,
+# and a device that the model expects on vss may land on it instead
+PORTS = ("in", "emit", "coll", "out", "iref", "pd", "bypass", "bypass_b", "vdda", "vss")
 
 # transistor groups: collector, base and emitter nets
 TRANSISTORS = {
@@ -73,18 +79,18 @@ def instances(lines):
     """(name, nets, model, parameters) of every X line."""
     found = []
     for line in lines:
-        words = line.split()
-        if not words[0].lower().startswith("x"):
+        fields = words(line)
+        if not fields[0].lower().startswith("x"):
             continue
-        positional = [word for word in words[1:] if "=" not in word]
+        positional = [field for field in fields[1:] if "=" not in field]
         parameters = {}
-        for word in words[1:]:
-            if "=" in word:
-                key, value = word.split("=", 1)
+        for field in fields[1:]:
+            if "=" in field:
+                key, value = field.split("=", 1)
                 parameters[key.lower()] = value
         if len(positional) < 2:
             raise MeasureError(f"instance line '{line}' has no model")
-        found.append((words[0], [net.lower() for net in positional[:-1]], positional[-1].lower(),
+        found.append((fields[0], [net.lower() for net in positional[:-1]], positional[-1].lower(),
                       parameters))
     return found
 
@@ -96,8 +102,20 @@ class Core:
         if not os.path.isfile(path):
             raise MeasureError(f"{path}: extracted netlist not found")
         with open(path) as handle:
-            self.devices = instances(subcircuit(handle.read(), "lna_core", path))
+            text = handle.read()
+        self.devices = instances(subcircuit(text, "lna_core", path))
         self.path = path
+        headers = [words(line) for line in logical_lines(text) if words(line)[0].lower() == ".subckt"
+                   and words(line)[1].lower() == "lna_core"]
+        self.ports = [field.lower() for field in headers[0][2:] if "=" not in field]
+        self.returns = [port for port in self.ports if port not in PORTS]
+
+    def nets(self, joined):
+        """Each port mapped to the net of the lna subcircuit that `joined` lists in port order."""
+        if len(joined) != len(self.ports):
+            raise MeasureError(f"{self.path}: lna_core has {len(self.ports)} ports, its instance in lna "
+                               f"joins {len(joined)}")
+        return dict(zip(self.ports, joined))
 
     def wiring(self, nets):
         return wiring(self.path, nets)
@@ -105,8 +123,11 @@ class Core:
     def passive(self, name):
         """Model, nets in netlist order and (w, l) in metres of one named passive."""
         model, nets = PASSIVES[name]
+        choices = [set(nets)]
+        if nets[1] == "vss":
+            choices += [{nets[0], port} for port in self.returns]
         matches = [device for device in self.devices
-                   if device[2] == model and set(device[1][:2]) == set(nets)]
+                   if device[2] == model and set(device[1][:2]) in choices]
         if len(matches) != 1:
             raise MeasureError(f"{self.path}: {len(matches)} {model} devices between {nets[0]} and "
                                f"{nets[1]} where {name} should be exactly one")
@@ -154,56 +175,266 @@ def wiring(path, nets):
     return total
 
 
+# operators an element value may use inside braces
+OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv,
+             ast.Pow: operator.pow, ast.USub: operator.neg, ast.UAdd: operator.pos}
+TOKEN = re.compile(r"\s*(?:(?P<number>(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?[a-zA-Z]*)|(?P<name>[a-zA-Z_]\w*)"
+                   r"|(?P<operator>\*\*|[-+*/()]))")
+
+
+def evaluate(text, parameters):
+    """A value as SPICE writes it: a number, a parameter or an expression in braces."""
+    text = text.strip()
+    if text.startswith("{") and text.endswith("}"):
+        text = text[1:-1]
+    python, position = [], 0
+    while position < len(text.rstrip()):
+        match = TOKEN.match(text, position)
+        if not match:
+            raise MeasureError(f"'{text}' is not an expression the model reads")
+        if match.group("number"):
+            python.append(repr(number(match.group("number"))))
+        elif match.group("name"):
+            name = match.group("name").lower()
+            if name not in parameters:
+                raise MeasureError(f"'{text}' uses {name}, which no .param defines")
+            python.append(f"({parameters[name]!r})")
+        else:
+            python.append(match.group("operator"))
+        position = match.end()
+
+    def value(node):
+        if isinstance(node, ast.Expression):
+            return value(node.body)
+        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
+            return float(node.value)
+        if isinstance(node, ast.BinOp) and type(node.op) in OPERATORS:
+            return OPERATORS[type(node.op)](value(node.left), value(node.right))
+        if isinstance(node, ast.UnaryOp) and type(node.op) in OPERATORS:
+            return OPERATORS[type(node.op)](value(node.operand))
+        raise MeasureError(f"'{text}' is not an expression the model reads")
+
+    try:
+        return value(ast.parse(" ".join(python), mode="eval"))
+    except SyntaxError:
+        raise MeasureError(f"'{text}' is not an expression the model reads")
+
+
+def words(line):
+    """Fields of a netlist line, with each brace expression and each key=value kept whole."""
+    line = re.sub(r"\s*=\s*", "=", line)
+    fields, depth, current = [], 0, ""
+    for character in line:
+        if character == "{":
+            depth += 1
+        elif character == "}":
+            depth -= 1
+        if character.isspace() and depth == 0:
+            if current:
+                fields.append(current)
+            current = ""
+        else:
+            current += character
+    if current:
+        fields.append(current)
+    if depth:
+        raise MeasureError(f"unbalanced braces in '{line}'")
+    return fields
+
+
+def expanded(path, root, seen=()):
+    """Logical lines of a netlist with every .include replaced by the lines of its file."""
+    if path in seen:
+        raise MeasureError(f"{path} includes itself")
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: not found")
+    with open(path) as handle:
+        text = handle.read()
+    lines = []
+    for line in logical_lines(text):
+        fields = line.split()
+        if fields[0].lower() != ".include":
+            lines.append(line)
+            continue
+        if len(fields) != 2:
+            raise MeasureError(f"{path}: '{line}' names no single file")
+        name = fields[1].strip("\"'")
+        candidates = [name if os.path.isabs(name) else os.path.join(root, name),
+                      os.path.join(os.path.dirname(path), name)]
+        found = [candidate for candidate in candidates if os.path.isfile(candidate)]
+        if not found:
+            raise MeasureError(f"{path}: included file {name} not found")
+        lines += expanded(os.path.abspath(found[0]), root, seen + (path,))
+    return lines
+
+
+def split_subcircuits(lines, source):
+    """Top-level lines and the header and body of each subcircuit."""
+    top, subcircuits, current = [], {}, None
+    for line in lines:
+        fields = words(line)
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            if current:
+                raise MeasureError(f"{source}: subcircuit {fields[1]} opens inside {current}")
+            current = fields[1].lower()
+            subcircuits[current] = (fields, [])
+        elif keyword == ".ends":
+            if not current:
+                raise MeasureError(f"{source}: .ends without .subckt")
+            current = None
+        elif current:
+            subcircuits[current][1].append(line)
+        else:
+            top.append(line)
+    if current:
+        raise MeasureError(f"{source}: subcircuit {current} has no .ends (file cut short?)")
+    return top, subcircuits
+
+
+def read_parameters(lines, parameters, source):
+    """Add the .param definitions among `lines` to `parameters`, in order."""
+    for line in lines:
+        fields = words(line)
+        if fields[0].lower() != ".param":
+            continue
+        for field in fields[1:]:
+            if "=" not in field:
+                raise MeasureError(f"{source}: '{line}' is not a .param the model reads")
+            key, value = field.split("=", 1)
+            parameters[key.lower()] = evaluate(value, parameters)
+    return parameters
+
+
+def overridden(parameters, environment):
+    """Parameters that the corner sets (SIGNOFF_ROUTE_SCALE for route_scale) take the corner's value."""
+    result = dict(parameters)
+    for name in parameters:
+        value = environment.get(f"SIGNOFF_{name.upper()}")
+        if value:
+            result[name] = evaluate(value, {})
+    return result
+
+
+class Inductor:
+    """The inductor subcircuit of circuits/inductor.spice, its elements evaluated for given l and c."""
+
+    def __init__(self, header, body, source):
+        self.source = source
+        self.ports = [field.lower() for field in header[2:] if "=" not in field]
+        if len(self.ports) != 2:
+            raise MeasureError(f"{source}: the inductor subcircuit has {len(self.ports)} terminals, expected 2")
+        self.defaults = {}
+        for field in header[2:]:
+            if "=" in field:
+                key, value = field.split("=", 1)
+                self.defaults[key.lower()] = value
+        if "c" not in self.defaults or "l" not in self.defaults:
+            raise MeasureError(f"{source}: the inductor subcircuit has no default l and c")
+        self.body = body
+
+    def elements(self, values):
+        """(kind, node, node, value) of each element, the terminals named p and n."""
+        parameters = {}
+        for key, default in self.defaults.items():
+            parameters[key] = evaluate(values.get(key, default), parameters)
+        rename = dict(zip(self.ports, ("p", "n")))
+        found = []
+        for line in self.body:
+            fields = words(line)
+            if fields[0].lower() == ".param":
+                read_parameters([line], parameters, self.source)
+                continue
+            kind = fields[0][0].lower()
+            if kind not in "lrc" or len(fields) < 4:
+                raise MeasureError(f"{self.source}: '{line}' is not an L, R or C the model reads")
+            nodes = [rename.get(node.lower(), node.lower()) for node in fields[1:3]]
+            found.append((kind, nodes[0], nodes[1], evaluate(fields[3], parameters)))
+        return found
+
+
 class Coil:
-    def __init__(self, name, nodes, inductance, capacitance):
+    def __init__(self, name, nodes, elements, inductance, capacitance):
         self.name = name
         self.nodes = nodes
+        self.elements = elements
         self.inductance = inductance
         self.capacitance = capacitance
 
 
 class Offcore:
-    """Coils and route models of lna_offcore in circuits/lna.spice."""
+    """Coils, routes and returns of lna_offcore in circuits/lna.spice, its includes expanded.
 
-    def __init__(self, root):
+    Nodes are named as the lna subcircuit names them, so the core's ports and the
+    off-core nodes meet by name; a node inside lna_offcore alone gets an offcore. prefix.
+    """
+
+    COILS = ("xlg", "xls", "xld")
+
+    def __init__(self, root, environment=os.environ):
         lna = os.path.join(root, "circuits", "lna.spice")
-        inductor = os.path.join(root, "circuits", "inductor.spice")
-        for path in (lna, inductor):
-            if not os.path.isfile(path):
-                raise MeasureError(f"{path}: not found")
-        with open(inductor) as handle:
-            text = handle.read()
-        header = [line for line in logical_lines(text) if line.lower().startswith(".subckt inductor")]
-        if len(header) != 1:
-            raise MeasureError(f"{inductor}: no single .subckt inductor line")
-        defaults = dict(word.lower().split("=", 1) for word in header[0].split() if "=" in word)
-        if "c" not in defaults:
-            raise MeasureError(f"{inductor}: no default terminal capacitance c")
+        top, subcircuits = split_subcircuits(expanded(lna, root), lna)
+        parameters = overridden(read_parameters(top, {}, lna), environment)
+        for name in ("lna", "lna_offcore", "inductor"):
+            if name not in subcircuits:
+                raise MeasureError(f"{lna}: no subcircuit {name}")
+        inductor = self.inductor = Inductor(*subcircuits["inductor"], lna)
 
-        with open(lna) as handle:
-            body = subcircuit(handle.read(), "lna_offcore", lna)
+        # nets of the lna subcircuit that the core's and the off-core network's ports meet
+        self.core_nets = self.joined(subcircuits, "lna_core", lna)
+        header, body = subcircuits["lna_offcore"]
+        ports = [field.lower() for field in header[2:] if "=" not in field]
+        nets = self.joined(subcircuits, "lna_offcore", lna)
+        if len(ports) != len(nets):
+            raise MeasureError(f"{lna}: lna_offcore has {len(ports)} ports, its instance in lna joins {len(nets)}")
+        offcore_ports = dict(zip(ports, nets))
+        parameters = read_parameters(body, parameters, lna)
+        parameters = overridden(parameters, environment)
+        self.parameters = parameters
+
+        def node(name):
+            name = name.lower()
+            return offcore_ports.get(name, f"offcore.{name}")
+
         self.coils, self.elements = [], []
         for line in body:
-            words = line.split()
-            kind = words[0][0].lower()
+            fields = words(line)
+            kind = fields[0][0].lower()
+            if fields[0].lower() == ".param":
+                continue
             if kind == "x":
-                (name, nets, model, parameters), = instances([line])
+                (name, nets, model, values), = instances([line])
                 if model != "inductor":
                     raise MeasureError(f"{lna}: unexpected instance '{line}' in lna_offcore")
-                if "l" not in parameters:
+                if len(nets) != 2:
+                    raise MeasureError(f"{lna}: coil {name} has {len(nets)} terminals")
+                values = {key: str(evaluate(value, parameters)) for key, value in values.items()}
+                if "l" not in values:
                     raise MeasureError(f"{lna}: coil {name} has no l")
-                capacitance = number(parameters.get("c", defaults["c"]))
-                self.coils.append(Coil(name, nets[:2], number(parameters["l"]), capacitance))
+                elements = inductor.elements(values)
+                capacitance = evaluate(values.get("c", inductor.defaults["c"]), {})
+                self.coils.append(Coil(name, [node(net) for net in nets], elements, float(values["l"]),
+                                       capacitance))
             elif kind in "lrc":
-                if len(words) < 4:
+                if len(fields) < 4:
                     raise MeasureError(f"{lna}: element line '{line}' is incomplete")
-                self.elements.append((words[0], kind, [words[1].lower(), words[2].lower()],
-                                      number(words[3])))
+                value = fields[3].split("=", 1)[1] if "=" in fields[3] else fields[3]
+                self.elements.append((fields[0], kind, [node(fields[1]), node(fields[2])],
+                                      evaluate(value, parameters)))
             else:
                 raise MeasureError(f"{lna}: unexpected line '{line}' in lna_offcore")
         names = sorted(coil.name.lower() for coil in self.coils)
-        if names != ["xld", "xlg", "xls"]:
-            raise MeasureError(f"{lna}: coils {names}, expected XLG, XLS and XLD")
+        missing = [name for name in self.COILS if name not in names]
+        if missing or len(set(names)) != len(names):
+            raise MeasureError(f"{lna}: coils {names}, expected XLG, XLS and XLD once each")
+
+    @staticmethod
+    def joined(subcircuits, name, source):
+        """Nets of the lna subcircuit that the one instance of NAME is joined to, in port order."""
+        calls = [found for found in instances(subcircuits["lna"][1]) if found[2] == name]
+        if len(calls) != 1:
+            raise MeasureError(f"{source}: {len(calls)} instances of {name} in lna, expected one")
+        return calls[0][1]
 
 
 def reference_current(root):

@@ -11,10 +11,6 @@ from measure.common import MeasureError
 Z0 = 50.0
 BAND = (23.5e9, 26.5e9)
 
-# coil loss, Q = 10 at 25 GHz
-Q_FREQUENCY = 25e9
-Q = 10.0
-
 # nodes that are ac ground in the model
 GROUND = "ground"
 
@@ -42,12 +38,25 @@ def series(name, hertz, impedance):
     return block(name, hertz, s)
 
 
-def coil_impedance(hertz, inductance, capacitance):
-    """L with its series loss R = 2 pi 25 GHz L / Q, and the winding C across both."""
+def coil_impedance(hertz, elements):
+    """Impedance from p to n of a coil given as its (kind, node, node, value) L, R and C elements."""
     omega = 2 * np.pi * np.asarray(hertz, dtype=float)
-    loss = 2 * np.pi * Q_FREQUENCY * inductance / Q
-    branch = loss + 1j * omega * inductance
-    return branch / (1 + 1j * omega * capacitance * branch)
+    inner = sorted({node for _, first, second, _ in elements for node in (first, second)} - {"p", "n"})
+    nodes = ["p"] + inner
+    if not any("n" in (first, second) for _, first, second, _ in elements):
+        raise MeasureError("the coil has no element on its n terminal")
+    admittance = np.zeros((omega.size, len(nodes), len(nodes)), dtype=complex)
+    for kind, first, second, value in elements:
+        branch = 1j * omega * value if kind == "c" else 1 / element_impedance(omega / (2 * np.pi), kind, value)
+        ends = [nodes.index(node) if node != "n" else None for node in (first, second)]
+        for this, other in (ends, ends[::-1]):
+            if this is not None:
+                admittance[:, this, this] += branch
+                if other is not None:
+                    admittance[:, this, other] -= branch
+    current = np.zeros((omega.size, len(nodes)), dtype=complex)
+    current[:, 0] = 1
+    return np.linalg.solve(admittance, current[..., None])[:, 0, 0]
 
 
 def element_impedance(hertz, kind, value):

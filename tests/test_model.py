@@ -9,7 +9,7 @@ import pytest
 from conftest import ROOT
 from measure.common import MeasureError
 from model import linearity, network, spice
-from model.netlist import Core, Offcore
+from model.netlist import Core, Offcore, evaluate
 from model.noise import NoiseParameters, to_290
 
 
@@ -42,13 +42,48 @@ def test_transconductor_into_known_load(ngspice_case):
     assert np.allclose(result.s[:, 0, 0], 1.0, atol=1e-6)
 
 
+def project_coil(inductance, capacitance):
+    return Offcore(ROOT).inductor.elements({"l": f"{inductance:g}", "c": f"{capacitance:g}"})
+
+
 def test_coil_equation():
-    hertz = np.array([25e9])
-    impedance = network.coil_impedance(hertz, 400e-12, 0.0)
+    # the ladder has Q = 10 and exactly L at 25 GHz, and its DC resistance alone at DC
+    elements = project_coil(400e-12, 0.0)
+    impedance = network.coil_impedance(np.array([25e9]), elements)
     assert impedance[0].imag / impedance[0].real == pytest.approx(10.0)
+    assert impedance[0].imag == pytest.approx(2 * np.pi * 25e9 * 400e-12)
+    dc = network.coil_impedance(np.array([1.0]), elements)[0].real
+    assert dc == pytest.approx(0.02 * 2 * np.pi * 25e9 * 400e-12, rel=1e-3)
     resonance = 1 / (2 * np.pi * np.sqrt(400e-12 * 3e-15))
-    near = network.coil_impedance(np.array([resonance * 0.999, resonance * 1.001]), 400e-12, 3e-15)
-    assert np.sign(near[0].imag) == -np.sign(near[1].imag)
+    around = network.coil_impedance(np.array([resonance / 2, resonance * 2]), project_coil(400e-12, 3e-15))
+    assert around[0].imag > 0 > around[1].imag
+
+
+def test_coil_against_ngspice(tmp_path):
+    executable = shutil.which("ngspice")
+    assert executable, "ngspice is not on PATH"
+    deck = tmp_path / "coil.sp"
+    deck.write_text(f"""* inductor subcircuit driven by 1 A
+.include {os.path.join(ROOT, "circuits", "inductor.spice")}
+Xcoil p 0 inductor l=295p c=3f
+Idrive 0 p dc 0 ac 1
+.control
+set wr_singlescale
+set wr_vecnames
+ac lin 12 5e9 60e9
+let z_re = real(v(p))
+let z_im = imag(v(p))
+wrdata {tmp_path / "coil.txt"} z_re z_im
+.endc
+.end
+""")
+    result = subprocess.run([executable, "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True,
+                            timeout=60)
+    assert result.returncode == 0, result.stdout + result.stderr
+    table = np.loadtxt(tmp_path / "coil.txt", skiprows=1)
+    expected = table[:, 1] + 1j * table[:, 2]
+    impedance = network.coil_impedance(table[:, 0], project_coil(295e-12, 3e-15))
+    assert np.allclose(impedance, expected, rtol=1e-6)
 
 
 def test_s21_error_is_the_largest_in_band_difference():
@@ -225,9 +260,70 @@ def test_cut_netlist_fails(tmp_path):
 def test_coils_from_the_project():
     offcore = Offcore(ROOT)
     values = {coil.name.lower(): coil.inductance for coil in offcore.coils}
-    assert set(values) == {"xlg", "xls", "xld"}
+    assert {"xlg", "xls", "xld"} <= set(values)
     assert all(10e-12 < value < 2e-9 for value in values.values())
     assert all(coil.capacitance > 0 for coil in offcore.coils)
+
+
+OFFCORE = os.path.join(ROOT, "tests", "cases", "offcore")
+
+
+def test_offcore_routes_in_an_included_file():
+    offcore = Offcore(OFFCORE, environment={})
+    elements = {name.lower(): (kind, nodes, value) for name, kind, nodes, value in offcore.elements}
+    assert elements["lroute_in"] == ("l", ["offcore.in_coil", "in"], pytest.approx(51.2e-12))
+    assert elements["lroute_out"][2] == pytest.approx(60e-12)
+    assert elements["rroute_emit"][2] == pytest.approx(0.305)
+
+    # the offcore's own ground port name meets the lna subcircuit's vss, the return its own net
+    assert elements["rret_cas"] == ("r", ["offcore.ret_mid", "vss"], pytest.approx(0.5))
+    assert elements["lret_cas"][1] == ["ret_cas", "offcore.ret_mid"]
+    assert offcore.core_nets[-1] == "ret_cas"
+
+    coils = {coil.name.lower(): coil for coil in offcore.coils}
+    assert coils["xls"].nodes == ["offcore.emit_coil", "vss"]
+    assert coils["xls"].capacitance == pytest.approx(2e-15)
+    assert coils["xld"].inductance == pytest.approx(400e-12)
+    # the case's own ladder, a series R of 0.1 ohm per nH
+    assert ("r", "a", "n", pytest.approx(0.04)) in coils["xld"].elements
+
+
+def test_route_scale_from_the_corner():
+    offcore = Offcore(OFFCORE, environment={"SIGNOFF_ROUTE_SCALE": "0.7"})
+    elements = {name.lower(): value for name, _, _, value in offcore.elements}
+    assert elements["lroute_in"] == pytest.approx(0.7 * 51.2e-12)
+    assert elements["lroute_emit"] == pytest.approx(0.7 * 32e-12)
+    assert elements["lret_cas"] == pytest.approx(20e-12)
+
+
+def test_offcore_errors(tmp_path):
+    shutil.copytree(OFFCORE, tmp_path / "case")
+    routes = tmp_path / "case" / "circuits" / "lna_routes.spice"
+    text = routes.read_text()
+    routes.write_text(text.replace("route_scale*51.2p", "scale*51.2p"))
+    with pytest.raises(MeasureError, match="no .param defines"):
+        Offcore(str(tmp_path / "case"), environment={})
+    routes.unlink()
+    with pytest.raises(MeasureError, match="lna_routes.spice not found"):
+        Offcore(str(tmp_path / "case"), environment={})
+
+
+def test_expressions():
+    assert evaluate("{route_scale*51.2p}", {"route_scale": 1.3}) == pytest.approx(66.56e-12)
+    assert evaluate("{2 * (1n + 500p) / 4}", {}) == pytest.approx(0.75e-9)
+    assert evaluate("-1.5meg", {}) == pytest.approx(-1.5e6)
+    with pytest.raises(MeasureError):
+        evaluate("{__import__('os')}", {})
+
+
+def test_return_port_on_the_core(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(CORE.replace("vdda vss\n", "vdda vss ret_cas\n").replace(
+        "Cw0", "X6 vcas ret_cas cap_cmim l=36.5u w=36.5u\nCw0"))
+    core = Core(str(path))
+    assert core.returns == ["ret_cas"]
+    assert core.passive("ccas")[1] == ["vcas", "ret_cas"]
+    assert core.nets(["in", "emit", "coll", "out", "iref", "pd", "b", "b_b", "vdda", "vss", "r"])["ret_cas"] == "r"
 
 
 def test_model_outside_signoff_fails():

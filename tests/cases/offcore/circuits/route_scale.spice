@@ -1,0 +1,2 @@
+* route estimates at their nominal value
+.param route_scale = 1

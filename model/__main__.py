@@ -6,11 +6,16 @@ import os
 import numpy as np
 
 from measure.common import MeasureError, dbm, read_table, report
-from model import linearity, network, spice
+from measure.twotone import TONES
+from model import linearity, network, spice, volterra
 from model.netlist import Core, Offcore, reference_current
 from model.noise import NoiseParameters
 
 GRID = (591, 1e9, 60e9)
+# the blocks are also simulated at the tone spacing and up to twice the highest IM3 tone
+LOW_GRID = (3, 0.2e9, 0.4e9)
+HIGH_GRID = (10, 60.1e9, 61e9)
+SPACING = TONES[1] - TONES[0]
 NOISE_GRID = (101, 20e9, 30e9)
 NOISE_TEMPS = (-20, 27, 85)
 AC_GRID = (101, 20e9, 30e9)
@@ -35,9 +40,33 @@ def grid(points):
     return np.linspace(start, stop, count)
 
 
-def sweep_values(points):
+def sweep_values(points, prefix=""):
     count, start, stop = points
-    return {"POINTS": count, "START": f"{start:g}", "STOP": f"{stop:g}"}
+    return {f"{prefix}POINTS": count, f"{prefix}START": f"{start:g}", f"{prefix}STOP": f"{stop:g}"}
+
+
+def block_sweeps():
+    return dict(**sweep_values(GRID), **sweep_values(LOW_GRID, "LOW_"), **sweep_values(HIGH_GRID, "HIGH_"))
+
+
+def extended_grid():
+    return np.concatenate([grid(LOW_GRID), grid(GRID), grid(HIGH_GRID)])
+
+
+def on_grid():
+    """Positions of the sparam bench's grid within the extended axis."""
+    return slice(LOW_GRID[0], LOW_GRID[0] + GRID[0])
+
+
+def read_block(corner, name, ports):
+    """S data of a block over the extended axis, from its three sweeps."""
+    parts = []
+    for suffix, points in (("_low", LOW_GRID), ("", GRID), ("_high", HIGH_GRID)):
+        path = os.path.join(corner.folder, f"{name}_s{suffix}.txt")
+        hertz, s = spice.read_sparameters(path, ports)
+        spice.check_grid(path, hertz, grid(points))
+        parts.append(s)
+    return network.block(name, extended_grid(), np.concatenate(parts))
 
 
 def common(corner):
@@ -74,16 +103,26 @@ def simulate_transistors(corner, core, group, current, vce, base):
     devices = "\n".join(f"XQ{index} coll base emit 0 npn13G2 Nx={emitters}" for index in range(count))
     split, vectors = spice.sparameter_vectors(3)
     values = dict(common(corner), GROUP=group, CURRENT=f"{current:.6g}", VCE=f"{vce:.6g}",
-                  BASE=f"{base:.6g}", DEVICES=devices, SPLIT=split, VECTORS=vectors, **sweep_values(GRID))
+                  BASE=f"{base:.6g}", DEVICES=devices, SPLIT=split, VECTORS=vectors, **block_sweeps())
     echoed = spice.run(corner.folder, group, spice.fill("transistors.sp", values))
     simulated_vce, = spice.require(echoed, ["vce"], f"{group}.log")
     if abs(simulated_vce - vce) > 1e-3:
         raise MeasureError(f"{group}: bias gave VCE {simulated_vce:.4f} V for {vce:.4f} V")
+    return read_block(corner, group, 3)
 
-    path = os.path.join(corner.folder, f"{group}_s.txt")
-    hertz, s = spice.read_sparameters(path, 3)
-    spice.check_grid(path, hertz, grid(GRID))
-    return network.block(group, hertz, s)
+
+def simulate_junction(corner, core, group, current, vce, base):
+    """Power series of a group's junction, from a DC sweep of one device around its operating point."""
+    count, emitters = core.transistors(group)
+    device = current / count
+    values = dict(common(corner), EMITTERS=emitters, CURRENT=f"{device:.6g}", VCE=f"{vce:.6g}",
+                  BASE=f"{base:.6g}", SWEEP_START=f"{0.7 * device:.6g}", SWEEP_STOP=f"{1.3 * device:.6g}",
+                  SWEEP_STEP=f"{0.02 * device:.6g}")
+    values["NAME"] = f"{group}_junction"
+    echoed = spice.run(corner.folder, f"{group}_junction", spice.fill("junction.sp", values))
+    names = ["rise", "re", "rbx", "rbi", "ikf", "xre", "xrb", "tnom", "ic", "vbe", "gm"]
+    figures = dict(zip(names, spice.require(echoed, names, f"{group}_junction.log")))
+    return volterra.read_junction(os.path.join(corner.folder, f"{group}_junction.txt"), figures, count, corner.temp)
 
 
 def simulate_passive(corner, core, name):
@@ -98,13 +137,9 @@ def simulate_passive(corner, core, name):
     count = 2
     split, vectors = spice.sparameter_vectors(count)
     values = dict(common(corner), NAME=name, DEVICE=f"{model} {size}", PORTS=ports, INSTANCE=instance,
-                  SPLIT=split, VECTORS=vectors, **sweep_values(GRID))
+                  SPLIT=split, VECTORS=vectors, **block_sweeps())
     spice.run(corner.folder, name, spice.fill("passive.sp", values))
-
-    path = os.path.join(corner.folder, f"{name}_s.txt")
-    hertz, s = spice.read_sparameters(path, count)
-    spice.check_grid(path, hertz, grid(GRID))
-    return network.block(name, hertz, s), nets, (model, width, length)
+    return read_block(corner, name, count), nets, (model, width, length)
 
 
 def offcore_blocks(hertz, offcore):
@@ -123,15 +158,33 @@ def wiring_blocks(hertz, wiring):
             for (first, second), capacitance in sorted(wiring.items())]
 
 
-def build_model(hertz, transistors, passives, offcore, wiring, node):
-    """The model's two-port from rfin to rfout, the core's nets named by `node`."""
+Q1_NETS = ("base", "mid", "emit")
+Q2_NETS = ("vcas", "coll", "mid")
+
+
+def model_blocks(hertz, transistors, passives, offcore, wiring, node):
+    """Every block of the model with its nodes, the core's nets named by `node`."""
     q1, q2 = transistors
-    blocks = [(q1, ["base", "mid", "emit"]), (q2, ["vcas", "coll", "mid"])]
+    blocks = [(q1, list(Q1_NETS)), (q2, list(Q2_NETS))]
     blocks += [(block, nodes) for block, nodes, _ in passives]
     blocks += wiring_blocks(hertz, wiring)
     blocks = [(block, [node(net) for net in nodes]) for block, nodes in blocks]
-    blocks += offcore_blocks(hertz, offcore)
+    return blocks + offcore_blocks(hertz, offcore)
+
+
+def build_model(hertz, transistors, passives, offcore, wiring, node):
+    """The model's two-port from rfin to rfout."""
+    blocks = model_blocks(hertz, transistors, passives, offcore, wiring, node)
     return network.assemble(hertz, blocks, "rfin", "rfout", ground=GROUND_NODES)
+
+
+def input_stage(hertz, transistors, passives, offcore, wiring, node, junctions):
+    """The junctions inside the wired model, for their Volterra kernels."""
+    blocks = model_blocks(hertz, transistors, passives, offcore, wiring, node)
+    nodal = volterra.Nodal(hertz, blocks, "rfin", "rfout", GROUND_NODES)
+    devices = [(block, [node(net) for net in nets], junction)
+               for block, nets, junction in zip(transistors, (Q1_NETS, Q2_NETS), junctions)]
+    return volterra.Stage(nodal, devices)
 
 
 def core_naming(core, offcore):
@@ -155,15 +208,14 @@ def simulate_large_signal(corner):
     spice.run(corner.folder, "large_signal", spice.fill("large_signal.sp", values))
 
     path = os.path.join(corner.folder, "transfer.txt")
-    table = read_table(path, ["frequency", "be_re", "be_im", "coll_re", "coll_im"])
+    table = read_table(path, ["frequency", "coll_re", "coll_im"])
     spice.check_grid(path, table["frequency"], grid(AC_GRID))
-    transfer_be = table["be_re"] + 1j * table["be_im"]
     transfer_coll = table["coll_re"] + 1j * table["coll_im"]
 
     path = os.path.join(corner.folder, "sweep.txt")
     table = read_table(path, ["time", "v(rfout)"])
     output = sweep_output(table, CENTRE, LEVELS, path)
-    return grid(AC_GRID), transfer_be, transfer_coll, output
+    return grid(AC_GRID), transfer_coll, output
 
 
 def sweep_output(table, hertz, levels, path):
@@ -207,13 +259,13 @@ def write_sparameters(corner, hertz, model, unwired, amplifier, transistors):
 
     pairs = [(i, j) for i in range(3) for j in range(3)]
     columns = ["frequency_ghz"] + [f"s{i + 1}{j + 1}_{part}" for i, j in pairs for part in ("db", "deg")]
-    for block in transistors:
+    for name, block in zip(("q1", "q2"), transistors):
         rows = []
         for index, frequency in enumerate(hertz):
-            values = block.s[index]
+            values = block[index]
             rows.append([frequency / 1e9] + [float(number) for i, j in pairs
                                              for number in (db20(values[i, j]), np.degrees(np.angle(values[i, j])))])
-        write_csv(corner.folder, f"model_{block.name}.csv", corner, f"{block.name.upper()} three-port "
+        write_csv(corner.folder, f"model_{name}.csv", corner, f"{name.upper()} three-port "
                   "(1 base, 2 collector, 3 emitter, 50 ohm)", columns, rows)
 
 
@@ -236,9 +288,9 @@ def write_noise(corner, noise):
                for level, centre, radius in here.circles(CENTRE, NF_STEPS)])
 
 
-def linearity_figures(corner):
+def linearity_figures(corner, stage):
     """P1dB and IIP3 at 25 GHz and over the .ac grid, written for the datasheet."""
-    ac_hertz, transfer_be, transfer_coll, output = simulate_large_signal(corner)
+    ac_hertz, transfer_coll, output = simulate_large_signal(corner)
     p1db, small_gain = linearity.compression(LEVELS, output)
     write_csv(corner.folder, "model_compression.csv", corner, "single-tone sweep at 25 GHz of the "
               "transistor-level amplifier", ["pin_dbm", "pout_dbm", "gain_db"],
@@ -248,9 +300,10 @@ def linearity_figures(corner):
     if abs(ac_hertz[anchor] - CENTRE) > 1e3:
         raise MeasureError("no .ac point at 25 GHz")
     p1db_over = linearity.scaled(p1db, transfer_coll, anchor)
-    iip3_over = linearity.junction_iip3_dbm(transfer_be, corner.temp)
+    iip3_over = np.array([stage.iip3_worse_dbm(hertz, SPACING) for hertz in ac_hertz])
     write_csv(corner.folder, "model_linearity.csv", corner, "input P1dB scaled by the transfer to coll and "
-              "IIP3 from the base-emitter junction", ["frequency_ghz", "p1db_dbm", "iip3_dbm"],
+              f"IIP3 from the Volterra kernels of Q1's junction, tones {SPACING / 1e9:g} GHz apart",
+              ["frequency_ghz", "p1db_dbm", "iip3_dbm"],
               [[hertz / 1e9, float(p1db_at), float(iip3_at)]
                for hertz, p1db_at, iip3_at in zip(ac_hertz, p1db_over, iip3_over)])
 
@@ -264,7 +317,8 @@ def linearity_figures(corner):
     }
 
 
-def compute(corner):
+def simulate_model(corner):
+    """The amplifier, the model's blocks, the model with and without its wiring, and Q1's input stage."""
     core = Core(corner.netlist)
     offcore = Offcore(spice.ROOT)
     iref = reference_current(spice.ROOT)
@@ -279,15 +333,28 @@ def compute(corner):
     current = q1_count / replica_count * iref
     q1 = simulate_transistors(corner, core, "q1", current, operating["vce1"], operating["base1"])
     q2 = simulate_transistors(corner, core, "q2", current, operating["vce2"], operating["base2"])
+    junctions = [simulate_junction(corner, core, "q1", current, operating["vce1"], operating["base1"]),
+                 simulate_junction(corner, core, "q2", current, operating["vce2"], operating["base2"])]
     passives = [simulate_passive(corner, core, name) for name in PASSIVE_NAMES]
 
     # The extracted capacitance at the model's nodes is part of the drawn core, like a
     # drawn size. The model without it is printed as the wiring's cost and judges nothing.
     node = core_naming(core, offcore)
     wiring = core.wiring(MODEL_NETS + tuple(core.returns))
-    model = build_model(hertz, (q1, q2), passives, offcore, wiring, node).s
-    unwired = build_model(hertz, (q1, q2), passives, offcore, {}, node).s
-    write_sparameters(corner, hertz, model, unwired, amplifier, (q1, q2))
+    extended = extended_grid()
+    inside = on_grid()
+    model = build_model(extended, (q1, q2), passives, offcore, wiring, node).s[inside]
+    unwired = build_model(extended, (q1, q2), passives, offcore, {}, node).s[inside]
+    stage = input_stage(extended, (q1, q2), passives, offcore, wiring, node, junctions)
+    return {"operating": operating, "hertz": hertz, "amplifier": amplifier, "noise": noise, "current": current,
+            "transistors": (q1, q2), "model": model, "unwired": unwired, "wiring": wiring, "stage": stage}
+
+
+def compute(corner):
+    parts = simulate_model(corner)
+    hertz, model, unwired, amplifier = parts["hertz"], parts["model"], parts["unwired"], parts["amplifier"]
+    noise, wiring, operating = parts["noise"], parts["wiring"], parts["operating"]
+    write_sparameters(corner, hertz, model, unwired, amplifier, [block.s[on_grid()] for block in parts["transistors"]])
     write_noise(corner, noise)
 
     centre = int(np.argmin(np.abs(hertz - CENTRE)))
@@ -309,9 +376,9 @@ def compute(corner):
         "nf_25ghz_27c_db": noise[27].nf50_at(CENTRE),
         "nf_25ghz_85c_db": noise[85].nf50_at(CENTRE),
     }
-    figures.update(linearity_figures(corner))
+    figures.update(linearity_figures(corner, parts["stage"]))
     figures.update({
-        "q_current_ma": current * 1e3,
+        "q_current_ma": parts["current"] * 1e3,
         "ic1_ma": operating["ic1"] * 1e3,
         "vce1_v": operating["vce1"],
         "vce2_v": operating["vce2"],

@@ -1,4 +1,4 @@
-"""The model's P1dB and IIP3 scaling laws against sweeps and two-tones at the band edges, outside CI."""
+"""The model's IIP3 and P1dB over frequency against two-tones and power sweeps of the amplifier, outside CI."""
 
 import argparse
 import csv
@@ -13,13 +13,13 @@ import numpy as np
 from measure import twotone
 from measure.common import read_table, report
 from model import linearity, spice
-from model.__main__ import AC_GRID, HOLD, PERIODS, STEP, common, grid, sweep_output
+from model.__main__ import AC_GRID, HOLD, PERIODS, SPACING, STEP, common, grid, simulate_model, sweep_output
 
 FREQUENCIES = (23.5e9, 25.0e9, 26.5e9)
 ANCHOR = 25.0e9
-SPACING = 0.4e9
 LEVELS = tuple(range(-30, -3, 2))
 TWO_TONE_LEVELS = (-45.0, -40.0)
+CORNERS = ("tt", "slow_cold", "fast_hot")
 
 # at most two simulators of this run at once
 WORKERS = 2
@@ -47,14 +47,14 @@ def power_sweep(corner, hertz):
     spice.run(corner.folder, name, text)
 
     path = os.path.join(corner.folder, f"{name}_transfer.txt")
-    table = read_table(path, ["frequency", "be_re", "be_im", "coll_re", "coll_im"])
+    table = read_table(path, ["frequency", "coll_re", "coll_im"])
     spice.check_grid(path, table["frequency"], grid(AC_GRID))
-    transfers = (table["be_re"] + 1j * table["be_im"], table["coll_re"] + 1j * table["coll_im"])
+    transfer = table["coll_re"] + 1j * table["coll_im"]
 
     path = os.path.join(corner.folder, f"{name}.txt")
     table = read_table(path, ["time", "v(rfout)"])
     p1db, _ = linearity.compression(LEVELS, sweep_output(table, hertz, LEVELS, path))
-    return p1db, transfers
+    return p1db, transfer
 
 
 def two_tone(corner, hertz, level):
@@ -76,35 +76,32 @@ def intercept(hertz, levels):
 def bench():
     corner = spice.Corner()
     with ThreadPoolExecutor(WORKERS) as pool:
+        model = pool.submit(simulate_model, corner)
         sweeps = {hertz: pool.submit(power_sweep, corner, hertz) for hertz in FREQUENCIES}
         tones = {(hertz, level): pool.submit(two_tone, corner, hertz, level)
                  for hertz in FREQUENCIES for level in TWO_TONE_LEVELS}
+        stage = model.result()["stage"]
         sweeps = {key: job.result() for key, job in sweeps.items()}
         tones = {key: job.result() for key, job in tones.items()}
 
     ac_hertz = grid(AC_GRID)
     index = {hertz: int(np.argmin(np.abs(ac_hertz - hertz))) for hertz in FREQUENCIES}
-    transfer_be, transfer_coll = sweeps[ANCHOR][1]
+    transfer_coll = sweeps[ANCHOR][1]
     p1db_anchor = sweeps[ANCHOR][0]
-    iip3 = {hertz: intercept(hertz, {level: tones[(hertz, level)] for level in TWO_TONE_LEVELS})
-            for hertz in FREQUENCIES}
-    closed_form = linearity.junction_iip3_dbm(transfer_be, corner.temp)
 
     rows, figures = [], {}
     for hertz in FREQUENCIES:
-        at = index[hertz]
-        by_coll = float(linearity.scaled(p1db_anchor, transfer_coll, index[ANCHOR])[at])
-        by_be = float(linearity.scaled(p1db_anchor, transfer_be, index[ANCHOR])[at])
-        iip3_law = float(linearity.scaled(iip3[ANCHOR][0], transfer_be, index[ANCHOR])[at])
-        rows.append({"frequency_ghz": hertz / 1e9, "p1db_sweep_dbm": sweeps[hertz][0],
-                     "p1db_by_coll_dbm": by_coll, "p1db_by_be_dbm": by_be,
-                     "iip3_two_tone_dbm": iip3[hertz][0], "iip3_by_be_dbm": iip3_law,
-                     "iip3_closed_form_dbm": float(closed_form[at]), "im3_slope": iip3[hertz][1]})
+        measured, slope = intercept(hertz, {level: tones[(hertz, level)] for level in TWO_TONE_LEVELS})
+        predicted = stage.iip3_worse_dbm(hertz, SPACING)
+        unmixed = stage.iip3_worse_dbm(hertz, SPACING, mixing=False)
+        by_coll = float(linearity.scaled(p1db_anchor, transfer_coll, index[ANCHOR])[index[hertz]])
+        rows.append({"frequency_ghz": hertz / 1e9, "iip3_two_tone_dbm": measured, "iip3_model_dbm": predicted,
+                     "iip3_unmixed_dbm": unmixed, "im3_slope": slope, "p1db_sweep_dbm": sweeps[hertz][0],
+                     "p1db_by_coll_dbm": by_coll})
+        tag = label(hertz)
+        figures[f"iip3_error_{tag}ghz_db"] = abs(predicted - measured)
         if hertz != ANCHOR:
-            tag = label(hertz)
             figures[f"p1db_law_error_{tag}ghz_db"] = abs(sweeps[hertz][0] - by_coll)
-            figures[f"iip3_law_error_{tag}ghz_db"] = abs(iip3[hertz][0] - iip3_law)
-    figures["iip3_anchor_error_db"] = abs(float(closed_form[index[ANCHOR]]) - iip3[ANCHOR][0])
 
     with open(os.path.join(corner.folder, "check.csv"), "w", newline="") as handle:
         handle.write(f"# moonrise-lna model check, {corner.describe()}\n")
@@ -115,35 +112,34 @@ def bench():
     return figures
 
 
-def table(folder):
-    path = os.path.join(folder, "check.csv")
-    if not os.path.isfile(path):
-        return None
-    with open(path) as handle:
-        lines = handle.read().splitlines()[1:]
-    rows = list(csv.DictReader(lines))
-    out = ["| Frequency | P1dB, sweep | P1dB, scaled by coll | P1dB, scaled by v_be | IIP3, two-tone "
-           "| IIP3, two-tone at 25 GHz scaled by v_be | IIP3, closed form | IM3 slope |",
+def table(folders):
+    out = ["| Corner | Frequency | IIP3, two-tone | IIP3, model | IIP3, model without second-order mixing "
+           "| IM3 slope | P1dB, sweep | P1dB, 25 GHz sweep scaled by coll |",
            "|---|---|---|---|---|---|---|---|"]
-    for row in rows:
-        out.append(f"| {float(row['frequency_ghz']):.1f} GHz | {float(row['p1db_sweep_dbm']):.2f} dBm "
-                   f"| {float(row['p1db_by_coll_dbm']):.2f} dBm | {float(row['p1db_by_be_dbm']):.2f} dBm "
-                   f"| {float(row['iip3_two_tone_dbm']):.2f} dBm | {float(row['iip3_by_be_dbm']):.2f} dBm "
-                   f"| {float(row['iip3_closed_form_dbm']):.2f} dBm | {float(row['im3_slope']):.2f} |")
+    for corner, folder in folders:
+        path = os.path.join(folder, "check.csv")
+        if not os.path.isfile(path):
+            out.append(f"| {corner} | no result | | | | | | |")
+            continue
+        with open(path) as handle:
+            lines = handle.read().splitlines()[1:]
+        for row in csv.DictReader(lines):
+            out.append(f"| {corner} | {float(row['frequency_ghz']):.1f} GHz | {float(row['iip3_two_tone_dbm']):.2f} dBm "
+                       f"| {float(row['iip3_model_dbm']):.2f} dBm | {float(row['iip3_unmixed_dbm']):.2f} dBm "
+                       f"| {float(row['im3_slope']):.2f} | {float(row['p1db_sweep_dbm']):.2f} dBm "
+                       f"| {float(row['p1db_by_coll_dbm']):.2f} dBm |")
     return "\n".join(out)
 
 
-def record(status, folder, log):
+def record(status, folders, log):
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
     dirty = subprocess.run(["git", "status", "--porcelain"], capture_output=True, text=True).stdout.strip()
     finished = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    corners = ", ".join(CORNERS)
     lines = [BEGIN, "",
-             f"Written by `make model-check` from `signoff sim {CONFIG} check --corner tt` in {OUT}, "
-             f"finished {finished} at commit {commit}{' with local changes' if dirty else ''}. "
-             f"Result: {status}.", ""]
-    rows = table(folder)
-    if rows:
-        lines += [rows, ""]
+             f"Written by `make model-check` from `signoff sim {CONFIG} check --corner C` at {corners} in "
+             f"{OUT}-C, finished {finished} at commit {commit}{' with local changes' if dirty else ''}. "
+             f"Result: {status}.", "", table(folders), ""]
     if log:
         lines += ["```", log.strip(), "```", ""]
     lines.append(END)
@@ -164,16 +160,22 @@ def main():
         report(bench)
         return
 
-    result = subprocess.run(["signoff", "sim", CONFIG, "check", "--corner", "tt", "--samples", "0", "--out", OUT],
-                            capture_output=True, text=True)
-    folder = os.path.join(OUT, "spec", "check", "tt")
-    log = result.stdout + result.stderr
-    summary = [line for line in log.splitlines() if line.startswith(("check tt", "row "))]
-    failed = result.returncode != 0 or any(", met" not in line for line in summary if line.startswith("row "))
-    status = "failed" if failed or not summary else "passed"
-    record(status, folder, "\n".join(summary) if summary else log)
-    print(log, end="")
-    sys.exit(1 if status == "failed" else 0)
+    failed, summary, folders, logs = False, [], [], []
+    for corner in CORNERS:
+        out = f"{OUT}-{corner}"
+        result = subprocess.run(["signoff", "sim", CONFIG, "check", "--corner", corner, "--samples", "0",
+                                 "--out", out], capture_output=True, text=True)
+        log = result.stdout + result.stderr
+        logs.append(log)
+        lines = [line for line in log.splitlines() if line.startswith((f"check {corner}", "row "))]
+        rows = [line for line in lines if line.startswith("row ")]
+        failed |= result.returncode != 0 or not rows or any(", met" not in line for line in rows)
+        summary += lines if lines else log.strip().splitlines()[-5:]
+        folders.append((corner, os.path.join(out, "spec", "check", corner)))
+    status = "failed" if failed else "passed"
+    record(status, folders, "\n".join(summary))
+    print("".join(logs), end="")
+    sys.exit(1 if failed else 0)
 
 
 if __name__ == "__main__":

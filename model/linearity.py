@@ -1,19 +1,11 @@
-"""Compression from a stepped single-tone sweep, and IIP3 from the junction's third-order point."""
+"""Compression from a stepped single-tone sweep, scaled over frequency."""
 
 import numpy as np
 from scipy.interpolate import CubicSpline
 
 from measure.common import MeasureError, unique_times
 
-BOLTZMANN = 1.380649e-23
-CHARGE = 1.602176634e-19
-KELVIN = 273.15
 RS = 50.0
-
-# npn13G2's forward ideality and its temperature slope (kit model, nf and tnf at tnom 27 C)
-IDEALITY = 1.018
-IDEALITY_SLOPE = 0.00015
-TNOM = 27.0
 
 # a level counts as small-signal when the next one up gains within this much of it
 LINEAR_DB = 0.05
@@ -78,27 +70,6 @@ def compression(levels_dbm, output_dbm):
     drop = small - 1
     fraction = (gain[last - 1] - drop) / (gain[last - 1] - gain[last])
     return float(levels[last - 1] + fraction * (levels[last] - levels[last - 1])), float(small)
-
-
-def thermal_voltage(temp_c):
-    return BOLTZMANN * (temp_c + KELVIN) / CHARGE
-
-
-def ideality(temp_c):
-    return IDEALITY * (1 + IDEALITY_SLOPE * (temp_c - TNOM))
-
-
-def junction_iip3_dbm(transfer_be, temp_c):
-    """Available input power per tone at which the base-emitter junction reaches its third-order point.
-
-    An exponential junction's IM3 meets the fundamental at a tone amplitude of
-    2 sqrt(2) n VT across it, referred here to the source by |v_be / EMF|.
-    """
-    amplitude = 2 * np.sqrt(2) * ideality(temp_c) * thermal_voltage(temp_c)
-    magnitude = np.abs(np.asarray(transfer_be))
-    if np.any(magnitude <= 0):
-        raise MeasureError("the transfer to the base-emitter voltage is zero")
-    return available_dbm(amplitude / magnitude)
 
 
 def scaled(anchor_dbm, transfer, anchor_index):

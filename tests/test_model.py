@@ -5,10 +5,11 @@ import sys
 
 import numpy as np
 import pytest
+import skrf
 
 from conftest import ROOT
 from measure.common import MeasureError
-from model import linearity, network, spice
+from model import linearity, network, spice, volterra
 from model.netlist import Core, Offcore, evaluate
 from model.noise import NoiseParameters, to_290
 
@@ -206,14 +207,6 @@ def test_sweep_without_compression_fails():
         linearity.compression(levels, levels + 14.0)
 
 
-def test_junction_intercept():
-    # 2 sqrt(2) n VT across the junction with a unit transfer from the EMF
-    amplitude = 2 * np.sqrt(2) * linearity.ideality(27.0) * linearity.thermal_voltage(27.0)
-    expected = 10 * np.log10(amplitude ** 2 / 400 / 1e-3)
-    assert linearity.junction_iip3_dbm([1.0], 27.0)[0] == pytest.approx(expected)
-    assert linearity.junction_iip3_dbm([0.5], 27.0)[0] == pytest.approx(expected + 6.0206, abs=1e-3)
-
-
 # netlists
 
 CORE = """* extracted
@@ -351,3 +344,64 @@ def test_stale_output_is_removed(tmp_path):
     assert not stale.exists()
     with pytest.raises(MeasureError, match="not found"):
         spice.read_sparameters(str(stale), 1)
+
+
+# Volterra kernels
+
+def transconductor(hertz, gm):
+    """Three-port (base, collector, emitter) of an ideal transconductor with no base current."""
+    y = np.zeros((len(hertz), 3, 3), dtype=complex)
+    y[:, 1, 0], y[:, 1, 2] = gm, -gm
+    y[:, 2, 0], y[:, 2, 2] = -gm, gm
+    return skrf.Network(frequency=network.frequency_axis(hertz), y=y, z0=50, name="q1")
+
+
+def test_volterra_of_a_degenerated_stage():
+    # emitter resistor RE with loop gain T = gm RE: a3 = (g3 (1 + T) - 2 g2^2 RE) / (1 + T)^5
+    hertz = np.array([0.4e9, 24.6e9, 25e9, 25.4e9, 25.8e9, 50e9, 50.8e9])
+    gm, resistance, vt = 0.18, 5.0, 0.026
+    g = [0, gm, gm / (2 * vt), gm / (6 * vt ** 2)]
+    junction = volterra.Junction(g, [0] * 4, [0] * 4, 0.0, 0.0)
+    q1 = transconductor(hertz, gm)
+    blocks = [(q1, ["rfin", "rfout", "emit"]), (network.series("re", hertz, resistance), ["emit", "ground"])]
+    nodal = volterra.Nodal(hertz, blocks, "rfin", "rfout", ("ground",))
+    stage = volterra.Stage(nodal, [(q1, ["rfin", "rfout", "emit"], junction)])
+
+    loop = gm * resistance
+    a1 = gm / (1 + loop)
+    a3 = (g[3] * (1 + loop) - 2 * g[2] ** 2 * resistance) / (1 + loop) ** 5
+    expected = 10 * np.log10(4 / 3 * a1 / abs(a3) / 400 / 1e-3)
+    assert stage.iip3_dbm(25e9, 25.4e9) == pytest.approx(expected, abs=1e-6)
+    assert stage.iip3_worse_dbm(25e9, 0.4e9) == pytest.approx(expected, abs=1e-6)
+
+    # the base current's own path through a source resistance changes nothing here
+    assert abs(stage.at(stage.drive[0], 25e9)) == pytest.approx(1 / (1 + loop))
+
+
+def test_volterra_with_the_device_own_emitter_resistance():
+    # the same stage with RE inside the device, where the block holds it and the junction names it
+    hertz = np.array([0.4e9, 24.6e9, 25e9, 25.4e9, 25.8e9, 50e9, 50.8e9])
+    gm, resistance, vt = 0.18, 5.0, 0.026
+    g = [0, gm, gm / (2 * vt), gm / (6 * vt ** 2)]
+    outside = volterra.Junction(g, [0] * 4, [0] * 4, 0.0, 0.0)
+    q1 = transconductor(hertz, gm)
+    blocks = [(q1, ["rfin", "rfout", "emit"]), (network.series("re", hertz, resistance), ["emit", "ground"])]
+    nodal = volterra.Nodal(hertz, blocks, "rfin", "rfout", ("ground",))
+    expected = volterra.Stage(nodal, [(q1, ["rfin", "rfout", "emit"], outside)]).iip3_dbm(25e9, 25.4e9)
+
+    inside = volterra.Junction(g, [0] * 4, [0] * 4, 0.0, resistance)
+    degenerated = transconductor(hertz, gm / (1 + gm * resistance))
+    nodal = volterra.Nodal(hertz, [(degenerated, ["rfin", "rfout", "ground"])], "rfin", "rfout", ("ground",))
+    stage = volterra.Stage(nodal, [(degenerated, ["rfin", "rfout", "ground"], inside)])
+    assert stage.iip3_dbm(25e9, 25.4e9) == pytest.approx(expected, abs=1e-6)
+
+
+def test_nodal_solution_matches_the_circuit(ngspice_case):
+    hertz, first = attenuator(ngspice_case("model_attenuator.sp"))
+    shunt = network.series("shunt", hertz, 30.0 + 1j * 2 * np.pi * hertz * 1e-10)
+    blocks = [(first, ["rfin", "middle"]), (shunt, ["middle", "ground"]), (network.block("second", hertz, first.s),
+                                                                         ["middle", "rfout"])]
+    circuit = network.assemble(hertz, blocks, "rfin", "rfout")
+    nodal = volterra.Nodal(hertz, blocks, "rfin", "rfout", ("ground",))
+    solution = nodal.solve({"rfin": 1 / 50})
+    assert np.allclose(2 * nodal.voltage(solution, "rfout"), circuit.s[:, 1, 0], atol=1e-9)

@@ -1,4 +1,4 @@
-* moonrise-lna model, transfers to Q1's base-emitter voltage and to coll, and the power sweep
+* moonrise-lna model, transfer to coll and the power sweep
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/circuits/lna.spice
@@ -34,13 +34,11 @@ op
 
 * transfers from the EMF
 ac lin @AC_POINTS@ @AC_START@ @AC_STOP@
-let be_re = real(v(xlna.xcore.base) - v(xlna.emit))
-let be_im = imag(v(xlna.xcore.base) - v(xlna.emit))
 let coll_re = real(v(xlna.coll))
 let coll_im = imag(v(xlna.coll))
 let out_re = real(v(rfout))
 let out_im = imag(v(rfout))
-wrdata @FOLDER@/transfer.txt be_re be_im coll_re coll_im out_re out_im
+wrdata @FOLDER@/transfer.txt coll_re coll_im out_re out_im
 destroy all
 
 * Each level is held @HOLD@ s and measured over its last @WINDOW@ s, after the

@@ -34,5 +34,13 @@ echo "model_emitter = $&ve"
 sp lin @POINTS@ @START@ @STOP@
 @SPLIT@
 wrdata @FOLDER@/@GROUP@_s.txt @VECTORS@
+
+* below and above the grid, for the distortion products at the tone spacing and near 2f
+sp lin @LOW_POINTS@ @LOW_START@ @LOW_STOP@
+@SPLIT@
+wrdata @FOLDER@/@GROUP@_s_low.txt @VECTORS@
+sp lin @HIGH_POINTS@ @HIGH_START@ @HIGH_STOP@
+@SPLIT@
+wrdata @FOLDER@/@GROUP@_s_high.txt @VECTORS@
 .endc
 .end

@@ -16,6 +16,10 @@ GRID = (591, 1e9, 60e9)
 LOW_GRID = (3, 0.2e9, 0.4e9)
 HIGH_GRID = (10, 60.1e9, 61e9)
 SPACING = TONES[1] - TONES[0]
+
+# junction sweeps around the operating point, in base and collector voltage
+BASE_SPAN = 9e-3
+COLLECTOR_SPAN = 0.12
 NOISE_GRID = (101, 20e9, 30e9)
 NOISE_TEMPS = (-20, 27, 85)
 AC_GRID = (101, 20e9, 30e9)
@@ -116,11 +120,10 @@ def simulate_junction(corner, core, group, current, vce, base):
     count, emitters = core.transistors(group)
     device = current / count
     values = dict(common(corner), EMITTERS=emitters, CURRENT=f"{device:.6g}", VCE=f"{vce:.6g}",
-                  BASE=f"{base:.6g}", SWEEP_START=f"{0.7 * device:.6g}", SWEEP_STOP=f"{1.3 * device:.6g}",
-                  SWEEP_STEP=f"{0.02 * device:.6g}")
+                  BASE=f"{base:.6g}", BASE_SPAN=f"{BASE_SPAN:g}", COLLECTOR_SPAN=f"{COLLECTOR_SPAN:g}")
     values["NAME"] = f"{group}_junction"
     echoed = spice.run(corner.folder, f"{group}_junction", spice.fill("junction.sp", values))
-    names = ["rise", "re", "rbx", "rbi", "ikf", "xre", "xrb", "tnom", "ic", "vbe", "gm"]
+    names = ["rise", "re", "rbx", "rbi", "rcx", "rci", "ikf", "xre", "xrb", "xrc", "tnom", "ic", "vbe", "vbc", "gm"]
     figures = dict(zip(names, spice.require(echoed, names, f"{group}_junction.log")))
     return volterra.read_junction(os.path.join(corner.folder, f"{group}_junction.txt"), figures, count, corner.temp)
 

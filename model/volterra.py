@@ -7,64 +7,104 @@ so the emitter and base impedances at the tone spacing and near twice the carrie
 shape IM3 as they do in the circuit.
 """
 
+import itertools
+
 import numpy as np
 
 from measure.common import MeasureError, read_table
 
 Z0 = 50.0
 
-# fits of the junction's DC sweep around its operating point
-CURRENT_FIT = 6
-CAPACITANCE_FIT = 4
+# total degree of the fits of the junction's DC sweep
+CURRENT_FIT = 5
+CAPACITANCE_FIT = 3
+
+# controlling voltages of a junction, and its nonlinear currents inside the device as
+# (from terminal, to terminal): collector to emitter, base to emitter, base to collector
+VOLTAGES = ("be", "bc")
+BRANCHES = {"c": (1, 2), "b": (0, 2), "bc": (0, 1)}
 
 
 class Junction:
-    """Power-series coefficients of Q1's group in its internal base-emitter voltage.
+    """Power series of a transistor group in its internal base-emitter and base-collector voltages.
 
-    Collector current g1 v + g2 v^2 + g3 v^3, base current gb and base-emitter
-    charge q the same way (index k holds the k-th order), and the series base and
-    emitter resistance between the terminals and the junction.
+    `currents` and `charges` map each branch to {monomial: coefficient}, a
+    monomial being a sorted tuple of voltage names ("be", "bc", "be") for
+    vbe^2 vbc. rb, re and rc are the series resistances between the terminals
+    and the junction.
     """
 
-    def __init__(self, g, gb, q, rb, re):
-        self.g, self.gb, self.q = (np.asarray(values, dtype=float) for values in (g, gb, q))
-        self.rb, self.re = rb, re
+    def __init__(self, currents, charges, rb, re, rc):
+        self.currents, self.charges = currents, charges
+        self.rb, self.re, self.rc = rb, re, rc
 
-    def nonlinear(self, hertz):
-        """Second- and third-order coefficients of the collector-emitter and base-emitter currents at `hertz`."""
+    def coefficients(self, branch, hertz):
+        """Coefficients of a branch's current at `hertz`, its charge's taken as j omega q."""
         omega = 2j * np.pi * hertz
-        return {"c": (self.g[2], self.g[3]),
-                "b": (self.gb[2] + omega * self.q[2], self.gb[3] + omega * self.q[3])}
+        currents, charges = self.currents.get(branch, {}), self.charges.get(branch, {})
+        return {monomial: currents.get(monomial, 0.0) + omega * charges.get(monomial, 0.0)
+                for monomial in set(currents) | set(charges)}
+
+
+def monomials(degree):
+    """Sorted tuples of voltage names with (be, bc) exponents, up to a total degree."""
+    found = []
+    for total in range(degree + 1):
+        for power in range(total + 1):
+            found.append((power, total - power))
+    return found
+
+
+def fit(x, y, values, degree):
+    """Least-squares power series in x and y, as {(i, j): coefficient of x^i y^j}."""
+    x_scale, y_scale = np.ptp(x) / 2, np.ptp(y) / 2
+    terms = monomials(degree)
+    matrix = np.stack([(x / x_scale) ** i * (y / y_scale) ** j for i, j in terms], axis=1)
+    solution, *_ = np.linalg.lstsq(matrix, values, rcond=None)
+    return {(i, j): value / x_scale ** i / y_scale ** j for (i, j), value in zip(terms, solution)}
+
+
+def named(powers):
+    be, bc = powers
+    return tuple(sorted(("be",) * be + ("bc",) * bc))
 
 
 def read_junction(path, figures, count, temp_c):
-    """Q1's group from a DC sweep of one of its devices around the operating point."""
-    table = read_table(path, ["vbe", "ic", "ib", "cbe"])
-    offset = table["vbe"] - figures["vbe"]
-    if offset.min() >= 0 or offset.max() <= 0:
-        raise MeasureError(f"{path}: the sweep does not span the operating point")
-    scale = np.ptp(offset)
+    """A transistor group from a DC sweep of one of its devices around the operating point."""
+    table = read_table(path, ["vbe", "vbc", "ic", "ib", "cbe", "cbc", "cbep"])
+    x, y = table["vbe"] - figures["vbe"], table["vbc"] - figures["vbc"]
+    for name, offset in (("vbe", x), ("vbc", y)):
+        if offset.min() >= 0 or offset.max() <= 0:
+            raise MeasureError(f"{path}: the sweep does not span the operating point's {name}")
 
-    def series(values, degree):
-        fit = np.polynomial.polynomial.polyfit(offset / scale, values, degree)
-        return count * fit / scale ** np.arange(degree + 1)
-
-    current = series(table["ic"], CURRENT_FIT)
-    base = series(table["ib"], CURRENT_FIT)
-    capacitance = series(table["cbe"], CAPACITANCE_FIT)
-    if abs(current[1] / (count * figures["gm"]) - 1) > 0.01:
-        raise MeasureError(f"{path}: fitted gm {current[1] / count:.5g} S differs from the device's "
+    collector = fit(x, y, table["ic"], CURRENT_FIT)
+    base = fit(x, y, table["ib"], CURRENT_FIT)
+    if abs(collector[1, 0] / figures["gm"] - 1) > 0.01:
+        raise MeasureError(f"{path}: fitted gm {collector[1, 0]:.5g} S differs from the device's "
                            f"{figures['gm']:.5g} S")
+    emitter_side = fit(x, y, table["cbe"], CAPACITANCE_FIT)
+    # VBIC's cbep is the extrinsic base-collector junction, taken here at the internal nodes
+    collector_side = fit(x, y, table["cbc"] + table["cbep"], CAPACITANCE_FIT)
+
+    # second and third order only; the charge of each side from its own capacitance,
+    # q_k = c_(k-1) / k along its own voltage
+    currents = {"c": {}, "b": {}}
+    for powers in monomials(3):
+        if sum(powers) >= 2:
+            currents["c"][named(powers)] = count * collector[powers]
+            currents["b"][named(powers)] = count * base[powers]
+    charges = {"b": {}, "bc": {}}
+    for order in (2, 3):
+        charges["b"][("be",) * order] = count * emitter_side[order - 1, 0] / order
+        charges["bc"][("bc",) * order] = count * collector_side[0, order - 1] / order
 
     # VBIC's series resistances at the device's temperature, rbi lowered by the base charge
     ratio = (temp_c + 273.15 + figures["rise"]) / (figures["tnom"] + 273.15)
     charge = (1 + np.sqrt(1 + 4 * figures["ic"] / figures["ikf"])) / 2
     re = figures["re"] * ratio ** figures["xre"] / count
     rb = (figures["rbx"] + figures["rbi"] / charge) * ratio ** figures["xrb"] / count
-
-    # charge from the capacitance, q_k = c_(k-1) / k
-    q = [0.0, capacitance[0], capacitance[1] / 2, capacitance[2] / 3]
-    return Junction(current[:4], base[:4], q, rb, re)
+    rc = (figures["rcx"] + figures["rci"]) * ratio ** figures["xrc"] / count
+    return Junction(currents, charges, rb, re, rc)
 
 
 class Nodal:
@@ -109,55 +149,58 @@ class Stage:
     """Transfers of the model's network around its nonlinear junctions, at every frequency of its axis.
 
     `devices` lists (three-port block, its base, collector and emitter nodes,
-    Junction). `gain` runs from the source EMF to the output and `drive[k]` from
-    the EMF to junction k's internal voltage. Each junction carries two nonlinear
-    currents inside its device, c from collector to emitter and b from base to
-    emitter; `feedback[k][j, branch]` gives the voltage of junction k that a unit
-    current of junction j's branch causes, and `output[j, branch]` the output
-    voltage.
+    Junction). `gain` runs from the source EMF to the output and `drive[k, v]`
+    from the EMF to junction k's internal voltage v. `feedback[k, v][j, branch]`
+    gives the voltage v of junction k that a unit current of junction j's
+    branch causes, and `output[j, branch]` the output voltage.
     """
-
-    BRANCHES = ("c", "b")
 
     def __init__(self, nodal, devices):
         self.hertz = nodal.hertz
         self.junctions = [junction for _, _, junction in devices]
-        self.feedback = [{} for _ in devices]
+        self.feedback = {(index, voltage): {} for index in range(len(devices)) for voltage in VOLTAGES}
         self.output = {}
-        cases = [("emf", {nodal.source: 1 / Z0}, None)]
-        for index, (_, (base, collector, emitter), junction) in enumerate(devices):
-            cases.append(((index, "c"), {collector: -1.0, emitter: 1.0}, np.array([0.0, 0.0, junction.re])))
-            cases.append(((index, "b"), {base: -1.0, emitter: 1.0}, np.array([-junction.rb, 0.0, junction.re])))
+        self.memory = {}
+        cases = [("emf", None)]
+        cases += [((index, branch), None) for index in range(len(devices)) for branch in BRANCHES]
 
-        for name, currents, shift in cases:
-            # The nonlinear current flows inside the device, through its series base and
-            # emitter resistance, where the block cannot take it. It is injected at the
-            # terminals, and its drop across those resistances moves the block's terminals
-            # by `shift` per ampere, which the block turns into currents of its own.
-            extra = {}
-            if shift is not None:
-                block, nodes, _ = devices[name[0]]
+        for name, _ in cases:
+            currents = {nodal.source: np.full(self.hertz.size, 1 / Z0, dtype=complex)}
+            shift = None
+            if name != "emf":
+                block, nodes, junction = devices[name[0]]
+                source, sink = BRANCHES[name[1]]
+                # The nonlinear current flows inside the device, through its series
+                # resistances, where the block cannot take it. It is injected at the
+                # terminals, and its drop across those resistances moves the block's
+                # terminals by `shift` per ampere, which the block answers with
+                # currents of its own.
+                resistance = np.array([junction.rb, junction.rc, junction.re])
+                shift = np.zeros(3)
+                shift[source], shift[sink] = -resistance[source], resistance[sink]
                 moved = -np.einsum("fij,j->fi", block.y, shift)
+                currents = {}
                 for port, node in enumerate(nodes):
-                    extra[node] = extra.get(node, 0) + moved[:, port]
-            for node, amplitude in currents.items():
-                extra[node] = extra.get(node, 0) + amplitude
-            solution = nodal.solve(extra)
+                    currents[node] = currents.get(node, 0) + moved[:, port]
+                currents[nodes[source]] = currents.get(nodes[source], 0) - 1.0
+                currents[nodes[sink]] = currents.get(nodes[sink], 0) + 1.0
+            solution = nodal.solve(currents)
 
-            internal = []
+            internal = {}
             for index, (block, nodes, junction) in enumerate(devices):
                 terminals = np.stack([nodal.voltage(solution, node) for node in nodes], axis=1)
                 if shift is not None and name[0] == index:
                     terminals = terminals + shift
                 flowing = np.einsum("fij,fj->fi", block.y, terminals)
-                internal.append((terminals[:, 0] - junction.rb * flowing[:, 0])
-                                - (terminals[:, 2] - junction.re * flowing[:, 2]))
+                inner = terminals - np.array([junction.rb, junction.rc, junction.re]) * flowing
+                internal[index, "be"] = inner[:, 0] - inner[:, 2]
+                internal[index, "bc"] = inner[:, 0] - inner[:, 1]
             out = nodal.voltage(solution, nodal.load)
             if name == "emf":
                 self.drive, self.gain = internal, out
             else:
-                for index, voltage in enumerate(internal):
-                    self.feedback[index][name] = voltage
+                for key, voltage in internal.items():
+                    self.feedback[key][name] = voltage
                 self.output[name] = out
 
     def at(self, values, hertz):
@@ -168,34 +211,45 @@ class Stage:
         value = values[position]
         return value if hertz >= 0 else np.conj(value)
 
-    def second(self, index, first, second):
-        """Second-order kernel of junction `index`'s voltage."""
-        total = first + second
+    def first(self, index, voltage, hertz):
+        return self.at(self.drive[index, voltage], hertz)
+
+    def current(self, index, branch, frequencies, mixing=True):
+        """Kernel of a branch's nonlinear current of order 2 or 3 at `frequencies`."""
+        total = sum(frequencies)
+        order = len(frequencies)
         result = 0
-        for source, junction in enumerate(self.junctions):
-            coefficients = junction.nonlinear(total)
-            drive = self.at(self.drive[source], first) * self.at(self.drive[source], second)
-            for branch in self.BRANCHES:
-                result = result + (self.at(self.feedback[index][source, branch], total)
-                                   * coefficients[branch][0] * drive)
+        for monomial, coefficient in self.junctions[index].coefficients(branch, total).items():
+            if len(monomial) == order:
+                terms = [np.prod([self.first(index, voltage, hertz) for voltage, hertz in zip(monomial, arrangement)])
+                         for arrangement in itertools.permutations(frequencies)]
+                result = result + coefficient * np.mean(terms)
+            elif order == 3 and len(monomial) == 2 and mixing:
+                first, second = monomial
+                terms = []
+                for position in range(3):
+                    others = [hertz for other, hertz in enumerate(frequencies) if other != position]
+                    alone = frequencies[position]
+                    terms.append(self.first(index, first, alone) * self.second(index, second, *others)
+                                 + self.second(index, first, *others) * self.first(index, second, alone))
+                result = result + coefficient * sum(terms) / 3
         return result
+
+    def second(self, index, voltage, first, second):
+        """Second-order kernel of junction `index`'s voltage."""
+        key = (index, voltage, first, second)
+        if key not in self.memory:
+            total = first + second
+            self.memory[key] = sum(self.at(self.feedback[index, voltage][source, branch], total)
+                                   * self.current(source, branch, (first, second))
+                                   for source in range(len(self.junctions)) for branch in BRANCHES)
+        return self.memory[key]
 
     def third(self, frequencies, mixing=True):
         """Third-order kernel from the EMF to the output, without the second-order products if not `mixing`."""
         total = sum(frequencies)
-        result = 0
-        for index, junction in enumerate(self.junctions):
-            drive = [self.at(self.drive[index], hertz) for hertz in frequencies]
-            mixed = 0
-            if mixing:
-                for position in range(3):
-                    others = [hertz for other, hertz in enumerate(frequencies) if other != position]
-                    mixed = mixed + drive[position] * self.second(index, *others)
-            coefficients = junction.nonlinear(total)
-            for branch in self.BRANCHES:
-                current = coefficients[branch][1] * np.prod(drive) + 2 / 3 * coefficients[branch][0] * mixed
-                result = result + self.at(self.output[index, branch], total) * current
-        return result
+        return sum(self.at(self.output[index, branch], total) * self.current(index, branch, frequencies, mixing)
+                   for index in range(len(self.junctions)) for branch in BRANCHES)
 
     def iip3_dbm(self, tone, other, mixing=True):
         """Available input power per tone at the intercept of the IM3 line beside `tone`."""

@@ -356,12 +356,17 @@ def transconductor(hertz, gm):
     return skrf.Network(frequency=network.frequency_axis(hertz), y=y, z0=50, name="q1")
 
 
+def junction_of(g, emitter_resistance):
+    currents = {"c": {("be", "be"): g[2], ("be", "be", "be"): g[3]}}
+    return volterra.Junction(currents, {}, 0.0, emitter_resistance, 0.0)
+
+
 def test_volterra_of_a_degenerated_stage():
     # emitter resistor RE with loop gain T = gm RE: a3 = (g3 (1 + T) - 2 g2^2 RE) / (1 + T)^5
     hertz = np.array([0.4e9, 24.6e9, 25e9, 25.4e9, 25.8e9, 50e9, 50.8e9])
     gm, resistance, vt = 0.18, 5.0, 0.026
     g = [0, gm, gm / (2 * vt), gm / (6 * vt ** 2)]
-    junction = volterra.Junction(g, [0] * 4, [0] * 4, 0.0, 0.0)
+    junction = junction_of(g, 0.0)
     q1 = transconductor(hertz, gm)
     blocks = [(q1, ["rfin", "rfout", "emit"]), (network.series("re", hertz, resistance), ["emit", "ground"])]
     nodal = volterra.Nodal(hertz, blocks, "rfin", "rfout", ("ground",))
@@ -375,7 +380,7 @@ def test_volterra_of_a_degenerated_stage():
     assert stage.iip3_worse_dbm(25e9, 0.4e9) == pytest.approx(expected, abs=1e-6)
 
     # the base current's own path through a source resistance changes nothing here
-    assert abs(stage.at(stage.drive[0], 25e9)) == pytest.approx(1 / (1 + loop))
+    assert abs(stage.at(stage.drive[0, "be"], 25e9)) == pytest.approx(1 / (1 + loop))
 
 
 def test_volterra_with_the_device_own_emitter_resistance():
@@ -383,13 +388,13 @@ def test_volterra_with_the_device_own_emitter_resistance():
     hertz = np.array([0.4e9, 24.6e9, 25e9, 25.4e9, 25.8e9, 50e9, 50.8e9])
     gm, resistance, vt = 0.18, 5.0, 0.026
     g = [0, gm, gm / (2 * vt), gm / (6 * vt ** 2)]
-    outside = volterra.Junction(g, [0] * 4, [0] * 4, 0.0, 0.0)
+    outside = junction_of(g, 0.0)
     q1 = transconductor(hertz, gm)
     blocks = [(q1, ["rfin", "rfout", "emit"]), (network.series("re", hertz, resistance), ["emit", "ground"])]
     nodal = volterra.Nodal(hertz, blocks, "rfin", "rfout", ("ground",))
     expected = volterra.Stage(nodal, [(q1, ["rfin", "rfout", "emit"], outside)]).iip3_dbm(25e9, 25.4e9)
 
-    inside = volterra.Junction(g, [0] * 4, [0] * 4, 0.0, resistance)
+    inside = junction_of(g, resistance)
     degenerated = transconductor(hertz, gm / (1 + gm * resistance))
     nodal = volterra.Nodal(hertz, [(degenerated, ["rfin", "rfout", "ground"])], "rfin", "rfout", ("ground",))
     stage = volterra.Stage(nodal, [(degenerated, ["rfin", "rfout", "ground"], inside)])

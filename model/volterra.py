@@ -19,24 +19,30 @@ Z0 = 50.0
 CURRENT_FIT = 5
 CAPACITANCE_FIT = 3
 
-# controlling voltages of a junction, and its nonlinear currents inside the device as
-# (from terminal, to terminal): collector to emitter, base to emitter, base to collector
-VOLTAGES = ("be", "bc")
-BRANCHES = {"c": (1, 2), "b": (0, 2), "bc": (0, 1)}
+# Terminals 0, 1 and 2 are base, collector and emitter, each reached through a series
+# resistance of the junction. Controlling voltages, each from one inner node to another:
+# internal base-emitter, internal base-collector, and the extrinsic base-collector
+# junction between the external base and collector regions.
+VOLTAGES = {"be": ((0, "rb"), (2, "re")), "bc": ((0, "rb"), (1, "rc")), "bcx": ((0, "rbx"), (1, "rcx"))}
+
+# nonlinear currents inside the device, from one inner node to another: collector to
+# emitter, base to emitter, and across each base-collector junction
+BRANCHES = {"c": ((1, "rc"), (2, "re")), "b": ((0, "rb"), (2, "re")), "bc": ((0, "rb"), (1, "rc")),
+            "bcx": ((0, "rbx"), (1, "rcx"))}
 
 
 class Junction:
     """Power series of a transistor group in its internal base-emitter and base-collector voltages.
 
     `currents` and `charges` map each branch to {monomial: coefficient}, a
-    monomial being a sorted tuple of voltage names ("be", "bc", "be") for
-    vbe^2 vbc. rb, re and rc are the series resistances between the terminals
-    and the junction.
+    monomial being a sorted tuple of voltage names ("bc", "be", "be") for
+    vbe^2 vbc. `resistances` gives rb, rbx, re, rc and rcx, the series
+    resistances between the terminals and the inner nodes.
     """
 
-    def __init__(self, currents, charges, rb, re, rc):
+    def __init__(self, currents, charges, resistances):
         self.currents, self.charges = currents, charges
-        self.rb, self.re, self.rc = rb, re, rc
+        self.resistances = dict({"rb": 0.0, "rbx": 0.0, "re": 0.0, "rc": 0.0, "rcx": 0.0}, **resistances)
 
     def coefficients(self, branch, hertz):
         """Coefficients of a branch's current at `hertz`, its charge's taken as j omega q."""
@@ -83,8 +89,10 @@ def read_junction(path, figures, count, temp_c):
         raise MeasureError(f"{path}: fitted gm {collector[1, 0]:.5g} S differs from the device's "
                            f"{figures['gm']:.5g} S")
     emitter_side = fit(x, y, table["cbe"], CAPACITANCE_FIT)
-    # VBIC's cbep is the extrinsic base-collector junction, taken here at the internal nodes
-    collector_side = fit(x, y, table["cbc"] + table["cbep"], CAPACITANCE_FIT)
+    collector_side = fit(x, y, table["cbc"], CAPACITANCE_FIT)
+    # VBIC's cbep is the extrinsic base-collector junction, between the extrinsic base
+    # and collector, whose voltage moves with vbc
+    extrinsic_side = fit(x, y, table["cbep"], CAPACITANCE_FIT)
 
     # second and third order only; the charge of each side from its own capacitance,
     # q_k = c_(k-1) / k along its own voltage
@@ -93,18 +101,21 @@ def read_junction(path, figures, count, temp_c):
         if sum(powers) >= 2:
             currents["c"][named(powers)] = count * collector[powers]
             currents["b"][named(powers)] = count * base[powers]
-    charges = {"b": {}, "bc": {}}
+    charges = {"b": {}, "bc": {}, "bcx": {}}
     for order in (2, 3):
         charges["b"][("be",) * order] = count * emitter_side[order - 1, 0] / order
         charges["bc"][("bc",) * order] = count * collector_side[0, order - 1] / order
+        charges["bcx"][("bcx",) * order] = count * extrinsic_side[0, order - 1] / order
 
     # VBIC's series resistances at the device's temperature, rbi lowered by the base charge
     ratio = (temp_c + 273.15 + figures["rise"]) / (figures["tnom"] + 273.15)
     charge = (1 + np.sqrt(1 + 4 * figures["ic"] / figures["ikf"])) / 2
-    re = figures["re"] * ratio ** figures["xre"] / count
-    rb = (figures["rbx"] + figures["rbi"] / charge) * ratio ** figures["xrb"] / count
-    rc = (figures["rcx"] + figures["rci"]) * ratio ** figures["xrc"] / count
-    return Junction(currents, charges, rb, re, rc)
+    resistances = {"re": figures["re"] * ratio ** figures["xre"],
+                   "rb": (figures["rbx"] + figures["rbi"] / charge) * ratio ** figures["xrb"],
+                   "rbx": figures["rbx"] * ratio ** figures["xrb"],
+                   "rc": (figures["rcx"] + figures["rci"]) * ratio ** figures["xrc"],
+                   "rcx": figures["rcx"] * ratio ** figures["xrc"]}
+    return Junction(currents, charges, {name: value / count for name, value in resistances.items()})
 
 
 class Nodal:
@@ -169,15 +180,15 @@ class Stage:
             shift = None
             if name != "emf":
                 block, nodes, junction = devices[name[0]]
-                source, sink = BRANCHES[name[1]]
+                (source, into), (sink, out_of) = BRANCHES[name[1]]
                 # The nonlinear current flows inside the device, through its series
                 # resistances, where the block cannot take it. It is injected at the
                 # terminals, and its drop across those resistances moves the block's
                 # terminals by `shift` per ampere, which the block answers with
                 # currents of its own.
-                resistance = np.array([junction.rb, junction.rc, junction.re])
                 shift = np.zeros(3)
-                shift[source], shift[sink] = -resistance[source], resistance[sink]
+                shift[source] -= junction.resistances[into]
+                shift[sink] += junction.resistances[out_of]
                 moved = -np.einsum("fij,j->fi", block.y, shift)
                 currents = {}
                 for port, node in enumerate(nodes):
@@ -192,9 +203,10 @@ class Stage:
                 if shift is not None and name[0] == index:
                     terminals = terminals + shift
                 flowing = np.einsum("fij,fj->fi", block.y, terminals)
-                inner = terminals - np.array([junction.rb, junction.rc, junction.re]) * flowing
-                internal[index, "be"] = inner[:, 0] - inner[:, 2]
-                internal[index, "bc"] = inner[:, 0] - inner[:, 1]
+                for voltage, ((first, first_resistance), (second, second_resistance)) in VOLTAGES.items():
+                    internal[index, voltage] = (
+                        terminals[:, first] - junction.resistances[first_resistance] * flowing[:, first]
+                        - terminals[:, second] + junction.resistances[second_resistance] * flowing[:, second])
             out = nodal.voltage(solution, nodal.load)
             if name == "emf":
                 self.drive, self.gain = internal, out

@@ -358,7 +358,7 @@ def transconductor(hertz, gm):
 
 def junction_of(g, emitter_resistance):
     currents = {"c": {("be", "be"): g[2], ("be", "be", "be"): g[3]}}
-    return volterra.Junction(currents, {}, 0.0, emitter_resistance, 0.0)
+    return volterra.Junction(currents, {}, {"re": emitter_resistance})
 
 
 def test_volterra_of_a_degenerated_stage():

@@ -1,9 +1,9 @@
-"""IIP3 from the third-order Volterra kernels of Q1's junction inside the model's small-signal network.
+"""IIP3 from the third-order Volterra kernels of the transistor groups inside the model's own network.
 
 The method of nonlinear currents (Wambacq and Sansen, Distortion Analysis of Analog
-Integrated Circuits, the chapters on the bipolar transistor and on feedback): the
-junction's second- and third-order currents are injected into the linear network,
-so the emitter and base impedances at the tone spacing and near twice the carrier
+Integrated Circuits, the chapters on Volterra kernels, the bipolar transistor and
+feedback): each junction's second- and third-order currents are injected into the
+linear network, so the impedances at the tone spacing and near twice the carrier
 shape IM3 as they do in the circuit.
 """
 
@@ -53,7 +53,7 @@ class Junction:
 
 
 def monomials(degree):
-    """Sorted tuples of voltage names with (be, bc) exponents, up to a total degree."""
+    """Exponent pairs (of vbe, of vbc) up to a total degree."""
     found = []
     for total in range(degree + 1):
         for power in range(total + 1):

@@ -130,6 +130,10 @@ def simulate_junction(corner, core, group, current, vce, base):
 
 def simulate_passive(corner, core, name):
     model, nets, width, length = core.passive(name)
+    return simulate_kit_device(corner, name, model, width, length), nets, (model, width, length)
+
+
+def simulate_kit_device(corner, name, model, width, length):
     size = f"w={width * 1e6:.6g}u l={length * 1e6:.6g}u"
     ports = ("V1 port1 0 dc 0 ac 1 portnum 1 z0 50\n"
              "V2 port2 0 dc 0 ac 0 portnum 2 z0 50")
@@ -142,7 +146,7 @@ def simulate_passive(corner, core, name):
     values = dict(common(corner), NAME=name, DEVICE=f"{model} {size}", PORTS=ports, INSTANCE=instance,
                   SPLIT=split, VECTORS=vectors, **block_sweeps())
     spice.run(corner.folder, name, spice.fill("passive.sp", values))
-    return read_block(corner, name, count), nets, (model, width, length)
+    return read_block(corner, name, count)
 
 
 def offcore_blocks(hertz, offcore):
@@ -152,7 +156,7 @@ def offcore_blocks(hertz, offcore):
         blocks.append((network.series(coil.name, hertz, impedance), coil.nodes))
     for name, kind, nodes, value in offcore.elements:
         blocks.append((network.series(name, hertz, network.element_impedance(hertz, kind, value)), nodes))
-    return blocks
+    return blocks + list(offcore.kit_blocks)
 
 
 def wiring_blocks(hertz, wiring):
@@ -339,6 +343,8 @@ def simulate_model(corner):
     junctions = [simulate_junction(corner, core, "q1", current, operating["vce1"], operating["base1"]),
                  simulate_junction(corner, core, "q2", current, operating["vce2"], operating["base2"])]
     passives = [simulate_passive(corner, core, name) for name in PASSIVE_NAMES]
+    offcore.kit_blocks = [(simulate_kit_device(corner, name, model, width, length), nodes)
+                          for name, model, nodes, width, length in offcore.passives]
 
     # The extracted capacitance at the model's nodes is part of the drawn core, like a
     # drawn size. The model without it is printed as the wiring's cost and judges nothing.

@@ -20,6 +20,9 @@ PASSIVES = {
     "cref": ("cap_cmim", ("ref", "vss")),
 }
 
+# kit devices that lna_offcore may hold beside its coils, taken at their drawn size
+KIT_PASSIVES = ("cap_cmim", "rppd")
+
 # ports of lna_core that the model knows; any other one is a return brought out on its own,
 # and a device that the model expects on vss may land on it instead
 PORTS = ("in", "emit", "coll", "out", "iref", "pd", "bypass", "bypass_b", "vdda", "vss")
@@ -374,7 +377,14 @@ class Offcore:
     def __init__(self, root, environment=os.environ):
         lna = os.path.join(root, "circuits", "lna.spice")
         top, subcircuits = split_subcircuits(expanded(lna, root), lna)
-        parameters = overridden(read_parameters(top, {}, lna), environment)
+
+        # route_scale's default comes through the benches' own include, never lna.spice,
+        # where a .param would override the value that a crossing corner sets
+        parameters = {}
+        defaults = os.path.join(root, "circuits", "route_scale.spice")
+        if os.path.isfile(defaults):
+            parameters = read_parameters(expanded(defaults, root), parameters, defaults)
+        parameters = overridden(read_parameters(top, parameters, lna), environment)
         for name in ("lna", "lna_offcore", "inductor"):
             if name not in subcircuits:
                 raise MeasureError(f"{lna}: no subcircuit {name}")
@@ -396,7 +406,8 @@ class Offcore:
             name = name.lower()
             return offcore_ports.get(name, f"offcore.{name}")
 
-        self.coils, self.elements = [], []
+        self.coils, self.elements, self.passives = [], [], []
+        self.kit_blocks = []
         for line in body:
             fields = words(line)
             kind = fields[0][0].lower()
@@ -404,6 +415,13 @@ class Offcore:
                 continue
             if kind == "x":
                 (name, nets, model, values), = instances([line])
+                if model in KIT_PASSIVES:
+                    for key in ("w", "l"):
+                        if key not in values:
+                            raise MeasureError(f"{lna}: {name} ({model}) has no {key}")
+                    size = [float(evaluate(values[key], parameters)) for key in ("w", "l")]
+                    self.passives.append((name.lower(), model, [node(net) for net in nets[:2]], *size))
+                    continue
                 if model != "inductor":
                     raise MeasureError(f"{lna}: unexpected instance '{line}' in lna_offcore")
                 if len(nets) != 2:

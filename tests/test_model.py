@@ -410,3 +410,13 @@ def test_nodal_solution_matches_the_circuit(ngspice_case):
     nodal = volterra.Nodal(hertz, blocks, "rfin", "rfout", ("ground",))
     solution = nodal.solve({"rfin": 1 / 50})
     assert np.allclose(2 * nodal.voltage(solution, "rfout"), circuit.s[:, 1, 0], atol=1e-9)
+
+
+def test_offcore_kit_capacitor_at_its_drawn_size():
+    offcore = Offcore(ROOT)
+    found = {name: (model, nodes, width, length) for name, model, nodes, width, length in offcore.passives}
+    assert "xcpad" in found
+    model, nodes, width, length = found["xcpad"]
+    assert model == "cap_cmim"
+    assert nodes == ["rfin", "vss"]
+    assert width == pytest.approx(8.4e-6) and length == pytest.approx(8.4e-6)

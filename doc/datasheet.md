@@ -115,7 +115,28 @@ COUNT should be tied to 3, the value every figure in this datasheet was simulate
 
 CLK may stop once READY is high, since the sequencer then holds its state until EN falls. We recommend stopping it. The gated clock runs at 250 MHz for as long as EN is high, and its 100th harmonic lies at 25.0 GHz in the band. CLK's only load inside the macro is the clock gate, and the off current above is taken with CLK running.
 
-The RF ports face the inductors at the core's edge on TopMetal2. LG, LS and LD must be drawn with the values of circuits/lna.spice, which already allow for the estimated inductance of the routes inside the core.
+The RF ports face the inductors at the core's edge on TopMetal2. LG, LS and LD must be drawn with the values of circuits/lna.spice, which already allow for the estimated inductance of the routes inside the core (circuits/lna_routes.spice). Cpad (cap_cmim 8.4 by 8.4 um, 0.11 pF) sits at RFIN on the pad side of LG and forms the input's L section with it. The RFIN pad's own capacitance adds to Cpad, so Cpad must be drawn smaller by that amount.
+
+## Ground, supply and integration
+
+The macro carries its own VDDA decoupling, returned on its VSS plane beside LD's cold end: Cdec (3 pF, undamped) under the vdda pad, and Cdamp (4.2 pF) in series with Rdamp (17.8 ohm) across it, which damps Cdec against the supply's inductance. The tank's RF current therefore closes within the core, and the supply feed only carries DC.
+
+The figures of this datasheet hold in the following network, which the integration bench (benches/integration.sp) simulates at every corner:
+
+| Connection | Network |
+|---|---|
+| VSS | to the package ground through 20 pH, shared by the RF input's return |
+| RFIN | 50 ohm source returned on the package ground |
+| RFOUT | 50 ohm load returned on the macro's own VSS, as the on-chip mixer that it feeds is |
+| VDDA | from the supply through 1 nH and 1 ohm in series |
+| VDDD, IREF and the control pins | referred to the macro's VSS |
+
+No inductance may be shared by the RF input's and the RF output's returns. Current from the output flowing in an inductance that the input's return also crosses closes a loop round the amplifier, which the review of the second stage's plan showed to oscillate once a second stage is added. The output must therefore be returned on the macro's VSS (or the mixer's, joined to it on chip), never through the package ground.
+
+The VDDA feed must not be stiff against the package ground. With an ideal supply there, LD's RF current returns through the 20 pH that the input shares and mu falls below zero near 18 GHz. A feed of at least 1 nH or at least 1 ohm keeps mu above 1.3 at every corner, while 0.1 nH with 0.1 ohm gives 0.62 at fast_cold (integration deck with its feed changed, runs not kept in CI). Any further decoupling on VDDA that the chip adds must return on the macro's VSS.
+
+LS's DC resistance is an interface value, because the replica's ballast balances it. The coil model gives 0.188 ohm for LS (60 pH), and the ballast is set for that value together with the core's shared emitter route (0.312 ohm). Every 0.1 ohm of extra DC resistance in LS and its route lowers Ic1 by about 2%, so LS must be drawn with a DC resistance within 0.1 ohm of 0.188 ohm.
+
 
 ## Sources
 

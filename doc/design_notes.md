@@ -196,7 +196,7 @@ The routed sequencer buffers its own outputs, so the supply bench's three output
 
 ## Model far from the transistors
 
-The model as first built, with Q2's base and Riso's far end on ideal ground, read the in-band S21 2.24 dB away from the amplifier at tt, with its peak near 27.5 GHz. Ccas and Cref as kit devices at their drawn sizes brought it to 1.81 dB. The rest is the drawn core's wiring capacitance, which the model leaves out by definition, since LG and LD were tuned with it in place: with the extracted capacitance at the model's nodes added, the same blocks agree within 0.36 dB. The row stays with the first model and is listed as missed (doc/model.md).
+The model as first built, with Q2's base and Riso's far end on ideal ground, read the in-band S21 2.24 dB away from the amplifier at tt, with its peak near 27.5 GHz. Ccas and Cref as kit devices at their drawn sizes brought it to 1.81 dB. The rest was the drawn core's wiring capacitance, which that model left out by definition, although LG and LD were tuned with it in place: with the extracted capacitance at the model's nodes added, the same blocks agreed within 0.36 dB. The wiring at the model's nodes is now read from the extracted netlist like a drawn size and is part of the model, and the model without it is printed as the wiring's cost (doc/model.md).
 
 ## A 4 um Cex failed no row
 
@@ -233,3 +233,23 @@ On the extracted core the input's real part sat near 29 ohm at every corner, whi
 ## Stability needs a soft VDDA feed
 
 With the VDDA feed made ideal against the package ground, the core's decoupling is shorted out and LD's RF current returns through the 20 pH that the input shares, so mu falls to -1.1 to -1.2 near 18 GHz (integration deck at tt and slow_hot with the feed set to 1 mohm and 1 fH, runs not kept). With 0.1 nH and 0.1 ohm, mu is 0.62 at fast_cold; with either 1 ohm or 1 nH it stays at 1.31 or above. Without any decoupling in the core the gain in the integration network fell to about 0 dB, since LD's cold end then returns through the 1 nH feed. The datasheet states the feed that the macro needs.
+
+## The model's IIP3 needs the cascode
+
+A Volterra model of Q1's junction alone read IIP3 5 to 9 dB too high. At these levels Q2 sets the third-order product, since mid carries about 150 fF and Q2's base-collector junctions see the whole swing on coll. The model now takes the kernels of both devices.
+
+## Nonlinear current injected at the wrong terminals
+
+Injecting each junction's nonlinear current at the device's terminals, without its drop across the emitter and base resistances, counted re twice and gave -6.8 dBm at 23.5 GHz with Q1 and Q2. The block's terminals are now shifted by that drop, which was checked against the closed form of a degenerated transconductor.
+
+## The extrinsic base-collector junction
+
+With the collector held, the kernels of Q1's group matched a transient two-tone within 0.3 dB, but with the collector swinging into 50 ohm they were 3.5 dB optimistic. VBIC's extrinsic base-collector junction (cbep, larger than cbc) had been left out. With it, and on its own voltage between the extrinsic base and the collector, the gap came down to about 0.7 dB. Freezing self-heating changed nothing.
+
+## Coil loss in the model
+
+The model's coils kept R = omega L / 10 after the coil subcircuit gained its DC resistance and rising loss, which cost 0.3 dB of agreement at tt. The model now solves the ladder of circuits/inductor.spice from that file. ngspice writes a single point for `sp lin 2`, so the model's low-frequency sweep uses three points.
+
+## route_scale in the model
+
+The model reads lna_offcore with its includes, and the route file scales every estimate by route_scale. Its default of 1 lives in circuits/route_scale.spice, which the benches include through signoff's [spice] list, never lna.spice, since a later .param would override the value that a crossing corner sets. The model reads that file for the default and the corner's SIGNOFF_ROUTE_SCALE over it. Cpad, the first kit device beside the coils, is simulated at its drawn size like the core's passives.

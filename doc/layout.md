@@ -27,7 +27,7 @@ Q1, QR and two dummies form one row of eleven npn13G2 devices at a 10 um pitch, 
 | Cdec | top right, under the vdda pad | LD's cold end returns to the plane beside the coll port |
 | Cdamp, Rdamp | right edge, Rdamp above Cdamp | damps Cdec against the supply feed |
 | Riso and Rrep | nine equal rppd units (0.5 by 3.6 um) in one array under QR, Riso in the centre | Rrep = 8 Riso with the same surroundings |
-| Rcoll, ballast | Rcoll beside the array, the 54.55 um wide ballast left of it under Q1 | QR's collector and emitter reach them without crossing the tree |
+| Rcoll, ballast | Rcoll beside the array, the 65.27 um wide ballast left of it under Q1 | QR's collector and emitter reach them without crossing the tree |
 | Bypass gates, XMgnd1 | right of the array, the pMOS halves in one n-well tied to ref | |
 | Cref, XMiref, header, divider, XMgnd2 | a separate corner on the right, each pMOS in its own n-well tied to its source | away from the RF nets |
 
@@ -75,7 +75,7 @@ Magic extracts no inductance, so the inductance of each RF route from its port t
     u = w / h + (t / pi h) ln( 1 + 4 e / ((t / h) coth^2 sqrt(6.517 w / h)) )
     L' = Z0 / c
 
-A line above the plane is measured from the plane's top (Metal4 top at 4.33 um, so TopMetal1 sits 1.83 um and TopMetal2 6.83 um above it); a line below it, such as a Metal2 stub, is measured to the plane's underside. A line on two stacked metals is taken as its lower metal alone. A bus that feeds devices spread along it counts a third of that span, which is what a uniformly loaded line gives, and parallel branches divide their stretch by their number. The plane has holes round other nets' stacks and its slits, so the figures are a little low where a line passes over many holes, as the base bus does. The crossings take every estimate at 0.7 and 1.3 times its value through `route_scale` (circuits/route_scale.spice). At slow_hot that moves S11 from -8.76 dB to -8.65 and -8.87 dB and the lowest in-band gain from 10.02 dB to 10.27 and 9.78 dB (sparam bench on the extracted core, runs build/signoff/layout-rs0.7-sh and layout-rs1.3-sh), so the routes are now a small part of the input's error.
+A line above the plane is measured from the plane's top (Metal4 top at 4.33 um, so TopMetal1 sits 1.83 um and TopMetal2 6.83 um above it); a line below it, such as a Metal2 stub, is measured to the plane's underside. A line on two stacked metals is taken as its lower metal alone. A bus that feeds devices spread along it counts a third of that span, which is what a uniformly loaded line gives, and parallel branches divide their stretch by their number. The plane has holes round other nets' stacks and its slits, so the figures are a little low where a line passes over many holes, as the base bus does. The crossings take every estimate at 0.7 and 1.3 times its value through `route_scale` (circuits/route_scale.spice). At slow_hot that moves S11 from -12.17 dB to -12.28 and -12.07 dB and the lowest in-band gain from 11.80 dB to 12.04 and 11.56 dB (sparam bench on the extracted core, `make crossings`, doc/crossings.md), so the routes are now a small part of the input's error.
 
 | Route | Stretch | Layer | Width | Length | Height | L per um | Counted | L |
 |---|---|---|---|---|---|---|---|---|
@@ -103,7 +103,7 @@ A line above the plane is measured from the plane's top (Metal4 top at 4.33 um, 
 
 The script writes the four port routes to circuits/lna_routes.spice (Lroute_in, Lroute_emit, Rroute_emit, Lroute_coll, Lroute_out), which lna_offcore includes between each port and its coil, and tests/test_layout_rules.py fails when that file differs from what the script would write. The flat 1 pH per um of the first drawing gave 51, 32, 39 and 60 pH for the same four routes. Over the plane the lines sit 1.8 um above their return rather than several um above the substrate, which is why the figures are so much lower.
 
-The coils in circuits/lna.spice were tuned against the flat estimate and are not changed here. The routes now add 36 pH less to LG, 24.5 pH less to LS and 22 pH less to LD, and the plane adds capacitance to every RF net (see Parasitics), so the input and the tank have to be re-centred.
+The plane adds capacitance to every RF net (see Parasitics), and the routes now add 36 pH less to LG, 24.5 pH less to LS and 22 pH less to LD than the flat estimate did, so the coils were retuned on the redrawn core (doc/design_notes.md). Q1's real input stays near 30 ohm at every corner, and more LS only adds negative reactance at 25 GHz, so the input is now an L section: Cpad (cap_cmim 8.4 by 8.4 um, 0.11 pF) at RFIN and LG at 405 pH lift it to 50 ohm. LS is 60 pH, LD 366 pH, Cout 5.45 um (45 fF) and Rout 1.3 by 1.4 um (330 ohm), chosen for the lowest in-band gain over the corners and the S11 margin under mismatch at slow_hot.
 
 ### DC current density
 
@@ -132,11 +132,11 @@ The first drawing's mid strap was 0.6 um of Metal1 under 0.6 um of Metal2, over 
 
 Each Q1 device drops its emitter on a 1.2 um wide Metal2 stub into a stack that reaches a TopMetal1 pad in the first level of the tree. The first level joins the devices in pairs, the second level joins the pairs, and the third level joins the two halves at the centre, where a TopVia2 array lands on the TopMetal2 trunk to the emit port. Every device therefore sees the same path.
 
-The mirror balances QR's emitter path against N = 8 times the DC resistance in a Q1 device's emitter path. On the Q1 side that is LS's DC resistance and the drawn emitter route, each piece weighted by the number of devices whose current it carries and divided by N. LS's DC resistance comes from the coil model: circuits/inductor.spice gives rdc = 0.02 omega0 l, 0.261 ohm for LS at 83 pH, and the script reads both files, so the ballast follows LS whenever LS changes. On the QR side it is QR's own route, the ballast and the ballast's return to the vss pad, where LS also returns. Sheet and via resistances are the typical values of the kit's interconnect description (libs.tech/parasitics/itf/sg13g2_typ.itf): Metal1 0.110, Metal2 to Metal5 0.088, TopMetal1 0.018 and TopMetal2 0.011 ohm per square, and 9 ohm a via from Via1 to Via4, 2.2 ohm for TopVia1 and 1.1 ohm for TopVia2.
+The mirror balances QR's emitter path against N = 8 times the DC resistance in a Q1 device's emitter path. On the Q1 side that is LS's DC resistance and the drawn emitter route, each piece weighted by the number of devices whose current it carries and divided by N. LS's DC resistance comes from the coil model: circuits/inductor.spice gives rdc = 0.02 omega0 l, 0.188 ohm for LS at 60 pH, and the script reads both files, so the ballast follows LS whenever LS changes. On the QR side it is QR's own route, the ballast and the ballast's return to the vss pad, where LS also returns. Sheet and via resistances are the typical values of the kit's interconnect description (libs.tech/parasitics/itf/sg13g2_typ.itf): Metal1 0.110, Metal2 to Metal5 0.088, TopMetal1 0.018 and TopMetal2 0.011 ohm per square, and 9 ohm a via from Via1 to Via4, 2.2 ohm for TopVia1 and 1.1 ohm for TopVia2.
 
 | Q1 side | Resistance | Devices carried |
 |---|---|---|
-| LS, DC resistance of the coil model | 260.8 mohm | 8 |
+| LS, DC resistance of the coil model | 188.5 mohm | 8 |
 | device stub, Metal2 | 367.8 mohm | 1 |
 | stub vias, Via2 to TopVia1 | 596.7 mohm | 1 |
 | first level | 30.0 mohm | 1 |
@@ -147,21 +147,21 @@ The mirror balances QR's emitter path against N = 8 times the DC resistance in a
 | TopVia2 array to the trunk | 55.0 mohm | 8 |
 | trunk, TopMetal2 | 8.9 mohm | 8 |
 | shared route, sum of weight times resistance over 8 | 312 mohm | |
-| N times (LS + shared route) | 4.583 ohm | |
+| N times (LS + shared route) | 4.005 ohm | |
 
 | QR side | Resistance |
 |---|---|
 | QR's emitter stub, Metal2 | 284.8 mohm |
 | jog from the stub to the ballast, Metal2 | 88.0 mohm |
-| jog along the ballast, Metal2 and Metal3, a third of its width | 254.0 mohm |
-| Via1 onto the ballast | 79.6 mohm |
-| ballast, rppd w = 54.55 um, l = 0.5 um | 3666.1 mohm |
-| Via1 to Via3 under the ballast onto the plane | 59.7 mohm |
-| plane from the ballast to the vss pad, Metal4 | 24.2 mohm |
+| jog along the ballast, Metal2 and Metal3, a third of its width | 303.9 mohm |
+| Via1 onto the ballast | 66.2 mohm |
+| ballast, rppd w = 65.27 um, l = 0.5 um | 3064.0 mohm |
+| Via1 to Via3 under the ballast onto the plane | 50.0 mohm |
+| plane from the ballast to the vss pad, Metal4 | 21.5 mohm |
 | vss pad, Via4 to TopVia2 | 127.1 mohm |
-| total | 4.584 ohm |
+| total | 4.005 ohm |
 
-The plane's share is a sheet narrowing evenly from the 54 um landing to the 8 um pad over 6.6 um, R = rho_s d ln(w1 / w2) / (w1 - w2). The kit's rppd model gives R = 260 l / (w + 6 nm) + 2 x 35 ohm um / w, so the contacts alone set a floor of 70 ohm um / w, and 3.67 ohm needs a unit 54.55 um wide at the shortest body the kit allows (0.5 um, Rppd.e). The script solves the width and stops unless XRbal in circuits/lna_core.spice has it. The ballast's lower contact is strapped down to the plane along its whole width; the first drawing returned it through a 1 um Metal1 strip to the ring, about 3.8 ohm that no estimate counted.
+The plane's share is a sheet narrowing evenly from the 65 um landing to the 8 um pad over 6.6 um, R = rho_s d ln(w1 / w2) / (w1 - w2). The kit's rppd model gives R = 260 l / (w + 6 nm) + 2 x 35 ohm um / w, so the contacts alone set a floor of 70 ohm um / w, and 3.06 ohm needs a unit 65.27 um wide at the shortest body the kit allows (0.5 um, Rppd.e). The script solves the width and stops unless XRbal in circuits/lna_core.spice has it. The ballast's lower contact is strapped down to the plane along its whole width; the first drawing returned it through a 1 um Metal1 strip to the ring, about 3.8 ohm that no estimate counted.
 
 The shared route's 0.312 ohm is simulated as Rroute_emit, and LS's DC resistance is in the coil model, so the sparam bench's mirror error on the extracted core includes both. QR's own route and return (0.918 ohm) are inside the core and no simulation sees them, because extraction is capacitance only. The simulated ballast side is therefore 0.918 ohm short, which reads Ic1 about 2% low against the drawn circuit: the sparam bench gives -2.08% at tt and -2.99% at slow_hot (runs build/signoff/layout-sparam and layout-sparam-slow_hot, extracted core). The high-end corner of the kit's metal resistances raises every metal piece by about 17% on both sides alike, so it moves the balance far less than that.
 

@@ -172,39 +172,39 @@ The P1dB law, checked only at tt before, holds at tt and slow_cold but misses at
 
 <!-- model-check record -->
 
-Written by `make model-check` from `signoff sim model/check.toml check --corner C` at tt, slow_cold, fast_hot in build/signoff/model_check-C, finished 2026-12-24 23:07 UTC at commit 1063fd5. Result: failed.
+Written by `make model-check` from `signoff sim model/check.toml check --corner C` at tt, slow_cold, fast_hot in build/signoff/model_check-C, finished 2026-12-24 23:51 UTC at commit bece76a. Result: failed.
 
 | Corner | Frequency | IIP3, two-tone | IIP3, model | IIP3, model without second-order mixing | IM3 slope | P1dB, sweep | P1dB, 25 GHz sweep scaled by coll |
 |---|---|---|---|---|---|---|---|
-| tt | 23.5 GHz | -2.27 dBm | -3.09 dBm | -3.92 dBm | 3.02 | -14.16 dBm | -15.04 dBm |
-| tt | 25.0 GHz | -2.63 dBm | -2.39 dBm | -3.01 dBm | 3.03 | -15.18 dBm | -15.18 dBm |
-| tt | 26.5 GHz | -1.09 dBm | -0.25 dBm | -0.41 dBm | 3.05 | -13.56 dBm | -13.46 dBm |
-| slow_cold | 23.5 GHz | -1.29 dBm | -2.29 dBm | -2.35 dBm | 3.05 | -14.15 dBm | -14.50 dBm |
-| slow_cold | 25.0 GHz | -0.29 dBm | -0.29 dBm | -0.47 dBm | 3.12 | -13.45 dBm | -13.45 dBm |
-| slow_cold | 26.5 GHz | 1.08 dBm | 2.14 dBm | 2.75 dBm | 3.07 | -11.35 dBm | -11.21 dBm |
-| fast_hot | 23.5 GHz | -2.88 dBm | -3.14 dBm | -4.88 dBm | 3.03 | -12.84 dBm | -14.63 dBm |
-| fast_hot | 25.0 GHz | -5.08 dBm | -4.76 dBm | -5.58 dBm | 3.03 | -15.95 dBm | -15.95 dBm |
-| fast_hot | 26.5 GHz | -4.33 dBm | -3.89 dBm | -4.38 dBm | 3.03 | -15.90 dBm | -15.39 dBm |
+| tt | 23.5 GHz | -1.11 dBm | -4.27 dBm | -4.33 dBm | 3.03 | -13.11 dBm | -14.17 dBm |
+| tt | 25.0 GHz | -2.25 dBm | -3.22 dBm | -3.37 dBm | 3.04 | -14.68 dBm | -14.68 dBm |
+| tt | 26.5 GHz | -1.38 dBm | -1.00 dBm | -1.16 dBm | 3.07 | -13.62 dBm | -13.40 dBm |
+| slow_cold | 23.5 GHz | -1.19 dBm | -4.05 dBm | -3.24 dBm | 3.03 | -13.54 dBm | -14.04 dBm |
+| slow_cold | 25.0 GHz | -0.95 dBm | -1.97 dBm | -1.52 dBm | 3.10 | -13.54 dBm | -13.54 dBm |
+| slow_cold | 26.5 GHz | 0.01 dBm | 0.74 dBm | 1.34 dBm | 3.13 | -11.75 dBm | -11.59 dBm |
+| fast_hot | 23.5 GHz | -1.24 dBm | -3.72 dBm | -5.00 dBm | 2.99 | -11.62 dBm | -13.58 dBm |
+| fast_hot | 25.0 GHz | -3.76 dBm | -4.46 dBm | -5.29 dBm | 3.03 | -14.96 dBm | -14.96 dBm |
+| fast_hot | 26.5 GHz | -3.71 dBm | -3.65 dBm | -4.23 dBm | 3.03 | -15.46 dBm | -14.77 dBm |
 
 ```
-check tt: iip3_error_23p5ghz_db=0.82047, p1db_law_error_23p5ghz_db=0.87982, iip3_error_25p0ghz_db=0.23964, iip3_error_26p5ghz_db=0.83672, p1db_law_error_26p5ghz_db=0.092759
-row iip3_low, met: 0.8204734 dB (at most 1) at tt
-row iip3_centre, met: 0.2396372 dB (at most 1) at tt
-row iip3_high, met: 0.8367162 dB (at most 1) at tt
-row p1db_law_low, met: 0.8798237 dB (at most 1) at tt
-row p1db_law_high, met: 0.09275869 dB (at most 1) at tt
-check slow_cold: iip3_error_23p5ghz_db=0.99443, p1db_law_error_23p5ghz_db=0.3494, iip3_error_25p0ghz_db=0.0017849, iip3_error_26p5ghz_db=1.0592, p1db_law_error_26p5ghz_db=0.13899
-row iip3_low, met: 0.9944267 dB (at most 1) at slow_cold
-row iip3_centre, met: 0.001784852 dB (at most 1) at slow_cold
-row iip3_high, missed: 1.059219 dB (at most 1) at slow_cold
-row p1db_law_low, met: 0.3494021 dB (at most 1) at slow_cold
-row p1db_law_high, met: 0.1389922 dB (at most 1) at slow_cold
-check fast_hot: iip3_error_23p5ghz_db=0.25984, p1db_law_error_23p5ghz_db=1.7883, iip3_error_25p0ghz_db=0.32125, iip3_error_26p5ghz_db=0.44623, p1db_law_error_26p5ghz_db=0.50695
-row iip3_low, met: 0.2598356 dB (at most 1) at fast_hot
-row iip3_centre, met: 0.3212499 dB (at most 1) at fast_hot
-row iip3_high, met: 0.4462266 dB (at most 1) at fast_hot
-row p1db_law_low, missed: 1.788256 dB (at most 1) at fast_hot
-row p1db_law_high, met: 0.5069471 dB (at most 1) at fast_hot
+check tt: iip3_error_23p5ghz_db=3.1617, p1db_law_error_23p5ghz_db=1.0645, iip3_error_25p0ghz_db=0.97854, iip3_error_26p5ghz_db=0.38573, p1db_law_error_26p5ghz_db=0.22384
+row iip3_low, missed: 3.161664 dB (at most 1) at tt
+row iip3_centre, met: 0.9785398 dB (at most 1) at tt
+row iip3_high, met: 0.3857293 dB (at most 1) at tt
+row p1db_law_low, missed: 1.064467 dB (at most 1) at tt
+row p1db_law_high, met: 0.2238375 dB (at most 1) at tt
+check slow_cold: iip3_error_23p5ghz_db=2.8591, p1db_law_error_23p5ghz_db=0.49928, iip3_error_25p0ghz_db=1.0198, iip3_error_26p5ghz_db=0.72229, p1db_law_error_26p5ghz_db=0.15626
+row iip3_low, missed: 2.859145 dB (at most 1) at slow_cold
+row iip3_centre, missed: 1.019776 dB (at most 1) at slow_cold
+row iip3_high, met: 0.7222904 dB (at most 1) at slow_cold
+row p1db_law_low, met: 0.4992779 dB (at most 1) at slow_cold
+row p1db_law_high, met: 0.1562645 dB (at most 1) at slow_cold
+check fast_hot: iip3_error_23p5ghz_db=2.4838, p1db_law_error_23p5ghz_db=1.9533, iip3_error_25p0ghz_db=0.69305, iip3_error_26p5ghz_db=0.060864, p1db_law_error_26p5ghz_db=0.69148
+row iip3_low, missed: 2.483787 dB (at most 1) at fast_hot
+row iip3_centre, met: 0.6930529 dB (at most 1) at fast_hot
+row iip3_high, met: 0.06086373 dB (at most 1) at fast_hot
+row p1db_law_low, missed: 1.953263 dB (at most 1) at fast_hot
+row p1db_law_high, met: 0.6914764 dB (at most 1) at fast_hot
 ```
 
 <!-- end of model-check record -->

@@ -69,8 +69,11 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# every run, then the open items, which are printed whatever the verdicts
 signoff: build
-	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
+	echo; echo "Open items (signoff/pending):"; cat signoff/pending || status=1; \
+	exit $$status
 
 # model's scaling laws against power sweeps and two-tones at the band edges, outside CI
 model-check: build

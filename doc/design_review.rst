@@ -170,9 +170,10 @@ gives the planned run.
      - serious
      - The model is built from separately simulated blocks (Q1 and Q2 under
        ideal bias, the kit passives at drawn size, the inductors by equation).
-     - ``model.s21_error_db`` (row model_agreement, missed and listed in
-       signoff/pending, doc/model.md), and the planted fault cex_four_times,
-       which moves the model's S21 and fails row input_match
+     - ``model.s21_error_db`` (row model_agreement, met at every corner once
+       the wiring became part of the model, W1, doc/model.md), and the planted
+       fault cex_four_times, which moves the model's S21 and fails row
+       input_match
    * - V6
      - ngspice refers ``.sp`` noise parameters to the circuit temperature,
        so F - 1 is scaled by 290 / T.
@@ -185,20 +186,20 @@ gives the planned run.
        input at tt, but the plan scaled P1dB by the input transfer.
      - serious
      - P1dB from a power sweep at 25 GHz, scaled by the transfer to coll;
-       IIP3 scaled by the transfer to Q1's base-emitter voltage.
+       IIP3 from Volterra kernels of Q1 and Q2 (W2).
      - ``model.p1db_25ghz_dbm`` from the model's sweep at every corner, and
-       ``make model-check`` at 23.5 and 26.5 GHz (doc/model.md: the P1dB law
-       holds, the IIP3 law misses by 1.9 dB at 23.5 GHz and is listed in
-       signoff/pending)
+       ``make model-check`` at 23.5, 25.0 and 26.5 GHz (doc/model.md: both
+       laws hold at 26.5 GHz and miss at 23.5 GHz, listed in signoff/pending)
    * - V8
      - QR's ballast balances LS's series R only, while the emitter metal
        shared by Q1's current is never extracted; each 0.1 ohm moves Ic1 by
        about 2%.
      - serious
-     - Equal emitter paths, the shared route's resistance (0.305 ohm)
-       computed by the layout script, the ballast set to N times (LS's R plus
-       that route) less QR's own route, and the shared route simulated with
-       the emitter route's inductance in circuits/lna.spice.
+     - Equal emitter paths, the shared route's resistance (now 0.312 ohm)
+       computed by the layout script, the ballast set to N times (LS's DC
+       resistance plus that route) less QR's own route and return (W6), and
+       the shared route simulated with the emitter route's inductance in
+       circuits/lna_routes.spice.
      - ``sparam.mirror_error_pct`` on the extracted core, with the route
        resistance given in doc/layout.md
    * - V9

@@ -30,85 +30,89 @@ Q1 is eight npn13G2 devices of three emitters each at 0.2 mA per emitter, 4.8 mA
 
 ## Layout
 
-The DRC, LVS and extraction figures come from CI's run of a094ea6 (signoff/lna_core.toml and signoff/lna_shifter.toml on the drawn layouts).
+The DRC, LVS and extraction figures come from CI's run of 5b9ad42 (signoff/lna_core.toml and signoff/lna_shifter.toml on the drawn layouts).
 
 | Block | Size | DRC | LVS | Extracted wiring | Own configuration |
 |---|---|---|---|---|---|
-| lna_core | 201 x 80 um | no violation | 40 devices, 10 ports match | 303 fF | signoff/lna_core.toml |
+| lna_core | 248 x 80 um | no violation | 43 devices, 10 ports match | 769 fF | signoff/lna_core.toml |
 | lna_shifter | 38.6 x 20.8 um | no violation | 12 devices, 6 ports match | 60 fF | signoff/lna_shifter.toml |
 
 ![lna_core layout](doc/lna_core.png)
 
 ![lna_shifter layout](doc/lna_shifter.png)
 
-Q1's eight devices and QR form one row with QR at the centre and a shorted dummy at each end, Q1's emitters meet through an H-tree on TopMetal1, and the RF ports sit on TopMetal2 at the core's edge. The layout script (`make layout`) computes the shared emitter route as 0.305 ohm, so QR's ballast is 8 x (1.304 + 0.305) ohm less QR's own 0.92 ohm route, 11.96 ohm. The layout rule script (scripts/layout_rules.py) measures LU.b and the wide-metal spacing rules on the GDS. doc/layout.md has the floorplan, the route estimates, the ballast, the device probe and the parasitics.
+Q1's eight devices and QR form one row with QR at the centre and a shorted dummy at each end, Q1's emitters meet through an H-tree on TopMetal1, and the RF ports sit on TopMetal2 at the core's edge. A Metal4 VSS plane runs under the devices and the RF routes, and every RF return (Ccas, Cref, Cdec and the ports' ground pads) lands on it beside its device. The layout script (`make layout`) computes from the drawn shapes each route's inductance over the plane, each return's resistance and inductance (all under 5 pH and 0.2 ohm), the resistances of the mirror balance and the DC current density of every path above 1 mA (the mid strap's Metal1 is the worst, at 57% of the kit's limit). QR's ballast is 8 x (0.188 + 0.312) ohm less QR's own route and return, 3.06 ohm. doc/layout.md has the floorplan, the plane and its returns, the route estimates, the balance, the current densities, the device probe and the parasitics.
 
 ## Results
 
-All figures below come from CI's run of `.ci/run` on a clean clone of commit a094ea6 (`signoff run` on signoff/lna_core.toml, signoff/lna_shifter.toml and signoff/lna.toml). Every bench simulates the extracted netlists of lna_core and lna_shifter. The kit's standard cells around them stay SPICE netlists: tie cells and buffers in the benches, and in the supply bench the sequencer's routed netlist from the OpenROAD flow, with each net's extracted wiring capacitance. The wakeup bench runs the sequencer in Icarus. signoff's own table says "met on the schematic" for signoff/lna.toml, since a configuration of kind models runs no LVS. The extracted netlists it simulates are the ones that signoff/lna_core.toml and signoff/lna_shifter.toml sign off with DRC and LVS. The table holds the worst figure over the five corners of the locked limits and over the 20 fixed-seed mismatch samples where a row asks for them. doc/datasheet.md gives the same run's figures for the integrator.
+All figures below come from CI's run of `.ci/run` on a clean clone of commit 5b9ad42 (`signoff run` on signoff/lna_core.toml, signoff/lna_shifter.toml and signoff/lna.toml). Later commits change documents only. Every bench simulates the extracted netlists of lna_core and lna_shifter. The kit's standard cells around them stay SPICE netlists: tie cells and buffers in the benches, and in the supply bench the sequencer's routed netlist from the OpenROAD flow, with each net's extracted wiring capacitance. The wakeup bench runs the sequencer in Icarus. signoff's own table says "met on the schematic" for signoff/lna.toml, since a configuration of kind models runs no LVS. The extracted netlists it simulates are the ones that signoff/lna_core.toml and signoff/lna_shifter.toml sign off with DRC and LVS. The table holds the worst figure over the five corners of the locked limits and over the 20 fixed-seed mismatch samples where a row asks for them. doc/datasheet.md gives the same run's figures for the integrator.
 
 | Row | Limit | Worst | Where | Bench | Source |
 |---|---|---|---|---|---|
-| gain, \|S21\|^2 in band | >= 10 dB | 10.83 dB | slow_hot | sparam | extracted |
-| gain_mismatch, 20 samples | >= 10 dB | 13.19 dB | tt, sample 7 | sparam | extracted |
-| input_match, S11 in band | <= -10 dB | -10.51 dB | slow_hot | sparam | extracted |
-| isolation, S12 in band (stretch) | <= -35 dB | -35.58 dB | slow_hot | sparam | extracted |
-| stability, mu 1 to 60 GHz | >= 1 | 1.449 | slow_cold | sparam | extracted |
-| noise_figure at 25 GHz | <= 4.5 dB | 3.32 dB | slow_hot | noise | extracted |
-| noise_figure_typical (stretch) | <= 3.5 dB | 2.28 dB | tt | noise | extracted |
-| iip3 | >= -12 dBm | -5.42 dBm | fast_hot | twotone | extracted |
-| wakeup, settle after EN | <= 20 ns | 6.90 ns | slow_cold | wakeup | extracted, sequencer in Icarus |
-| function_typical, gain after wake-up | >= 10 dB | 14.49 dB | tt | wakeup | extracted, sequencer in Icarus |
-| function, gain after wake-up | >= 10 dB | 12.42 dB | slow_hot | wakeup | extracted, sequencer in Icarus |
-| off_current | <= 2 uA | 0.421 uA | fast_hot | supply | extracted, routed sequencer |
-| power | <= 13 mW | 8.19 mW | tt | supply | extracted, routed sequencer |
-| wakeup_missed_edge (project row) | <= 20 ns | 6.78 ns | slow_cold | supply | extracted, routed sequencer |
-| model_agreement | <= 1 dB | 2.76 dB, missed | slow_hot | model | model against extracted |
+| gain, \|S21\|^2 in band | >= 10 dB | 11.80 dB | slow_hot | sparam | extracted |
+| gain_mismatch, 20 samples at tt | >= 10 dB | 13.83 dB | tt, sample 9 | sparam | extracted |
+| gain_mismatch_slow_hot (project row), 20 samples | >= 10 dB | 11.19 dB | slow_hot, sample 18 | sparam | extracted |
+| input_match, S11 in band | <= -10 dB | -11.81 dB | fast_cold | sparam | extracted |
+| input_match_mismatch (project row), 20 samples at slow_hot | <= -10 dB | -11.56 dB | slow_hot, sample 12 | sparam | extracted |
+| isolation, S12 in band (stretch) | <= -35 dB | -37.80 dB | slow_hot | sparam | extracted |
+| stability, mu 1 to 60 GHz | >= 1 | 1.289 | slow_hot | sparam | extracted |
+| integration_stability (project row), mu 0.5 to 60 GHz | >= 1 | 1.289 | slow_hot | integration | extracted |
+| integration_gain (project row) | >= 10 dB | 11.74 dB | fast_hot | integration | extracted |
+| noise_figure at 25 GHz | <= 4.5 dB | 3.73 dB | slow_hot | noise | extracted |
+| noise_figure_typical (stretch) | <= 3.5 dB | 2.66 dB | tt | noise | extracted |
+| iip3 | >= -12 dBm | -3.76 dBm | fast_hot | twotone | extracted |
+| wakeup, settle after EN | <= 20 ns | 6.96 ns | slow_cold | wakeup | extracted, sequencer in Icarus |
+| function_typical, gain after wake-up | >= 10 dB | 15.19 dB | tt | wakeup | extracted, sequencer in Icarus |
+| function, gain after wake-up | >= 10 dB | 13.30 dB | slow_hot | wakeup | extracted, sequencer in Icarus |
+| off_current | <= 2 uA | 0.419 uA | fast_hot | supply | extracted, routed sequencer |
+| power | <= 13 mW | 8.18 mW | tt | supply | extracted, routed sequencer |
+| wakeup_missed_edge (project row) | <= 20 ns | 7.03 ns | slow_cold | supply | extracted, routed sequencer |
+| model_agreement | <= 1 dB | 0.37 dB | slow_hot | model | model against extracted |
 | logic_bench | 0 | 0 | no corner | logic | RTL in Icarus |
 | logic_reset | 0 | 0 | no corner | logic | RTL in Icarus |
 | logic_routing | 0 | 0 | no corner | flow | routed |
 | logic_setup, 5% derate | >= 0 ns | 2.21 ns | slow_1p08V_125C | flow | routed |
 | logic_hold, 5% derate | >= 0 ns | 0.124 ns | fast_1p32V_m40C | flow | routed |
-| core_gain, core alone (signoff/lna_core.toml) | >= 10 dB | 10.83 dB | slow_hot | core | extracted |
+| core_gain, core alone (signoff/lna_core.toml) | >= 10 dB | 11.81 dB | slow_hot | core | extracted |
 | latchup_tie_distance, LU.b on lna_core | <= 20 um | 12.10 um | layout | rules | layout |
-| wide_metal_spacing on lna_core | >= 0 um | 0.56 um | layout | rules | layout |
+| wide_metal_spacing on lna_core | >= 0 um | 0.16 um | layout | rules | layout |
 | shifter_function (signoff/lna_shifter.toml) | >= 90 % | 99.86 % | slow_hot | shifter | extracted |
 
-signoff/lna.toml ends SIGNOFF OPEN, with 17 of its 18 rows met and model_agreement on the pending list. signoff/lna_core.toml and signoff/lna_shifter.toml end SIGNOFF PASS. All four planted faults are caught: riso_via_missing (a Via1 left out of the drawn core, by LVS), routes_counted_twice (the coils left at their tuned totals while the routes are modelled, by the gain row, 8.77 dB at slow_hot), cex_four_times (Cex drawn four times its side, by the input_match row, -8.47 dB at slow_hot, and it moves the model's S21 and NF) and count_compared_late (READY one gated edge late, by logic_bench, 902 mismatches).
+signoff/lna.toml ends SIGNOFF OPEN: all 22 of its rows are met, and one planted fault, routes_counted_twice, is no longer caught and stands in signoff/pending. With the route estimates taken from the drawn shapes, counting them twice adds only 15, 7.5 and 17 pH to LG, LS and LD, and the rows' margins hold (10.96 dB of gain at slow_hot). signoff/lna_core.toml and signoff/lna_shifter.toml end SIGNOFF PASS. The other three planted faults are caught: riso_via_missing (a Via1 left out of the drawn core, by LVS), cex_four_times (Cex drawn four times its side, by the input_match row, and it moves the model's S21, S11 and NF) and count_compared_late (READY one gated edge late, by logic_bench).
 
 Per corner, from the same run:
 
 | Corner | S21 min | S21 at 25 GHz | S11 max | S22 max | NF | NF, model | IIP3 | P1dB, model | settle | settle, missed edge | gain after wake-up | off current | power | power, CLK stopped | model S21 error |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 13.52 dB | 14.54 dB | -11.78 dB | -8.23 dB | 2.28 dB | 2.28 dB | -3.00 dBm | -15.27 dBm | 4.88 ns | 4.86 ns | 14.49 dB | 0.009 uA | 8.19 mW | 8.12 mW | 1.81 dB |
-| slow_cold | 12.39 dB | 13.99 dB | -11.70 dB | -7.86 dB | 2.24 dB | 2.24 dB | -0.83 dBm | -13.57 dBm | 6.90 ns | 6.78 ns | 13.87 dB | 0.001 uA | 7.72 mW | 7.66 mW | 2.61 dB |
-| slow_hot | 10.83 dB | 12.56 dB | -10.51 dB | -7.49 dB | 3.32 dB | 3.32 dB | -2.56 dBm | -13.44 dBm | 5.82 ns | 5.90 ns | 12.42 dB | 0.008 uA | 7.65 mW | 7.60 mW | 2.76 dB |
-| fast_cold | 12.92 dB | 15.12 dB | -10.61 dB | -6.29 dB | 1.60 dB | 1.60 dB | -2.79 dBm | -15.79 dBm | 3.95 ns | 3.87 ns | 15.20 dB | 0.022 uA | 8.62 mW | 8.53 mW | 2.28 dB |
-| fast_hot | 12.08 dB | 14.22 dB | -11.63 dB | -6.50 dB | 2.40 dB | 2.40 dB | -5.42 dBm | -16.07 dBm | 3.36 ns | 3.26 ns | 14.28 dB | 0.421 uA | 8.69 mW | 8.60 mW | 2.32 dB |
+| tt | 14.26 dB | 15.25 dB | -15.30 dB | -6.04 dB | 2.66 dB | 2.66 dB | -2.24 dBm | -14.68 dBm | 5.06 ns | 5.02 ns | 15.19 dB | 0.009 uA | 8.18 mW | 8.11 mW | 0.29 dB |
+| slow_cold | 13.52 dB | 15.02 dB | -14.70 dB | -8.18 dB | 2.62 dB | 2.62 dB | -0.95 dBm | -13.54 dBm | 6.96 ns | 7.03 ns | 14.87 dB | 0.001 uA | 7.66 mW | 7.60 mW | 0.32 dB |
+| slow_hot | 11.80 dB | 13.48 dB | -12.17 dB | -8.74 dB | 3.73 dB | 3.73 dB | -2.19 dBm | -13.22 dBm | 5.96 ns | 5.98 ns | 13.30 dB | 0.008 uA | 7.62 mW | 7.57 mW | 0.37 dB |
+| fast_cold | 13.90 dB | 15.82 dB | -11.81 dB | -4.62 dB | 1.93 dB | 1.93 dB | -1.78 dBm | -15.04 dBm | 4.04 ns | 3.96 ns | 15.89 dB | 0.021 uA | 8.66 mW | 8.58 mW | 0.29 dB |
+| fast_hot | 12.80 dB | 14.69 dB | -12.74 dB | -4.73 dB | 2.80 dB | 2.80 dB | -3.76 dBm | -14.96 dBm | 3.38 ns | 3.28 ns | 14.75 dB | 0.419 uA | 8.75 mW | 8.66 mW | 0.28 dB |
 
-| Corner | mirror error Ic1 / (8 IREF) | VCE1 | IM3 slope | release step at Q1's base | READY after EN (wakeup, supply) | model S21 error with wiring |
-|---|---|---|---|---|---|---|
-| tt | -2.01% | 0.590 V | 3.03 | 0.89 mV | 10.08 ns, 12.42 ns | 0.36 dB |
-| slow_cold | -1.73% | 0.468 V | 3.06 | 0.48 mV | 10.10 ns, 12.74 ns | 0.38 dB |
-| slow_hot | -2.60% | 0.550 V | 3.04 | 1.47 mV | 10.10 ns, 12.73 ns | 0.41 dB |
-| fast_cold | -2.89% | 0.635 V | 3.02 | 0.72 mV | 10.06 ns, 12.25 ns | 0.36 dB |
-| fast_hot | -1.99% | 0.724 V | 3.04 | 0.68 mV | 10.06 ns, 12.27 ns | 0.35 dB |
+| Corner | mirror error Ic1 / (8 IREF) | VCE1 | IM3 slope | release step at Q1's base, earliest and later release | READY after EN (wakeup, supply) | model S21 error without wiring | integration: mu min, S21 min, S11 max | model IIP3 at 25 GHz |
+|---|---|---|---|---|---|---|---|---|
+| tt | -2.11% | 0.596 V | 3.04 | 0.50 mV, 0.90 mV | 10.07 ns, 12.42 ns | 2.64 dB | 1.321, 13.31 dB, -14.32 dB | -3.22 dBm |
+| slow_cold | -2.62% | 0.473 V | 3.10 | 7.85 mV, 0.41 mV | 10.10 ns, 12.74 ns | 2.13 dB | 1.291, 13.55 dB, -14.72 dB | -1.97 dBm |
+| slow_hot | -3.03% | 0.556 V | 3.05 | 0.67 mV, 1.44 mV | 10.10 ns, 12.73 ns | 1.99 dB | 1.289, 11.87 dB, -12.20 dB | -2.69 dBm |
+| fast_cold | -2.26% | 0.640 V | 3.04 | 0.49 mV, 0.67 mV | 10.06 ns, 12.25 ns | 3.06 dB | 1.362, 12.87 dB, -11.58 dB | -3.74 dBm |
+| fast_hot | -1.24% | 0.729 V | 3.03 | 0.81 mV, 0.66 mV | 10.06 ns, 12.27 ns | 3.03 dB | 1.359, 11.74 dB, -12.25 dB | -4.46 dBm |
 
 ![S-parameters at three corners](doc/datasheet_sparam.png)
 
 The plot is drawn by `make plots` from the sparam runs at tt, slow_hot and fast_cold of CI's run on the extracted core.
 
-The model (doc/model.md) rebuilds the amplifier from separately simulated blocks: Q1 and Q2 as three-ports under ideal bias at their nominal currents, the kit capacitors and resistors at their drawn sizes read from the extraction, and the coils and route models by their equations. It leaves out the drawn wiring, the switches and the rest of the bias network, so its row bounds what they cost, and that is 1.81 to 2.76 dB, over the 1 dB limit. The wiring is most of it: with the extracted capacitance at the model's nodes added, the same blocks agree within 0.35 to 0.41 dB. LG and LD were tuned on the extracted core with that wiring in place, so the model without it peaks about 2 GHz high. The row is listed in signoff/pending with its three attempts. The model's NF, from the amplifier's .sp noise parameters referred to 290 K, agrees with the noise bench's .noise to the printed digit at every corner. `make model-check` found the P1dB scaling law within 0.9 dB at both band edges and the IIP3 law 1.9 dB off at 23.5 GHz, which is listed too.
+The model (doc/model.md) rebuilds the amplifier from separately simulated blocks: Q1 and Q2 as three-ports under ideal bias at their nominal currents, the kit capacitors and resistors at their drawn sizes read from the extraction (Cpad from circuits/lna.spice), the extracted wiring capacitance at the model's nodes, and the coils and route models by their equations. It leaves out the switches, the rest of the bias network and the mirror error, and its row bounds what they cost: 0.28 to 0.37 dB. Without the wiring the same blocks miss by 1.99 to 3.06 dB, which is the wiring's cost. The model's NF, from the amplifier's .sp noise parameters referred to 290 K, agrees with the noise bench's .noise to the printed digit at every corner. Its IIP3 now comes from the third-order Volterra kernels of Q1 and Q2 in the wired network. `make model-check` (run outside CI at 5b9ad42's circuit) holds that IIP3 within 1 dB of the two-tones at 26.5 GHz and at 25.0 GHz except slow_cold (1.02 dB), but misses by 2.48 to 3.16 dB at 23.5 GHz, and the P1dB law misses at 23.5 GHz by 1.06 dB at tt and 1.95 dB at fast_hot; both are listed in signoff/pending.
 
 The sequencer's self-checking testbench runs every COUNT, EN at many phases against CLK (within 50 ps of either edge too), EN falling mid-count and before READY, RST_N low mid-count, glitches, and a stopped clock, against a reference model in Icarus, and the reset test drives every input through X and Z first. The OpenROAD flow routes it on a 100 x 100 um die with 46 cells besides fillers, the clock gate as CLK's only load (`clk_loads = 1`), and EN and RST_N constrained as asynchronous in flow/lna_sequencer.sdc. On the routed netlist the supply bench's missed-edge wake-up still misses the first gated edge at every corner (READY 12.25 to 12.74 ns after EN, and the bench fails at 11 ns or less), and stopping CLK after READY saves 0.06 to 0.09 mW.
 
-Over the 20 mismatch samples at tt the mirror error spreads from -12.5% to +20.3% (sigma 8.0%), S22 from -9.2 to -7.5 dB, and the in-band gain stays between 13.19 and 13.92 dB. The spread comes from HBT mismatch between the single replica and Q1. A two-device replica, simulated on the schematic, would remove about 15% of it for 0.9 mW more and leaves the worst sample's gain where it is, so the replica stays single (doc/design_notes.md). The mirror error reads about 2% low at every corner because QR's own 0.92 ohm emitter route is not in any simulation (extraction is capacitance only), while the drawn ballast allows for it (doc/layout.md).
+Over the 20 mismatch samples at tt the mirror error spreads from -15.2% to +15.8% (sigma 6.8%), S22 from -7.2 to -5.3 dB, and the in-band gain stays between 13.83 and 14.59 dB. At slow_hot the worst sample keeps 11.19 dB of gain and -11.56 dB of S11 (sigma 0.31 and 0.40 dB). The spread comes from HBT mismatch between the single replica and Q1. The mirror error reads about 2% low at every corner because QR's own 0.94 ohm emitter route and return are not in any simulation (extraction is capacitance only), while the drawn ballast allows for them (doc/layout.md).
 
-The output match misses its -10 dB design target: S22 is -8.2 dB at tt, because on the extracted core a full match leaves no room for the gain row at slow_hot (10.83 dB). S11 keeps 0.5 dB of margin at slow_hot, since the drawn base wiring pulls the input's real part to about 29 ohm (extracted core, doc/design_notes.md). The other typical targets are 15 dB at 25 GHz (14.54 dB, missed), 13.5 dB at both band edges (13.52 dB), S11 under -12 dB (-11.78 dB, missed), NF under 3 dB (2.28 dB) and IIP3 above -9 dBm (-3.00 dBm). The release step stays under 2 mV at every corner. The off current is printed as it is (`as_printed`), since a true figure of a few nA looks to signoff like a missing unit prefix.
+The input is an L section. Q1's real input stays near 30 ohm at every corner, since its current gain has turned well past -90 degrees at 25 GHz and more LS only adds negative reactance, so Cpad at RFIN with LG lifts it to 50 ohm. LS was cut to 60 pH for gain, and LD, Cout and Rout were set for the lowest in-band gain over the corners and under mismatch at slow_hot. The output match pays for it and misses its -10 dB design target (-6.04 dB at tt, -4.62 dB at fast_cold), which is listed in signoff/pending; the second gain stage will take over the output. The other typical targets are 15 dB at 25 GHz (15.25 dB), 13.5 dB at both band edges (met, 14.26 dB lowest in band), S11 under -12 dB (-15.30 dB), NF under 3 dB (2.66 dB) and IIP3 above -9 dBm (-2.24 dBm). The release of the bypass steps Q1's base by at most 1.44 mV at the later release, and by 7.85 mV at slow_cold when it comes earliest (6.4 ns after EN), before the base has settled; the gain still settles within 6.96 ns there. The off current is printed as it is (`as_printed`), since a true figure of a few nA looks to signoff like a missing unit prefix.
 
-The crossings of the specification's ranges (slow and cold at both supply ends, fast and hot at the low supply, and passives against transistors) were run once outside CI on the extracted netlists, the sequencer in the supply bench on its routed netlist, and every row holds there (doc/crossings.md).
+The crossings of the specification's ranges (slow and cold at both supply ends, fast and hot at the low supply, passives against transistors, and every route estimate at 0.7 and 1.3 times its value) were run once outside CI on the extracted netlists of 5b9ad42's circuit, the sequencer in the supply bench on its routed netlist, and every row holds there (doc/crossings.md).
 
-What is still open is listed in signoff/pending, which CI prints: model_agreement, the model's IIP3 scaling law at 23.5 GHz, and the output match target.
+What is still open is listed in signoff/pending, which CI prints: the uncaught routes_counted_twice fault, the output match target, the model check's IIP3 and P1dB misses at 23.5 GHz, and the second gain stage, which is not built yet.
 
 ## Blocks
 
@@ -125,7 +129,7 @@ What is still open is listed in signoff/pending, which CI prints: model_agreemen
 
 ## Wake-up
 
-EN powers the amplifier up at once through `on` and `bypass`, and the bypass gates short Riso and Rrep so that IREF charges Cref and Q1's base quickly. The sequencer releases the bypass and raises READY on clock edge max(COUNT, 3) after the first gated edge that samples EN high. With COUNT = 3 and a 250 MHz clock the release comes 6 to 12 ns after EN, depending on EN's phase against CLK and on whether the first, possibly short, gated edge is caught. The wakeup bench runs the sequencer in Icarus through d_cosim and wakes the amplifier at two phases, the earliest release (READY 6.4 ns after EN at tt) and a release after CLK falls (10.1 ns), both from CI's run of a094ea6 on the extracted netlists. Icarus always catches the first gated edge, so the latest release, with that edge missed, is run in the supply bench, where the sequencer is the routed netlist from the OpenROAD flow, kit cells at transistor level with each net's extracted wiring capacitance. EN rises there 0.1 ns after a CLK edge, and the bench fails unless READY comes more than 11 ns after EN, so a netlist in which routing buffers let the first edge be caught cannot pass unnoticed.
+EN powers the amplifier up at once through `on` and `bypass`, and the bypass gates short Riso and Rrep so that IREF charges Cref and Q1's base quickly. The sequencer releases the bypass and raises READY on clock edge max(COUNT, 3) after the first gated edge that samples EN high. With COUNT = 3 and a 250 MHz clock the release comes 6 to 12 ns after EN, depending on EN's phase against CLK and on whether the first, possibly short, gated edge is caught. The wakeup bench runs the sequencer in Icarus through d_cosim and wakes the amplifier at two phases, the earliest release (READY 6.4 ns after EN at tt) and a release after CLK falls (10.1 ns), both from CI's run of 5b9ad42 on the extracted netlists. Icarus always catches the first gated edge, so the latest release, with that edge missed, is run in the supply bench, where the sequencer is the routed netlist from the OpenROAD flow, kit cells at transistor level with each net's extracted wiring capacitance. EN rises there 0.1 ns after a CLK edge, and the bench fails unless READY comes more than 11 ns after EN, so a netlist in which routing buffers let the first edge be caught cannot pass unnoticed.
 
 ## Running it
 

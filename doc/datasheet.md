@@ -2,7 +2,7 @@
 
 moonrise-lna is a 23.5 to 26.5 GHz low-noise amplifier hard macro on IHP SG13G2 for the receive front end of a 24 GHz radar or radio chip. It is a cascode of npn13G2 HBTs with inductive emitter degeneration, its input device biased at the noise-optimal current density by a replica mirror from an external reference current. It delivers at least 10 dB of transducer gain into a 50 ohm load (the mixer's matched input) and leaves power-down within 20 ns of EN under the control of a small wake-up sequencer, which also raises READY when the amplifier may be used.
 
-The macro contains the drawn amplifier core (lna_core, 201 x 80 um), two drawn 1.2 V to 1.5 V level shifters (lna_shifter, 38.6 x 20.8 um each), the sequencer as kit standard cells, and three lumped inductors (LG, LS, LD) that stay outside the drawn core and are supplied with the macro as models with a Q of 10 at 25 GHz.
+The macro contains the drawn amplifier core (lna_core, 248 x 80 um, with its own VDDA decoupling on a VSS plane), two drawn 1.2 V to 1.5 V level shifters (lna_shifter, 38.6 x 20.8 um each), the sequencer as kit standard cells, three lumped inductors (LG, LS, LD) that stay outside the drawn core and are supplied with the macro as models with a Q of 10 at 25 GHz, and the input's shunt capacitor Cpad at RFIN.
 
 ![lna_core layout](lna_core.png)
 
@@ -10,7 +10,7 @@ The macro contains the drawn amplifier core (lna_core, 201 x 80 um), two drawn 1
 
 | Pin | Direction | Domain | Function |
 |---|---|---|---|
-| RFIN | input | RF | amplifier input, 50 ohm, AC coupled inside (Cin) |
+| RFIN | input | RF | amplifier input, 50 ohm, AC coupled inside (Cin), Cpad of 0.11 pF to VSS at the pin |
 | RFOUT | output | RF | amplifier output, 50 ohm, AC coupled inside (Cout) |
 | IREF | input | VDDA | reference current, 0.6 mA sourced into the pin from VDDA while EN is high |
 | CLK | input | VDDD | sequencer clock, 250 MHz |
@@ -35,32 +35,36 @@ The macro contains the drawn amplifier core (lna_core, 201 x 80 um), two drawn 1
 
 ## Electrical characteristics
 
-Every figure below comes from CI's run of `.ci/run` on a clean clone of commit a094ea6 (`signoff run signoff/lna.toml`), and the last column says where it comes from. "Extracted" figures simulate the extracted netlists of lna_core and lna_shifter (capacitance only, with the inductance of the core's RF routes estimated and modelled beside the coils), "model" figures come from the scikit-rf model bench (doc/model.md), "routed" means the sequencer's routed netlist as kit cells at transistor level, and "RTL" the sequencer in Icarus. The worst case is taken over the five corners below and, for the gain, over 20 fixed-seed mismatch samples at tt.
+Every figure below comes from CI's run of `.ci/run` on a clean clone of commit 5b9ad42 (`signoff run signoff/lna.toml`), and the last column says where it comes from. "Extracted" figures simulate the extracted netlists of lna_core and lna_shifter (capacitance only, with the inductance of the core's RF routes estimated from the drawn shapes and modelled beside the coils), "model" figures come from the scikit-rf model bench (doc/model.md), "routed" means the sequencer's routed netlist as kit cells at transistor level, and "RTL" the sequencer in Icarus. The worst case is taken over the five corners below and, where a row says so, over 20 fixed-seed mismatch samples.
 
 | Parameter | Specification | Typical (tt) | Worst | Worst at | Source |
 |---|---|---|---|---|---|
-| Transducer gain \|S21\|^2, 23.5 to 26.5 GHz | >= 10 dB | 13.52 dB | 10.83 dB | slow_hot | extracted, sparam bench |
-| Gain over 20 mismatch samples | >= 10 dB | | 13.19 dB | tt, sample 7 | extracted, sparam bench |
-| Input match S11, in band | <= -10 dB | -11.78 dB | -10.51 dB | slow_hot | extracted, sparam bench |
-| Output match S22, in band | design target -10 dB at tt | -8.23 dB | -6.29 dB | fast_cold | extracted, sparam bench |
-| Isolation S12, in band | <= -35 dB (goal) | -36.27 dB | -35.58 dB | slow_hot | extracted, sparam bench |
-| Stability, lowest mu from 1 to 60 GHz | >= 1 | 1.495 | 1.449 | slow_cold | extracted, sparam bench |
-| Noise figure at 25 GHz, 290 K | <= 4.5 dB, goal 3.5 dB at tt | 2.28 dB | 3.32 dB | slow_hot | extracted, noise bench (.noise) |
-| Input IP3, 25.0 and 25.4 GHz | >= -12 dBm | -3.00 dBm | -5.42 dBm | fast_hot | extracted, twotone bench |
-| Input P1dB at 25 GHz | | -15.27 dBm | -16.07 dBm | fast_hot | model (transient sweep of the extracted amplifier) |
-| Wake-up, gain within 1 dB of final after EN | <= 20 ns | 4.88 ns | 6.90 ns | slow_cold | extracted, wakeup bench |
-| Wake-up with the first gated edge missed | <= 20 ns | 4.86 ns | 6.78 ns | slow_cold | extracted and routed, supply bench |
-| Supply current with EN low | <= 2 uA | 0.009 uA | 0.421 uA | fast_hot | extracted and routed, supply bench |
-| Power while on, IREF included, CLK running | <= 13 mW at tt | 8.19 mW | 8.69 mW | fast_hot | extracted and routed, supply bench |
-| Power while on, CLK stopped after READY | | 8.12 mW | 8.60 mW | fast_hot | extracted and routed, supply bench |
-| Model's in-band \|S21\| against the transistors | <= 1 dB | 1.81 dB | 2.76 dB | slow_hot | model, missed (below) |
+| Transducer gain \|S21\|^2, 23.5 to 26.5 GHz | >= 10 dB | 14.26 dB | 11.80 dB | slow_hot | extracted, sparam bench |
+| Gain over 20 mismatch samples at tt | >= 10 dB | | 13.83 dB | tt, sample 9 | extracted, sparam bench |
+| Gain over 20 mismatch samples at slow_hot | >= 10 dB | | 11.19 dB | slow_hot, sample 18 | extracted, sparam bench |
+| Input match S11, in band | <= -10 dB | -15.30 dB | -11.81 dB | fast_cold | extracted, sparam bench |
+| Input match over 20 mismatch samples at slow_hot | <= -10 dB | | -11.56 dB | slow_hot, sample 12 | extracted, sparam bench |
+| Output match S22, in band | design target -10 dB at tt | -6.04 dB | -4.62 dB | fast_cold | extracted, sparam bench |
+| Isolation S12, in band | <= -35 dB (goal) | -38.79 dB | -37.80 dB | slow_hot | extracted, sparam bench |
+| Stability, lowest mu from 1 to 60 GHz | >= 1 | 1.321 | 1.289 | slow_hot | extracted, sparam bench |
+| Stability in the integration network, 0.5 to 60 GHz | >= 1 | 1.321 | 1.289 | slow_hot | extracted, integration bench |
+| Gain in the integration network | >= 10 dB | 13.31 dB | 11.74 dB | fast_hot | extracted, integration bench |
+| Noise figure at 25 GHz, 290 K | <= 4.5 dB, goal 3.5 dB at tt | 2.66 dB | 3.73 dB | slow_hot | extracted, noise bench (.noise) |
+| Input IP3, 25.0 and 25.4 GHz | >= -12 dBm | -2.24 dBm | -3.76 dBm | fast_hot | extracted, twotone bench |
+| Input P1dB at 25 GHz | | -14.68 dBm | -15.04 dBm | fast_cold | model (transient sweep of the extracted amplifier) |
+| Wake-up, gain within 1 dB of final after EN | <= 20 ns | 5.06 ns | 6.96 ns | slow_cold | extracted, wakeup bench |
+| Wake-up with the first gated edge missed | <= 20 ns | 5.02 ns | 7.03 ns | slow_cold | extracted and routed, supply bench |
+| Supply current with EN low | <= 2 uA | 0.009 uA | 0.419 uA | fast_hot | extracted and routed, supply bench |
+| Power while on, IREF included, CLK running | <= 13 mW at tt | 8.18 mW | 8.75 mW | fast_hot | extracted and routed, supply bench |
+| Power while on, CLK stopped after READY | | 8.11 mW | 8.66 mW | fast_hot | extracted and routed, supply bench |
+| Model's in-band \|S21\| against the transistors | <= 1 dB | 0.29 dB | 0.37 dB | slow_hot | model |
 | Sequencer testbench mismatches | 0 | 0 | | | RTL, logic bench |
 | Unknown outputs after reset | 0 | 0 | | | RTL, logic bench |
 | Routing violations, sequencer | 0 | 0 | | | routed, flow bench |
 | Setup slack, 5% derate | >= 0 ns | | 2.21 ns | slow_1p08V_125C | routed, flow bench |
 | Hold slack, 5% derate | >= 0 ns | | 0.124 ns | fast_1p32V_m40C | routed, flow bench |
 
-Two figures miss. The output match reaches -8.23 dB at tt against its -10 dB design target, since a full match on the extracted core leaves no room for the gain at slow_hot. The model's S21 differs from the transistors by 1.81 to 2.76 dB, because the model leaves the drawn core's wiring capacitance out and the coils were tuned with it in place. With that capacitance added the same blocks agree within 0.41 dB at every corner (doc/model.md). Both are listed in signoff/pending.
+One figure misses. The output match reaches -6.04 dB at tt against its -10 dB design target, because LD, Cout and Rout are set for the lowest in-band gain over the corners and under mismatch at slow_hot, with S11's margin kept; the second gain stage will take over the output. It is listed in signoff/pending.
 
 ### Per corner
 
@@ -72,15 +76,15 @@ Two figures miss. The output match reaches -8.23 dB at tt against its -10 dB des
 | fast_cold | ff | bcs | 1.575 V | 1.32 V | -20 C |
 | fast_hot | ff | bcs | 1.575 V | 1.32 V | 85 C |
 
-| Corner | S21 min | S21 at 25 GHz | S11 max | S22 max | NF, noise bench | NF, model | IIP3 | P1dB, model | Settle | Settle, missed edge | Off current | Power | Power, CLK stopped |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 13.52 dB | 14.54 dB | -11.78 dB | -8.23 dB | 2.28 dB | 2.28 dB | -3.00 dBm | -15.27 dBm | 4.88 ns | 4.86 ns | 0.009 uA | 8.19 mW | 8.12 mW |
-| slow_cold | 12.39 dB | 13.99 dB | -11.70 dB | -7.86 dB | 2.24 dB | 2.24 dB | -0.83 dBm | -13.57 dBm | 6.90 ns | 6.78 ns | 0.001 uA | 7.72 mW | 7.66 mW |
-| slow_hot | 10.83 dB | 12.56 dB | -10.51 dB | -7.49 dB | 3.32 dB | 3.32 dB | -2.56 dBm | -13.44 dBm | 5.82 ns | 5.90 ns | 0.008 uA | 7.65 mW | 7.60 mW |
-| fast_cold | 12.92 dB | 15.12 dB | -10.61 dB | -6.29 dB | 1.60 dB | 1.60 dB | -2.79 dBm | -15.79 dBm | 3.95 ns | 3.87 ns | 0.022 uA | 8.62 mW | 8.53 mW |
-| fast_hot | 12.08 dB | 14.22 dB | -11.63 dB | -6.50 dB | 2.40 dB | 2.40 dB | -5.42 dBm | -16.07 dBm | 3.36 ns | 3.26 ns | 0.421 uA | 8.69 mW | 8.60 mW |
+| Corner | S21 min | S21 at 25 GHz | S11 max | S22 max | NF, noise bench | NF, model | IIP3 | P1dB, model | Settle | Settle, missed edge | Off current | Power | Power, CLK stopped | mu, integration | S21 min, integration |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 14.26 dB | 15.25 dB | -15.30 dB | -6.04 dB | 2.66 dB | 2.66 dB | -2.24 dBm | -14.68 dBm | 5.06 ns | 5.02 ns | 0.009 uA | 8.18 mW | 8.11 mW | 1.321 | 13.31 dB |
+| slow_cold | 13.52 dB | 15.02 dB | -14.70 dB | -8.18 dB | 2.62 dB | 2.62 dB | -0.95 dBm | -13.54 dBm | 6.96 ns | 7.03 ns | 0.001 uA | 7.66 mW | 7.60 mW | 1.291 | 13.55 dB |
+| slow_hot | 11.80 dB | 13.48 dB | -12.17 dB | -8.74 dB | 3.73 dB | 3.73 dB | -2.19 dBm | -13.22 dBm | 5.96 ns | 5.98 ns | 0.008 uA | 7.62 mW | 7.57 mW | 1.289 | 11.87 dB |
+| fast_cold | 13.90 dB | 15.82 dB | -11.81 dB | -4.62 dB | 1.93 dB | 1.93 dB | -1.78 dBm | -15.04 dBm | 4.04 ns | 3.96 ns | 0.021 uA | 8.66 mW | 8.58 mW | 1.362 | 12.87 dB |
+| fast_hot | 12.80 dB | 14.69 dB | -12.74 dB | -4.73 dB | 2.80 dB | 2.80 dB | -3.76 dBm | -14.96 dBm | 3.38 ns | 3.28 ns | 0.419 uA | 8.75 mW | 8.66 mW | 1.359 | 11.74 dB |
 
-The model's NF comes from the amplifier's two-port noise parameters (.sp), referred to 290 K, and agrees with the noise bench's .noise figure to the printed digit at every corner. Over temperature at the typical process and supply, the model gives 1.88 dB at -20 C, 2.28 dB at 27 C and 2.80 dB at 85 C. Over the 20 mismatch samples the mirror's error Ic1 / (8 IREF) spreads from -12.5% to +20.3% (sigma 8.0%), and S22 from -9.18 to -7.53 dB.
+The model's NF comes from the amplifier's two-port noise parameters (.sp), referred to 290 K, and agrees with the noise bench's .noise figure to the printed digit at every corner. Over temperature at the typical process and supply, the model gives 2.23 dB at -20 C, 2.66 dB at 27 C and 3.21 dB at 85 C. Over the 20 mismatch samples at tt the mirror's error Ic1 / (8 IREF) spreads from -15.2% to +15.8% (sigma 6.8%), and S22 from -7.18 to -5.34 dB.
 
 ![S-parameters at three corners](datasheet_sparam.png)
 
@@ -88,7 +92,7 @@ The model's NF comes from the amplifier's two-port noise parameters (.sp), refer
 
 ![Compression at 25 GHz, P1dB and IIP3 over frequency](datasheet_compression.png)
 
-The P1dB over frequency is the 25 GHz sweep scaled by the transfer from the source to Q2's collector, where compression starts, and the IIP3 over frequency is the base-emitter junction's closed form scaled by the transfer to Q1's base-emitter voltage. At tt the P1dB law holds within 0.9 dB at both band edges against power sweeps there, while the IIP3 law reads 1.9 dB low at 23.5 GHz against a two-tone (`make model-check`, doc/model.md), so the IIP3 curve is a pessimistic shape. The iip3 row comes from the twotone bench at 25 GHz.
+The P1dB over frequency is the 25 GHz sweep scaled by the transfer from the source to Q2's collector, where compression starts, and the IIP3 over frequency comes from the third-order Volterra kernels of Q1 and Q2 in the model's wired network. Against power sweeps and two-tones at the band edges (`make model-check`, doc/model.md) the IIP3 holds within 1 dB at 26.5 GHz and, but for 1.02 dB at slow_cold, at 25.0 GHz, while at 23.5 GHz it reads 2.5 to 3.2 dB low, and the P1dB law reads 1.1 to 2.0 dB low there at tt and fast_hot. Both curves are therefore pessimistic at the low band edge. The iip3 row comes from the twotone bench at 25 GHz.
 
 ## Wake-up sequence
 
@@ -98,10 +102,10 @@ EN rising powers the amplifier up at once. The shifters pull pd low, which turns
 |---|---|
 | 0 to 0.5 ns | shifters switch, header and IREF switch on, bypass gates closed |
 | 0 to about 5 ns | IREF charges Cref and Q1's base through the bypass |
-| 3.3 to 6.9 ns | gain within 1 dB of its final value, over the corners |
+| 3.4 to 7.0 ns | gain within 1 dB of its final value, over the corners |
 | 6.4 to 12.7 ns | bypass released and READY raised on clock edge max(COUNT, 3) |
 
-With COUNT = 3, READY rises 6.4 ns after EN when EN comes while CLK is high (the gated clock passes an edge at once), 10.1 ns when EN comes just after CLK falls, and 12.2 to 12.7 ns when EN comes 0.1 ns after a CLK edge, so that the first gated edge falls in the flip-flops' recovery window and is missed. The release itself disturbs the gain little, since it steps Q1's base by at most 1.47 mV once the base has settled (wakeup bench, later release).
+With COUNT = 3, READY rises 6.4 ns after EN when EN comes while CLK is high (the gated clock passes an edge at once), 10.1 ns when EN comes just after CLK falls, and 12.2 to 12.7 ns when EN comes 0.1 ns after a CLK edge, so that the first gated edge falls in the flip-flops' recovery window and is missed. The release itself disturbs the gain little, since it steps Q1's base by at most 1.44 mV once the base has settled (wakeup bench, later release). When the release comes earliest, at slow_cold, the base has not quite settled and steps by 7.85 mV, and the gain is still within 1 dB of final 6.96 ns after EN.
 
 ![Wake-up envelope at tt](datasheet_wakeup.png)
 

@@ -253,3 +253,11 @@ The model's coils kept R = omega L / 10 after the coil subcircuit gained its DC 
 ## route_scale in the model
 
 The model reads lna_offcore with its includes, and the route file scales every estimate by route_scale. Its default of 1 lives in circuits/route_scale.spice, which the benches include through signoff's [spice] list, never lna.spice, since a later .param would override the value that a crossing corner sets. The model reads that file for the default and the corner's SIGNOFF_ROUTE_SCALE over it. Cpad, the first kit device beside the coils, is simulated at its drawn size like the core's passives.
+
+## A planted fault that the margins now cover
+
+routes_counted_twice keeps the coils at their tuned totals while the routes are modelled beside them. With the flat 1 pH per um estimate that added 51, 32 and 39 pH and failed the gain row at slow_hot. With the estimates from the drawn shapes over the plane it adds 15, 7.5 and 17 pH, the gain at slow_hot stays at 10.96 dB and S11 at -11.72 dB, so no row fails. The fault stays in and is listed in signoff/pending as not caught.
+
+## A fault patch that lost its header
+
+The Cex fault patch was regenerated after the retune by a command that read the old patch's first lines while writing the new one, which left it without its first lines, and signoff refused it because a planted patch must say that it is a deliberate test bug. The header was restored from the previous version.

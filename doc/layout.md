@@ -163,7 +163,7 @@ The mirror balances QR's emitter path against N = 8 times the DC resistance in a
 
 The plane's share is a sheet narrowing evenly from the 65 um landing to the 8 um pad over 6.6 um, R = rho_s d ln(w1 / w2) / (w1 - w2). The kit's rppd model gives R = 260 l / (w + 6 nm) + 2 x 35 ohm um / w, so the contacts alone set a floor of 70 ohm um / w, and 3.06 ohm needs a unit 65.27 um wide at the shortest body the kit allows (0.5 um, Rppd.e). The script solves the width and stops unless XRbal in circuits/lna_core.spice has it. The ballast's lower contact is strapped down to the plane along its whole width; the first drawing returned it through a 1 um Metal1 strip to the ring, about 3.8 ohm that no estimate counted.
 
-The shared route's 0.312 ohm is simulated as Rroute_emit, and LS's DC resistance is in the coil model, so the sparam bench's mirror error on the extracted core includes both. QR's own route and return (0.918 ohm) are inside the core and no simulation sees them, because extraction is capacitance only. The simulated ballast side is therefore 0.918 ohm short, which reads Ic1 about 2% low against the drawn circuit: the sparam bench gives -2.08% at tt and -2.99% at slow_hot (runs build/signoff/layout-sparam and layout-sparam-slow_hot, extracted core). The high-end corner of the kit's metal resistances raises every metal piece by about 17% on both sides alike, so it moves the balance far less than that.
+The shared route's 0.312 ohm is simulated as Rroute_emit, and LS's DC resistance is in the coil model, so the sparam bench's mirror error on the extracted core includes both. QR's own route and return (0.94 ohm) are inside the core and no simulation sees them, because extraction is capacitance only. The simulated ballast side is therefore 0.94 ohm short, which reads Ic1 about 2% low against the drawn circuit: the sparam bench gives -2.11% at tt and -3.03% at slow_hot (CI's run of commit 5b9ad42, extracted core). The high-end corner of the kit's metal resistances raises every metal piece by about 17% on both sides alike, so it moves the balance far less than that.
 
 ### Substrate ties and wells
 
@@ -171,13 +171,13 @@ A ptap ring runs round the core on Metal1, with Metal2 over it except where iref
 
 ### Parasitics
 
-`signoff run signoff/lna_core.toml` extracts the core into build/signoff/layout-core/netlists/lna_core.spice with 760 fF of wiring capacitance, 217 fF of which is Cdamp's bottom plate over the plane. The RF nets carry the following, beside the first drawing's figures.
+`signoff run signoff/lna_core.toml` extracts the core into build/signoff/lna_core/netlists/lna_core.spice with 768.7 fF of wiring capacitance in CI's run of commit 5b9ad42, 217 fF of which is Cdamp's bottom plate over the plane. The RF nets carry the following, beside the first drawing's figures.
 
 | Nets | With the plane | First drawing |
 |---|---|---|
 | vcas to vss | 66.6 fF | 25.9 fF |
 | emit to vss | 59.5 fF | 32.2 fF |
-| base to vss | 35.4 fF | 22.0 fF |
+| base to vss | 37.2 fF | 22.0 fF |
 | mid to vss | 29.0 fF | 17.0 fF |
 | coll to vss | 19.8 fF | 12.9 fF |
 | base to emit | 9.9 fF | 11.6 fF |
@@ -187,27 +187,27 @@ A ptap ring runs round the core on Metal1, with Metal2 over it except where iref
 | in to vss | 5.4 fF | 4.1 fF |
 | coll to mid | 3.3 fF | 4.2 fF |
 
-The RF nets in the extracted netlist are in, emit, coll and out (the ports), base for Q1's bases, mid for the cascode node and vcas for Q2's bases. The plane is the price of a return the benches can trust: most of the emitter tree sits 1.83 um over it, which nearly doubles emit's capacitance, and base gains 13 fF. Extracting each base structure alone on the first drawing gave 8.7 fF for the TopMetal1 base bus, 6.3 fF for Cin's bottom plate and 3.9 fF for the Metal2 base line to the bypass gates; Cin's plate is now kept off the plane.
+The RF nets in the extracted netlist are in, emit, coll and out (the ports), base for Q1's bases, mid for the cascode node and vcas for Q2's bases. The plane is the price of a return the benches can trust: most of the emitter tree sits 1.83 um over it, which nearly doubles emit's capacitance, and base gains 15 fF. Extracting each base structure alone on the first drawing gave 8.7 fF for the TopMetal1 base bus, 6.3 fF for Cin's bottom plate and 3.9 fF for the Metal2 base line to the bypass gates; Cin's plate is now kept off the plane.
 
 ### Sign-off
 
 DRC runs the kit's KLayout deck with its maximal rules and finds no violation. LVS matches 43 devices and 10 ports. `signoff run signoff/lna_core.toml --out build/signoff/layout-core` passes (SIGNOFF PASS) and also runs the layout rule script (scripts/layout_rules.py) as the bench rules: the farthest N+ area lies 12.1 um from a substrate tie (LU.b, at most 20 um) and the smallest wide-metal spacing margin is 0.16 um.
 
-The core bench (benches/core.sp) simulates the extracted core alone with the coils and route models of circuits/lna.spice, the bench reference and 50 ohm ports. Its row core_gain is met at every corner, at 10.02 dB at slow_hot, with very little margin.
+The core bench (benches/core.sp) simulates the extracted core alone with the coils and route models of circuits/lna.spice, the bench reference and 50 ohm ports. Its row core_gain is met at every corner, at 11.81 dB at slow_hot in CI's run of commit 5b9ad42.
 
-The whole amplifier's sparam bench on the extracted core, with the coils as tuned for the first drawing (LG 295, LS 83 and LD 405 pH), gives the following (`signoff sim signoff/lna.toml sparam --corner tt --out build/signoff/layout-sparam`, and the same at slow_hot).
+The whole amplifier's sparam bench on the extracted core gives the following in the same run, after the retune (LG 405 pH with Cpad, LS 60 pH, LD 366 pH, Cout 45 fF, Rout 330 ohm).
 
-| Figure | tt | slow_hot |
-|---|---|---|
-| s21_min_db | 12.67 dB | 10.02 dB |
-| s11_max_db | -9.00 dB | -8.76 dB |
-| s22_max_db | -8.60 dB | -8.08 dB |
-| mu_min | 1.43 | 1.39 |
-| mirror_error_pct | -2.08% | -2.99% |
-| worst of 20 mismatch samples, s11_max_db | -8.87 dB | -8.52 dB |
-| worst of 20 mismatch samples, s21_min_db | 11.93 dB | 9.29 dB |
+| Figure | tt | slow_hot | Worst over the corners |
+|---|---|---|---|
+| s21_min_db | 14.26 dB | 11.80 dB | 11.80 dB at slow_hot |
+| s11_max_db | -15.30 dB | -12.17 dB | -11.81 dB at fast_cold |
+| s22_max_db | -6.04 dB | -8.74 dB | -4.62 dB at fast_cold |
+| mu_min | 1.321 | 1.289 | 1.289 at slow_hot |
+| mirror_error_pct | -2.11% | -3.03% | -3.03% at slow_hot |
+| worst of 20 mismatch samples, s11_max_db | -14.88 dB | -11.56 dB | |
+| worst of 20 mismatch samples, s21_min_db | 13.83 dB | 11.19 dB | |
 
-S11 misses -10 dB until the input is re-centred; over the five corners it is worst at fast_cold (-8.49 dB, run build/signoff/layout-sparam-fast_cold), and the gain is lowest at slow_hot. With the coils set to the first drawing's tuned totals less the new routes (LG 331, LS 107.5 and LD 427 pH), S11 comes back to -10.07 dB at tt and -9.84 dB at slow_hot, but the gain at slow_hot falls to 8.47 dB, because the extra capacitance on coll and mid pulls the tank low (runs build/signoff/layout-exp-tt and layout-exp-sh, not kept in the design). LD has to come down as LG and LS go up.
+Before the retune, with the first drawing's coils (LG 295, LS 83 and LD 405 pH) on this core, S11 missed -10 dB at every corner (-9.00 dB at tt, -8.49 dB at fast_cold) and the gain at slow_hot was 10.02 dB (runs build/signoff/layout-sparam and layout-sparam-fast_cold during the redraw, not kept).
 
 The planted layout fault (tests/faults/riso_via_missing.patch) leaves out the Via1 between Riso's upper contact and the base column, and LVS catches it.
 

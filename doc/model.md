@@ -11,6 +11,7 @@ Q1 and Q2 are simulated as isolated transistor groups under ideal bias, the pass
 | Q1 | three-port .sp (base, collector, emitter) of eight separate npn13G2 Nx=3 instances | base, mid, emit |
 | Q2 | the same for four instances | vcas, coll, mid |
 | Cin, Cex, Cout, Ccas, Cref | two-port .sp of one cap_cmim at its drawn size | in-base, base-emit, coll-out, vcas-ground, ref-ground |
+| Cpad | the same, at its size in lna_offcore | rfin-ground |
 | Rout, Riso | two-port .sp of one rppd (b=0) at its drawn size, bulk on ground | out-ground, base-ref |
 | Wiring | extracted capacitance that touches a model node, summed per pair of nodes | as extracted, other nets as ground |
 | LG, LS, LD | the inductor subcircuit of circuits/inductor.spice, solved as a network | as in lna_offcore |
@@ -22,9 +23,9 @@ Drawn sizes are read from `$SIGNOFF_NETLIST`. Each passive is found as the one k
 
 ## Wiring
 
-The extracted capacitance at the model's nodes is a parameter of the drawn core, read from `$SIGNOFF_NETLIST` like a drawn size, and is part of the model. The model reads the capacitors of lna_core that touch in, base, emit, mid, coll, out, vcas, ref and any return port, and sums them per pair of those nets. A capacitor to any other net (pd, bypass, vdda, vss, the replica's nets) counts as one to ground. On the current layout the largest are ref to ground 50.3 fF, emit to ground 35.6 fF, vcas to ground 27.3 fF, base to ground 24.5 fF, mid to ground 17.3 fF, coll to ground 12.9 fF and base to emit 11.6 fF (tt run below).
+The extracted capacitance at the model's nodes is a parameter of the drawn core, read from `$SIGNOFF_NETLIST` like a drawn size, and is part of the model. The model reads the capacitors of lna_core that touch in, base, emit, mid, coll, out, vcas, ref and any return port, and sums them per pair of those nets. A capacitor to any other net (pd, bypass, vdda, vss, the replica's nets) counts as one to ground. On the drawn core with its VSS plane, the capacitance that the model adds is 80.5 fF at emit, 57.7 fF at base and 26.4 fF at coll, summed over every other net (`wiring_emit_ff`, `wiring_base_ff` and `wiring_coll_ff` in the run below).
 
-LG and LD are tuned on the extracted core with this wiring in place, so a model without it peaks about 2 GHz high and can never agree within 1 dB. The model without the wiring is still built, and the bench prints how far it is from the amplifier (`s21_error_unwired_db`) and from the wired model (`wiring_cost_db`, the largest in-band |S21| difference between the two). These two are the wiring's cost, printed for the record, and no row judges them.
+LG and LD are tuned on the extracted core with this wiring in place, so a model without it is detuned and can never agree within 1 dB. The model without the wiring is still built, and the bench prints how far it is from the amplifier (`s21_error_unwired_db`) and from the wired model (`wiring_cost_db`, the largest in-band |S21| difference between the two). These two are the wiring's cost, printed for the record, and no row judges them.
 
 ## Coils, routes and returns
 
@@ -36,10 +37,10 @@ The off-core network is read from circuits/lna.spice with every `.include` expan
 
 - The switches: both bypass transmission gates, the base ground switches and the IREF series switch.
 - The rest of the bias network: the cascode divider and its header, the replica QR with Rrep, Rcoll and its ballast, and the reference.
-- The mirror error. Q1 and Q2 run at the nominal 4.8 mA, where the amplifier's Q1 runs at 4.92 to 5.35 mA.
+- The mirror error. Q1 and Q2 run at the nominal 4.8 mA, where the amplifier's Q1 runs at 4.60 to 4.73 mA.
 - Coupling between two nets that the model does not keep, and the wiring's resistance and inductance, which the extraction does not give.
 
-The row bounds what these cost, and it is met at every corner with 0.08 to 0.23 dB (Results).
+The row bounds what these cost, and it is met at every corner with 0.28 to 0.37 dB (Results).
 
 ## Noise
 
@@ -93,17 +94,17 @@ and the model takes the worse of the two lines, as the twotone bench does. `iip3
 
 ## Results
 
-Each figure comes from `signoff sim signoff/lna.toml model --corner C` at commit 1063fd5 on the current layout, in build/signoff/model-model (tt) and build/signoff/model-model-C. IIP3 is the Volterra figure for tones at 25.0 and 25.4 GHz.
+Each figure comes from the model bench in CI's run of commit 5b9ad42 (`signoff run signoff/lna.toml`), on the extracted core. IIP3 is the Volterra figure for tones at 25.0 and 25.4 GHz.
 
 | Corner | s21_error_db | s21_error_unwired_db | wiring_cost_db | S21 at 25 GHz, model / amplifier / model without wiring | NF at 25 GHz | P1dB at 25 GHz | IIP3 at 25 GHz | Ic1 in the amplifier |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.13 dB | 2.18 dB | 2.27 dB | 14.84 / 14.77 / 13.72 dB | 2.24 dB | -15.18 dBm | -2.39 dBm | 5.16 mA |
-| slow_cold | 0.17 dB | 2.31 dB | 2.24 dB | 14.31 / 14.21 / 14.63 dB | 2.21 dB | -13.46 dBm | -0.29 dBm | 5.13 mA |
-| slow_hot | 0.23 dB | 2.49 dB | 2.36 dB | 12.92 / 12.76 / 13.44 dB | 3.28 dB | -13.27 dBm | -1.98 dBm | 4.92 mA |
-| fast_cold | 0.08 dB | 2.62 dB | 2.66 dB | 15.41 / 15.38 / 12.94 dB | 1.56 dB | -15.74 dBm | -2.65 dBm | 5.35 mA |
-| fast_hot | 0.08 dB | 2.66 dB | 2.70 dB | 14.49 / 14.46 / 12.03 dB | 2.35 dB | -15.95 dBm | -4.76 dBm | 5.19 mA |
+| tt | 0.29 dB | 2.64 dB | 2.92 dB | 15.50 / 15.25 / 13.25 dB | 2.66 dB | -14.68 dBm | -3.22 dBm | 4.67 mA |
+| slow_cold | 0.32 dB | 2.13 dB | 2.40 dB | 15.29 / 15.02 / 14.30 dB | 2.62 dB | -13.54 dBm | -1.97 dBm | 4.62 mA |
+| slow_hot | 0.37 dB | 1.99 dB | 2.32 dB | 13.80 / 13.48 / 13.06 dB | 3.73 dB | -13.22 dBm | -2.69 dBm | 4.60 mA |
+| fast_cold | 0.29 dB | 3.06 dB | 3.30 dB | 16.05 / 15.82 / 12.79 dB | 1.93 dB | -15.04 dBm | -3.74 dBm | 4.67 mA |
+| fast_hot | 0.28 dB | 3.03 dB | 3.27 dB | 14.91 / 14.69 / 11.72 dB | 2.80 dB | -14.96 dBm | -4.46 dBm | 4.73 mA |
 
-Each run takes about a minute on one core. The NF over temperature at the tt process is 1.84 dB at -20 C, 2.24 dB at 27 C and 2.75 dB at 85 C.
+Each run takes one to one and a half minutes on one core. The NF over temperature at the tt process is 2.23 dB at -20 C, 2.66 dB at 27 C and 3.21 dB at 85 C.
 
 The bench writes these files into its run folder for the datasheet, each with a first line that names the model and the corner:
 
@@ -130,7 +131,7 @@ The model as first built, with Ccas and Cref taken as ideal ground and no wiring
 | 2 | the extracted wiring capacitance at the model's nodes, part of the model since it is part of the drawn core | 0.30 dB |
 | 3 | each coil as the ladder of circuits/inductor.spice, in place of a fixed series R of omega0 L / 10 | 0.13 dB |
 
-Step 1 comes from CI's run of a094ea6, step 2 from this branch's tt run at commit 60d65b5, before the coil change, and step 3 from the Results.
+Step 1 comes from CI's run of a094ea6, step 2 from a tt run at commit 60d65b5, before the coil change, and step 3 from a tt run at commit 1063fd5 (0.13 dB), all on the coils of the first drawing. The Results give the final input and coils.
 
 ### IIP3
 
@@ -143,22 +144,22 @@ The closed form that came before (2 sqrt(2) n VT across the junction, referred t
 | 2 | ic and ib in (vbe, vbc), the base-collector charges qbc and qbcx with the whole collector swing, rc | -3.30 / -2.76 / -0.66 dBm | 1.03 dB (tt), 1.19 dB (slow_cold) |
 | 3 | the extrinsic junction (cbep) on its own voltage, behind rbx and rcx only | -3.09 / -2.39 / -0.25 dBm | 0.84 dB (tt), 1.06 dB (slow_cold) |
 
-The first build read IM3 about 8 dB low, because at these levels Q2 sets IM3. The cascode's base-emitter voltage is the logarithm of the current that Q1 drives into mid, and only part of that current reaches coll at 25 GHz, since mid carries Q1's collector-substrate capacitance (about 150 fF) and Q2's Cpi. Attempt 2 added the junctions that see coll's swing, about ten times the EMF. The model is attempt 3. It reads IIP3 rising by about 2.8 dB across the band where the two-tones rise by 1.2 to 2.4 dB, so it misses low at 23.5 GHz and high at 26.5 GHz. The Model check below gives every corner.
+The first build read IM3 about 8 dB low, because at these levels Q2 sets IM3. The cascode's base-emitter voltage is the logarithm of the current that Q1 drives into mid, and only part of that current reaches coll at 25 GHz, since mid carries Q1's collector-substrate capacitance (about 150 fF) and Q2's Cpi. Attempt 2 added the junctions that see coll's swing, about ten times the EMF. The model is attempt 3, which on the first drawing's input missed by 1.06 dB at worst (slow_cold, 26.5 GHz). It reads IIP3 rising more steeply across the band than the two-tones do, and on the retuned input (Cpad and a larger LG) that slope grew, so it now misses low at 23.5 GHz by 2.5 to 3.2 dB. The Model check below gives every corner.
 
 ## Planted fault
 
-tests/faults/cex_four_times.patch draws Cex 8 um on a side instead of 2 um in layout/lna_core.py, four times its size, which makes it about 100 fF where 6 fF was designed. The model reads the drawn size from the extraction and follows the slip, and the amplifier fails the input match row, which CI's fault run shows (caught by input_match, -8.47 dB at slow_hot). The figures below come from `signoff sim signoff/lna.toml model --corner tt` on a copy of this branch with the patch applied and `make layout` rerun (build/signoff/model-fault in that copy), and the clean ones from the tt run in Results.
+tests/faults/cex_four_times.patch draws Cex 8 um on a side instead of 2 um in layout/lna_core.py, four times its size, which makes it about 100 fF where 6 fF was designed. The model reads the drawn size from the extraction and follows the slip, and the amplifier fails the input match row, which CI's fault run shows. The figures below come from `signoff sim signoff/lna.toml model --corner tt` on a copy of commit 5b9ad42 with the patch applied and `make layout` rerun, and the clean ones from the tt run in Results.
 
 | Figure | Clean | With the fault |
 |---|---|---|
-| model.s21_model_25ghz_db | 14.84 dB | 13.43 dB |
-| model.s21_amplifier_25ghz_db | 14.77 dB | 13.46 dB |
-| model.s11_model_max_db | -12.79 dB | -11.84 dB |
-| model.nf_25ghz_db | 2.24 dB | 3.34 dB |
-| model.p1db_25ghz_dbm | -15.18 dBm | -13.76 dBm |
-| model.iip3_25ghz_dbm | -2.39 dBm | -1.23 dBm |
-| model.s21_error_db | 0.13 dB | 0.07 dB |
-| model.s21_error_unwired_db | 2.18 dB | 2.46 dB |
+| model.s21_model_25ghz_db | 15.50 dB | 13.91 dB |
+| model.s21_amplifier_25ghz_db | 15.25 dB | 13.67 dB |
+| model.s11_model_max_db | -15.81 dB | -11.99 dB |
+| model.nf_25ghz_db | 2.66 dB | 3.52 dB |
+| model.p1db_25ghz_dbm | -14.68 dBm | -13.00 dBm |
+| model.iip3_25ghz_dbm | -3.22 dBm | -1.71 dBm |
+| model.s21_error_db | 0.29 dB | 0.28 dB |
+| model.s21_error_unwired_db | 2.64 dB | 2.70 dB |
 
 The wired model still agrees with the faulty amplifier, as it should, since it reads the same drawn size. What catches the fault is that the model's own figures move with the amplifier's: its gain, input match and noise at 25 GHz.
 
@@ -166,9 +167,9 @@ The wired model still agrees with the faulty amplifier, as it should, since it r
 
 `make model-check` runs model/check.toml through signoff at tt, slow_cold and fast_hot, outside CI, one corner after another with at most two simulators at once. At each corner it runs the model (for its Volterra IIP3), a power sweep at 23.5, 25.0 and 26.5 GHz (up to -4 dBm), and a two-tone at each frequency with the twotone bench's method (tones 0.4 GHz apart, 0.25 ps step, 10 ns window after 3 ns, reltol 1e-6, -45 and -40 dBm per tone, measured by measure.twotone). Each IIP3 must agree within 1 dB, and the P1dB law must hold within 1 dB at both band edges. The record below is written by the target, failures included. A corner takes about 12 minutes.
 
-In the run below the Volterra IIP3 agrees with the two-tones within 1 dB in eight of the nine cases. The miss is slow_cold at 26.5 GHz, 1.06 dB high, and the worst others are 0.99 dB low at slow_cold and 0.84 dB high at tt, both at the band edges. The model takes IIP3 across the band as rising more steeply than the two-tones do, which the attempts above did not remove. The term that mixes back second-order products matters most at 23.5 GHz at fast_hot, where the model without it would read 1.7 dB lower.
+In the run below, on the retuned input, the Volterra IIP3 agrees with the two-tones within 1 dB at 26.5 GHz at every corner and at 25.0 GHz except slow_cold (1.02 dB), but reads 2.5 to 3.2 dB low at 23.5 GHz. The two-tones barely change across the band, while the model's IIP3 rises by about 3 dB from 23.5 to 26.5 GHz. The earlier input (LG 295 pH, LS 83 pH, no Cpad) gave 1.06 dB at worst with the same model, so the larger slope came with the L section. Its cause within the model has not been found yet. Both misses at 23.5 GHz are listed in signoff/pending.
 
-The P1dB law, checked only at tt before, holds at tt and slow_cold but misses at fast_hot at 23.5 GHz: the sweep there gives -12.84 dBm where the 25 GHz sweep scaled by the transfer to coll gives -14.63 dBm. So at fast_hot the compression at the lower band edge does not follow coll's swing alone, and the datasheet's P1dB over frequency is pessimistic there by up to 1.8 dB.
+The P1dB law holds at slow_cold and at 26.5 GHz everywhere, but misses at 23.5 GHz by 1.06 dB at tt and 1.95 dB at fast_hot, where the sweep compresses later than the 25 GHz sweep scaled by the transfer to coll predicts. So the compression at the lower band edge does not follow coll's swing alone, and the datasheet's P1dB over frequency is pessimistic there.
 
 <!-- model-check record -->
 

@@ -30,7 +30,7 @@ Q1 is eight npn13G2 devices of three emitters each at 0.2 mA per emitter, 4.8 mA
 
 ## Layout
 
-The DRC, LVS and extraction figures come from CI's run of 5b9ad42 (signoff/lna_core.toml and signoff/lna_shifter.toml on the drawn layouts).
+The DRC, LVS and extraction figures come from CI's run of dc3389a (signoff/lna_core.toml and signoff/lna_shifter.toml on the drawn layouts).
 
 | Block | Size | DRC | LVS | Extracted wiring | Own configuration |
 |---|---|---|---|---|---|
@@ -45,7 +45,7 @@ Q1's eight devices and QR form one row with QR at the centre and a shorted dummy
 
 ## Results
 
-All figures below come from CI's run of `.ci/run` on a clean clone of commit 5b9ad42 (`signoff run` on signoff/lna_core.toml, signoff/lna_shifter.toml and signoff/lna.toml). Later commits change documents only. Every bench simulates the extracted netlists of lna_core and lna_shifter. The kit's standard cells around them stay SPICE netlists: tie cells and buffers in the benches, and in the supply bench the sequencer's routed netlist from the OpenROAD flow, with each net's extracted wiring capacitance. The wakeup bench runs the sequencer in Icarus. signoff's own table says "met on the schematic" for signoff/lna.toml, since a configuration of kind models runs no LVS. The extracted netlists it simulates are the ones that signoff/lna_core.toml and signoff/lna_shifter.toml sign off with DRC and LVS. The table holds the worst figure over the five corners of the locked limits and over the 20 fixed-seed mismatch samples where a row asks for them. doc/datasheet.md gives the same run's figures for the integrator.
+All figures below come from CI's run of `.ci/run` on a clean clone of commit dc3389a (`signoff run` on signoff/lna_core.toml, signoff/lna_shifter.toml and signoff/lna.toml). Later commits change documents and plots only. Every bench simulates the extracted netlists of lna_core and lna_shifter. The kit's standard cells around them stay SPICE netlists: tie cells and buffers in the benches, and in the supply bench the sequencer's routed netlist from the OpenROAD flow, with each net's extracted wiring capacitance. The wakeup bench runs the sequencer in Icarus. signoff's own table says "met on the schematic" for signoff/lna.toml, since a configuration of kind models runs no LVS. The extracted netlists it simulates are the ones that signoff/lna_core.toml and signoff/lna_shifter.toml sign off with DRC and LVS. The table holds the worst figure over the five corners of the locked limits and over the 20 fixed-seed mismatch samples where a row asks for them. doc/datasheet.md gives the same run's figures for the integrator.
 
 | Row | Limit | Worst | Where | Bench | Source |
 |---|---|---|---|---|---|
@@ -102,7 +102,7 @@ Per corner, from the same run:
 
 The plot is drawn by `make plots` from the sparam runs at tt, slow_hot and fast_cold of CI's run on the extracted core.
 
-The model (doc/model.md) rebuilds the amplifier from separately simulated blocks: Q1 and Q2 as three-ports under ideal bias at their nominal currents, the kit capacitors and resistors at their drawn sizes read from the extraction (Cpad from circuits/lna.spice), the extracted wiring capacitance at the model's nodes, and the coils and route models by their equations. It leaves out the switches, the rest of the bias network and the mirror error, and its row bounds what they cost: 0.28 to 0.37 dB. Without the wiring the same blocks miss by 1.99 to 3.06 dB, which is the wiring's cost. The model's NF, from the amplifier's .sp noise parameters referred to 290 K, agrees with the noise bench's .noise to the printed digit at every corner. Its IIP3 now comes from the third-order Volterra kernels of Q1 and Q2 in the wired network. `make model-check` (run outside CI at 5b9ad42's circuit) holds that IIP3 within 1 dB of the two-tones at 26.5 GHz and at 25.0 GHz except slow_cold (1.02 dB), but misses by 2.48 to 3.16 dB at 23.5 GHz, and the P1dB law misses at 23.5 GHz by 1.06 dB at tt and 1.95 dB at fast_hot; both are listed in signoff/pending.
+The model (doc/model.md) rebuilds the amplifier from separately simulated blocks: Q1 and Q2 as three-ports under ideal bias at their nominal currents, the kit capacitors and resistors at their drawn sizes read from the extraction (Cpad from circuits/lna.spice), the extracted wiring capacitance at the model's nodes, and the coils and route models by their equations. It leaves out the switches, the rest of the bias network and the mirror error, and its row bounds what they cost: 0.28 to 0.37 dB. Without the wiring the same blocks miss by 1.99 to 3.06 dB, which is the wiring's cost. The model's NF, from the amplifier's .sp noise parameters referred to 290 K, agrees with the noise bench's .noise to the printed digit at every corner. Its IIP3 now comes from the third-order Volterra kernels of Q1 and Q2 in the wired network. `make model-check` (run outside CI at commit bece76a, whose circuit is that of dc3389a) holds that IIP3 within 1 dB of the two-tones at 26.5 GHz and at 25.0 GHz except slow_cold (1.02 dB), but misses by 2.48 to 3.16 dB at 23.5 GHz, and the P1dB law misses at 23.5 GHz by 1.06 dB at tt and 1.95 dB at fast_hot; both are listed in signoff/pending.
 
 The sequencer's self-checking testbench runs every COUNT, EN at many phases against CLK (within 50 ps of either edge too), EN falling mid-count and before READY, RST_N low mid-count, glitches, and a stopped clock, against a reference model in Icarus, and the reset test drives every input through X and Z first. The OpenROAD flow routes it on a 100 x 100 um die with 46 cells besides fillers, the clock gate as CLK's only load (`clk_loads = 1`), and EN and RST_N constrained as asynchronous in flow/lna_sequencer.sdc. On the routed netlist the supply bench's missed-edge wake-up still misses the first gated edge at every corner (READY 12.25 to 12.74 ns after EN, and the bench fails at 11 ns or less), and stopping CLK after READY saves 0.06 to 0.09 mW.
 
@@ -110,7 +110,7 @@ Over the 20 mismatch samples at tt the mirror error spreads from -15.2% to +15.8
 
 The input is an L section. Q1's real input stays near 30 ohm at every corner, since its current gain has turned well past -90 degrees at 25 GHz and more LS only adds negative reactance, so Cpad at RFIN with LG lifts it to 50 ohm. LS was cut to 60 pH for gain, and LD, Cout and Rout were set for the lowest in-band gain over the corners and under mismatch at slow_hot. The output match pays for it and misses its -10 dB design target (-6.04 dB at tt, -4.62 dB at fast_cold), which is listed in signoff/pending; the second gain stage will take over the output. The other typical targets are 15 dB at 25 GHz (15.25 dB), 13.5 dB at both band edges (met, 14.26 dB lowest in band), S11 under -12 dB (-15.30 dB), NF under 3 dB (2.66 dB) and IIP3 above -9 dBm (-2.24 dBm). The release of the bypass steps Q1's base by at most 1.44 mV at the later release, and by 7.85 mV at slow_cold when it comes earliest (6.4 ns after EN), before the base has settled; the gain still settles within 6.96 ns there. The off current is printed as it is (`as_printed`), since a true figure of a few nA looks to signoff like a missing unit prefix.
 
-The crossings of the specification's ranges (slow and cold at both supply ends, fast and hot at the low supply, passives against transistors, and every route estimate at 0.7 and 1.3 times its value) were run once outside CI on the extracted netlists of 5b9ad42's circuit, the sequencer in the supply bench on its routed netlist, and every row holds there (doc/crossings.md).
+The crossings of the specification's ranges (slow and cold at both supply ends, fast and hot at the low supply, passives against transistors, and every route estimate at 0.7 and 1.3 times its value) were run once outside CI at commit 0f9d9c9, whose circuit is that of dc3389a, on the extracted netlists, the sequencer in the supply bench on its routed netlist, and every row holds there (doc/crossings.md).
 
 What is still open is listed in signoff/pending, which CI prints: the uncaught routes_counted_twice fault, the output match target, the model check's IIP3 and P1dB misses at 23.5 GHz, and the second gain stage, which is not built yet.
 
@@ -129,7 +129,7 @@ What is still open is listed in signoff/pending, which CI prints: the uncaught r
 
 ## Wake-up
 
-EN powers the amplifier up at once through `on` and `bypass`, and the bypass gates short Riso and Rrep so that IREF charges Cref and Q1's base quickly. The sequencer releases the bypass and raises READY on clock edge max(COUNT, 3) after the first gated edge that samples EN high. With COUNT = 3 and a 250 MHz clock the release comes 6 to 12 ns after EN, depending on EN's phase against CLK and on whether the first, possibly short, gated edge is caught. The wakeup bench runs the sequencer in Icarus through d_cosim and wakes the amplifier at two phases, the earliest release (READY 6.4 ns after EN at tt) and a release after CLK falls (10.1 ns), both from CI's run of 5b9ad42 on the extracted netlists. Icarus always catches the first gated edge, so the latest release, with that edge missed, is run in the supply bench, where the sequencer is the routed netlist from the OpenROAD flow, kit cells at transistor level with each net's extracted wiring capacitance. EN rises there 0.1 ns after a CLK edge, and the bench fails unless READY comes more than 11 ns after EN, so a netlist in which routing buffers let the first edge be caught cannot pass unnoticed.
+EN powers the amplifier up at once through `on` and `bypass`, and the bypass gates short Riso and Rrep so that IREF charges Cref and Q1's base quickly. The sequencer releases the bypass and raises READY on clock edge max(COUNT, 3) after the first gated edge that samples EN high. With COUNT = 3 and a 250 MHz clock the release comes 6 to 12 ns after EN, depending on EN's phase against CLK and on whether the first, possibly short, gated edge is caught. The wakeup bench runs the sequencer in Icarus through d_cosim and wakes the amplifier at two phases, the earliest release (READY 6.4 ns after EN at tt) and a release after CLK falls (10.1 ns), both from CI's run of dc3389a on the extracted netlists. Icarus always catches the first gated edge, so the latest release, with that edge missed, is run in the supply bench, where the sequencer is the routed netlist from the OpenROAD flow, kit cells at transistor level with each net's extracted wiring capacitance. EN rises there 0.1 ns after a CLK edge, and the bench fails unless READY comes more than 11 ns after EN, so a netlist in which routing buffers let the first edge be caught cannot pass unnoticed.
 
 ## Running it
 
@@ -142,19 +142,19 @@ The project needs the `signoff` command, ngspice 45 with d_cosim, Icarus Verilog
 | `make layout` | build/gds/lna_core.gds and build/gds/lna_shifter.gds from layout/lna_core.py and layout/lna_shifter.py |
 | `make flow` | the sequencer through the kit's OpenROAD flow into build/flow, with its routed netlist as SPICE for the supply bench |
 | `make logic` | the sequencer's self-checking testbench and reset test in Icarus |
-| `make model-check` | the model's P1dB and IIP3 scaling laws against power sweeps and two-tones at 23.5, 25.0 and 26.5 GHz at tt, outside CI, recorded in doc/model.md |
+| `make model-check` | the model's Volterra IIP3 and its P1dB law against two-tones and power sweeps at 23.5, 25.0 and 26.5 GHz at tt, slow_cold and fast_hot, outside CI (about 34 minutes), recorded in doc/model.md |
 | `make plots LABEL="..."` | the datasheet's plots from a finished `signoff run signoff/lna.toml` in build/signoff/lna, labelled with the run that made them |
 | `make probe` | the device probe (one device of each kind through DRC and extraction), outside CI |
-| `make crossings` | the shortest bench of each block at the crossings of the specification's ranges, outside CI, writing doc/crossings.md |
+| `make crossings` | the shortest bench of each block at the crossings of the specification's ranges and with every route estimate at 0.7 and 1.3 times, outside CI (about 26 minutes), writing doc/crossings.md |
 | `make sweep` | the device sweep behind Q1's size, outside CI |
 
 `.ci/run` installs the Python packages and calls `make test`. The sign-off is `signoff run` on each configuration in signoff/, and the last line of each run is its verdict. Only SIGNOFF PASS is signed off. While signoff/pending holds rows the verdict is SIGNOFF OPEN.
 
 ## Run time
 
-Wall time of one bench at one corner in CI's run above, one ngspice thread each, with signoff running the five corners of every bench side by side on the 8-core machine: sparam and noise 1 to 3 s (the 20 mismatch samples of sparam add a few seconds at tt), model 44 to 71 s, twotone 321 to 342 s, wakeup 289 to 325 s and supply 500 to 536 s. The logic bench takes under a second and the flow bench 58 s (the OpenROAD flow itself 57 s, with two threads). The spec check of signoff/lna.toml took 876 s and its three faults 11 s, the core's and the shifter's configurations about 20 s each, and the whole `.ci/run`, with the package installs, the tests, the sequencer build, the flow run of `make flow` (60 s) and the layouts, 1009 s.
+CI's run of dc3389a took 15 min 32 s of wall time on the 8-core machine for the whole `.ci/run`: the package installs, the tests (32 s), the sequencer build, the flow run of `make flow` and the layouts, then `signoff run` on the three configurations. The spec check of signoff/lna.toml took 799 s and its three faults 11 s, and the core's and the shifter's configurations about 25 and 17 s. signoff runs the five corners of every bench side by side, one ngspice thread each. One bench at one corner took: sparam 2 s (the 40 mismatch samples of the two mismatch rows a few seconds more), noise and integration 1 to 2 s, model 49 to 65 s, twotone 322 to 329 s, supply 440 to 477 s and wakeup 370 to 646 s. The logic bench takes under a second and the flow bench 56 s.
 
-Alone at tt on the idle machine (`signoff sim ... --corner tt`, timed while the core was drawn, before the routed sequencer), the extracted netlists take 3 s for sparam and noise (1 s on the schematic), 70 s for the model (timed on a094ea6, extraction included), 270 s for twotone (93 s) and 223 s for wakeup (87 s). signoff simulates each extracted MOS finger by finger, about 150 devices where the schematic has about 30, so the transients cost more per step. The wakeup bench's step limit and carrier window were cut first (from 313 s), and its remaining excess over twice the schematic time is that per-step cost (doc/design_notes.md). The supply bench took 370 s alone (252 s on the schematic) with the synthesised sequencer. With the routed one, which adds the clock tree and the port buffers, it took 450 to 510 s on a machine shared with other runs and has not been timed alone.
+Alone at tt on the idle machine (`signoff sim ... --corner tt`, timed while the core was first drawn, before the routed sequencer), the extracted netlists took 3 s for sparam and noise (1 s on the schematic), 270 s for twotone (93 s) and 223 s for wakeup (87 s). signoff simulates each extracted MOS finger by finger, about 150 devices where the schematic has about 30, so the transients cost more per step. The wakeup bench's step limit and carrier window were cut first (from 313 s), and its remaining excess over twice the schematic time is that per-step cost (doc/design_notes.md). The supply bench took 370 s alone (252 s on the schematic) with the synthesised sequencer, and has not been timed alone with the routed one.
 
 ## Documents
 

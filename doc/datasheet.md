@@ -35,7 +35,7 @@ The macro contains the drawn amplifier core (lna_core, 248 x 80 um, with its own
 
 ## Electrical characteristics
 
-Every figure below comes from CI's run of `.ci/run` on a clean clone of commit 5b9ad42 (`signoff run signoff/lna.toml`), and the last column says where it comes from. "Extracted" figures simulate the extracted netlists of lna_core and lna_shifter (capacitance only, with the inductance of the core's RF routes estimated from the drawn shapes and modelled beside the coils), "model" figures come from the scikit-rf model bench (doc/model.md), "routed" means the sequencer's routed netlist as kit cells at transistor level, and "RTL" the sequencer in Icarus. The worst case is taken over the five corners below and, where a row says so, over 20 fixed-seed mismatch samples.
+Every figure below comes from CI's run of `.ci/run` on a clean clone of commit dc3389a (`signoff run signoff/lna.toml`), and the last column says where it comes from. "Extracted" figures simulate the extracted netlists of lna_core and lna_shifter (capacitance only, with the inductance of the core's RF routes estimated from the drawn shapes and modelled beside the coils), "model" figures come from the scikit-rf model bench (doc/model.md), "routed" means the sequencer's routed netlist as kit cells at transistor level, and "RTL" the sequencer in Icarus. The worst case is taken over the five corners below and, where a row says so, over 20 fixed-seed mismatch samples.
 
 | Parameter | Specification | Typical (tt) | Worst | Worst at | Source |
 |---|---|---|---|---|---|

@@ -163,7 +163,7 @@ The mirror balances QR's emitter path against N = 8 times the DC resistance in a
 
 The plane's share is a sheet narrowing evenly from the 65 um landing to the 8 um pad over 6.6 um, R = rho_s d ln(w1 / w2) / (w1 - w2). The kit's rppd model gives R = 260 l / (w + 6 nm) + 2 x 35 ohm um / w, so the contacts alone set a floor of 70 ohm um / w, and 3.06 ohm needs a unit 65.27 um wide at the shortest body the kit allows (0.5 um, Rppd.e). The script solves the width and stops unless XRbal in circuits/lna_core.spice has it. The ballast's lower contact is strapped down to the plane along its whole width; the first drawing returned it through a 1 um Metal1 strip to the ring, about 3.8 ohm that no estimate counted.
 
-The shared route's 0.312 ohm is simulated as Rroute_emit, and LS's DC resistance is in the coil model, so the sparam bench's mirror error on the extracted core includes both. QR's own route and return (0.94 ohm) are inside the core and no simulation sees them, because extraction is capacitance only. The simulated ballast side is therefore 0.94 ohm short, which reads Ic1 about 2% low against the drawn circuit: the sparam bench gives -2.11% at tt and -3.03% at slow_hot (CI's run of commit 5b9ad42, extracted core). The high-end corner of the kit's metal resistances raises every metal piece by about 17% on both sides alike, so it moves the balance far less than that.
+The shared route's 0.312 ohm is simulated as Rroute_emit, and LS's DC resistance is in the coil model, so the sparam bench's mirror error on the extracted core includes both. QR's own route and return (0.94 ohm) are inside the core and no simulation sees them, because extraction is capacitance only. The simulated ballast side is therefore 0.94 ohm short, which reads Ic1 about 2% low against the drawn circuit: the sparam bench gives -2.11% at tt and -3.03% at slow_hot (CI's run of commit dc3389a, extracted core). The high-end corner of the kit's metal resistances raises every metal piece by about 17% on both sides alike, so it moves the balance far less than that.
 
 ### Substrate ties and wells
 
@@ -171,7 +171,7 @@ A ptap ring runs round the core on Metal1, with Metal2 over it except where iref
 
 ### Parasitics
 
-`signoff run signoff/lna_core.toml` extracts the core into build/signoff/lna_core/netlists/lna_core.spice with 768.7 fF of wiring capacitance in CI's run of commit 5b9ad42, 217 fF of which is Cdamp's bottom plate over the plane. The RF nets carry the following, beside the first drawing's figures.
+`signoff run signoff/lna_core.toml` extracts the core into build/signoff/lna_core/netlists/lna_core.spice with 768.7 fF of wiring capacitance in CI's run of commit dc3389a, 217 fF of which is Cdamp's bottom plate over the plane. The RF nets carry the following, beside the first drawing's figures.
 
 | Nets | With the plane | First drawing |
 |---|---|---|
@@ -193,7 +193,7 @@ The RF nets in the extracted netlist are in, emit, coll and out (the ports), bas
 
 DRC runs the kit's KLayout deck with its maximal rules and finds no violation. LVS matches 43 devices and 10 ports. `signoff run signoff/lna_core.toml --out build/signoff/layout-core` passes (SIGNOFF PASS) and also runs the layout rule script (scripts/layout_rules.py) as the bench rules: the farthest N+ area lies 12.1 um from a substrate tie (LU.b, at most 20 um) and the smallest wide-metal spacing margin is 0.16 um.
 
-The core bench (benches/core.sp) simulates the extracted core alone with the coils and route models of circuits/lna.spice, the bench reference and 50 ohm ports. Its row core_gain is met at every corner, at 11.81 dB at slow_hot in CI's run of commit 5b9ad42.
+The core bench (benches/core.sp) simulates the extracted core alone with the coils and route models of circuits/lna.spice, the bench reference and 50 ohm ports. Its row core_gain is met at every corner, at 11.81 dB at slow_hot in CI's run of commit dc3389a.
 
 The whole amplifier's sparam bench on the extracted core gives the following in the same run, after the retune (LG 405 pH with Cpad, LS 60 pH, LD 366 pH, Cout 45 fF, Rout 330 ohm).
 

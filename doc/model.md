@@ -94,7 +94,7 @@ and the model takes the worse of the two lines, as the twotone bench does. `iip3
 
 ## Results
 
-Each figure comes from the model bench in CI's run of commit 5b9ad42 (`signoff run signoff/lna.toml`), on the extracted core. IIP3 is the Volterra figure for tones at 25.0 and 25.4 GHz.
+Each figure comes from the model bench in CI's run of commit dc3389a (`signoff run signoff/lna.toml`), on the extracted core. IIP3 is the Volterra figure for tones at 25.0 and 25.4 GHz.
 
 | Corner | s21_error_db | s21_error_unwired_db | wiring_cost_db | S21 at 25 GHz, model / amplifier / model without wiring | NF at 25 GHz | P1dB at 25 GHz | IIP3 at 25 GHz | Ic1 in the amplifier |
 |---|---|---|---|---|---|---|---|---|
@@ -148,7 +148,7 @@ The first build read IM3 about 8 dB low, because at these levels Q2 sets IM3. Th
 
 ## Planted fault
 
-tests/faults/cex_four_times.patch draws Cex 8 um on a side instead of 2 um in layout/lna_core.py, four times its size, which makes it about 100 fF where 6 fF was designed. The model reads the drawn size from the extraction and follows the slip, and the amplifier fails the input match row, which CI's fault run shows. The figures below come from `signoff sim signoff/lna.toml model --corner tt` on a copy of commit 5b9ad42 with the patch applied and `make layout` rerun, and the clean ones from the tt run in Results.
+tests/faults/cex_four_times.patch draws Cex 8 um on a side instead of 2 um in layout/lna_core.py, four times its size, which makes it about 100 fF where 6 fF was designed. The model reads the drawn size from the extraction and follows the slip, and the amplifier fails the input match row, which CI's fault run shows. The figures below come from `signoff sim signoff/lna.toml model --corner tt` on a copy of the project with the patch applied, its circuit that of commit dc3389a and `make layout` rerun, and the clean ones from the tt run in Results.
 
 | Figure | Clean | With the fault |
 |---|---|---|

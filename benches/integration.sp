@@ -20,8 +20,13 @@ Xtie_lo low vddd vss sg13g2_tielo
 Xbuf_on on high vddd vss sg13g2_buf_1
 Xbuf_bypass bypass low vddd vss sg13g2_buf_1
 Xref iref vdda vss bench_reference
+Xref2 iref2 vdda vss bench_reference iref_nominal=0.25m
 
-Xlna rfin rfout vdda vddd vss iref on bypass lna
+* gain mode from a kit buffer, 0 from circuits/mode.spice unless a row sets it
+Vhg hg_source 0 {hg * vddd}
+Xbuf_hg hg hg_source vddd vss sg13g2_buf_1
+
+Xlna rfin rfout vdda vddd vss iref iref2 on bypass hg lna
 
 * The source returns on the package ground and the load on the macro's VSS,
 * as the on-chip mixer that the output feeds would be.

@@ -14,7 +14,12 @@ Xbuf_on on high vddd 0 sg13g2_buf_1
 Xbuf_bypass bypass low vddd 0 sg13g2_buf_1
 
 Xref iref vdda 0 bench_reference
-Xlna rfin rfout vdda vddd 0 iref on bypass lna
+Xref2 iref2 vdda 0 bench_reference iref_nominal=0.25m
+* gain mode from a kit buffer, 0 from circuits/mode.spice unless a row sets it
+Vhg hg_source 0 {hg * vddd}
+Xbuf_hg hg hg_source vddd 0 sg13g2_buf_1
+
+Xlna rfin rfout vdda vddd 0 iref iref2 on bypass hg lna
 
 * source and load
 Vin source 0 dc 0 ac 1

@@ -9,12 +9,18 @@ Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
 
 * The mirror has its own supply so that only the current it delivers into the
-* iref pin (Viref) is counted with VDDA, not the reference generator behind it.
+* iref and iref2 pins (Viref, Viref2) is counted with VDDA, not the reference generator behind it.
 Vreference reference_supply 0 {vdd}
 Xref iref_source reference_supply 0 bench_reference
 Viref iref_source iref 0
+Xref2 iref2_source reference_supply 0 bench_reference iref_nominal=0.25m
+Viref2 iref2_source iref2 0
 
-Xlna rfin rfout vdda vddd 0 iref on bypass lna
+* gain mode from a kit buffer, 0 from circuits/mode.spice unless a row sets it
+Vhg hg_source 0 {hg * vddd}
+Xbuf_hg hg hg_source vddd 0 sg13g2_buf_1
+
+Xlna rfin rfout vdda vddd 0 iref iref2 on bypass hg lna
 Rload rfout 0 50
 
 * -40 dBm available at 25 GHz from 1 ns before EN, for the wake-up with the
@@ -31,6 +37,7 @@ Rsource source rfin 50
 * the same integration as the circuit's, so the clock's share cancels over whole
 * periods. Rcharge gives the node a DC path and its current is added back.
 Fcharge_iref 0 charge Viref 1
+Fcharge_iref2 0 charge Viref2 1
 Fcharge_vdda charge 0 Vdda 1
 Fcharge_vddd charge 0 Vddd 1
 Ccharge charge 0 1p
@@ -70,7 +77,7 @@ Xsequencer clk rst_n en count_3 count_2 count_1 count_0 on bypass ready vddd 0 l
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(charge) v(en) v(ready) v(rfout) v(vdda) v(vddd) i(vdda) i(vddd) i(viref)
+save v(charge) v(en) v(ready) v(rfout) v(vdda) v(vddd) i(vdda) i(vddd) i(viref) i(viref2)
 
 tran 2p 100n 0 20p
 let vdda_volts = v(vdda)[0]
@@ -82,7 +89,7 @@ meas tran charge_start find v(charge) at=20n
 meas tran charge_end find v(charge) at=60n
 meas tran charge_mean avg v(charge) from=20n to=60n
 let idd_off_ua = ((charge_end - charge_start) * 1p / 40n + charge_mean / 1g) * 1e6
-let power = vdda_volts * (i(viref) - i(vdda)) - vddd_volts * i(vddd)
+let power = vdda_volts * (i(viref) + i(viref2) - i(vdda)) - vddd_volts * i(vddd)
 meas tran power_on avg power from=80n to=88n
 meas tran power_stopped avg power from=92n to=100n
 let power_mw = power_on * 1e3

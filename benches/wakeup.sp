@@ -8,7 +8,12 @@ Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
 
 Xref iref vdda 0 bench_reference
-Xlna rfin rfout vdda vddd 0 iref on bypass lna
+Xref2 iref2 vdda 0 bench_reference iref_nominal=0.25m
+* gain mode from a kit buffer, 0 from circuits/mode.spice unless a row sets it
+Vhg hg_source 0 {hg * vddd}
+Xbuf_hg hg hg_source vddd 0 sg13g2_buf_1
+
+Xlna rfin rfout vdda vddd 0 iref iref2 on bypass hg lna
 
 * -40 dBm available at 25 GHz, EMF sqrt(8 Rs P)
 * The tone is switched on 1.5 ns before each EN edge and off 31.5 ns after it,

@@ -1,28 +1,31 @@
-* moonrise-lna, core with its shifters and off-core inductors
+* moonrise-lna, two gain stages with their shifters and off-core inductors
 .include circuits/inductor.spice
 
-.subckt lna rfin rfout vdda vddd vss iref on bypass
+.subckt lna rfin rfout vdda vddd vss iref iref2 on bypass hg
 Xcore in emit coll out iref pd bypass_hv bypass_hv_b vdda vss lna_core
-Xoffcore rfin rfout in emit coll out vdda vss lna_offcore
+Xoffcore rfin in2 in emit coll out vtank vss lna_offcore
+Xstage2 in2 coll2 out2 emit2 tap2 iref2 pd bypass_hv bypass_hv_b hg_hv vtank vdda vss lna_stage2
+Xoffcore2 rfout coll2 out2 emit2 tap2 vtank vdda vss lna_offcore2
 
 * control shifters, pd is the inverted on
 Xshift_on on on_hv pd vddd vdda vss lna_shifter
 Xshift_bypass bypass bypass_hv bypass_hv_b vddd vdda vss lna_shifter
+Xshift_hg hg hg_hv hg_hv_b vddd vdda vss lna_shifter
 .ends lna
 
-* off-core coils and the drawn routes that reach them, around the core's RF ports
-.subckt lna_offcore rfin rfout in emit coll out vdda vss
+* stage 1 coils and the drawn routes that reach them, around the core's RF ports
+.subckt lna_offcore rfin rfout in emit coll out vtank vss
 
 * coils and the input's shunt capacitor
 * Q1's current gain has turned well past -90 degrees at 25 GHz, so more LS adds
 * negative reactance rather than resistance and the real input stays near 30 ohm.
 * Cpad and LG therefore form an L section from 30 to 50 ohm. LS is kept small for
-* gain at slow_hot, LD and Cout set the tank and the output match. Each coil is
-* its tuned total less the estimated inductance of its drawn route.
+* gain at slow_hot. Each coil is its tuned total less the estimated inductance of
+* its drawn route.
 XLG rfin in_coil inductor l=405p
 XCpad rfin vss cap_cmim w=8.4u l=8.4u
 XLS emit_coil vss inductor l=60p
-XLD vdda coll_coil inductor l=366p
+XLD vtank coll_coil inductor l=366p
 
 * drawn routes from the core's RF ports to their devices (doc/layout.md)
 * Magic extracts capacitance only, so the routes' estimated inductance sits
@@ -31,3 +34,17 @@ XLD vdda coll_coil inductor l=366p
 * layout/lna_core.py writes them from the drawn shapes.
 .include circuits/lna_routes.spice
 .ends lna_offcore
+
+* stage 2 coils and the tank supply feed
+.subckt lna_offcore2 rfout coll2 out2 emit2 tap2 vtank vdda vss
+XLS2a emit2 tap2 inductor l=30p
+XLS2b tap2 vss inductor l=300p
+XLD2 vtank coll2 inductor l=500p
+
+* Both tanks hang from vtank, whose decoupling sits in lna_stage2, so their RF
+* current closes on the VSS plane and never through the VDDA pin.
+XLfeed vdda vtank inductor l=200p
+
+* estimated route from out2 to the RFOUT pad until stage 2 is drawn
+Lroute_out2 out2 rfout 20p
+.ends lna_offcore2

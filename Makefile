@@ -9,7 +9,7 @@ CORNER ?= tt
 JOBS ?= 4
 SIM_OUT ?= build/signoff/lna.sim.$(CORNER)
 
-.PHONY: all build sequencer layout flow logic probe sim test pytest signoff sweep model-check plots clean
+.PHONY: all build sequencer layout flow logic probe sim test pytest signoff sweep model-check twotone-high-gain plots clean
 
 all: build
 
@@ -78,6 +78,10 @@ signoff: build
 # model's scaling laws against power sweeps and two-tones at the band edges, outside CI
 model-check: build
 	$(PYTHON) -m model.check
+
+# the high-gain mode's two-tones at every corner, printed rather than held, outside CI
+twotone-high-gain: build
+	$(PYTHON) scripts/high_gain_record.py
 
 # datasheet plots from a finished signoff run of signoff/lna.toml, e.g.
 # make plots LABEL="CI run of abc1234"

@@ -86,9 +86,9 @@ plots:
 	@test -n "$(LABEL)" || { echo "plots: give LABEL, the run that made $(RUN)"; exit 1; }
 	$(PYTHON) -m scripts.plot_datasheet $(RUN) doc --label "$(LABEL)"
 
-# device sweep behind Q1's size, outside CI
+# device sweeps behind Q1's size and Q3's unit, outside CI
 sweep:
-	$(PYTHON) scripts/device_sweep.py
+	$(PYTHON) -m scripts.device_sweep
 
 # shortest bench of each block at the crossings of the specification's ranges, outside CI
 # A missed row still writes the table, which lists it.

@@ -146,7 +146,7 @@ The project needs the `signoff` command, ngspice 45 with d_cosim, Icarus Verilog
 | `make plots LABEL="..."` | the datasheet's plots from a finished `signoff run signoff/lna.toml` in build/signoff/lna, labelled with the run that made them |
 | `make probe` | the device probe (one device of each kind through DRC and extraction), outside CI |
 | `make crossings` | the shortest bench of each block at the crossings of the specification's ranges and with every route estimate at 0.7 and 1.3 times, outside CI (about 26 minutes), writing doc/crossings.md |
-| `make sweep` | the device sweep behind Q1's size, outside CI |
+| `make sweep` | the device sweeps behind Q1's size and Q3's unit, outside CI |
 
 `.ci/run` installs the Python packages and calls `make test`. The sign-off is `signoff run` on each configuration in signoff/, and the last line of each run is its verdict. Only SIGNOFF PASS is signed off. While signoff/pending holds rows the verdict is SIGNOFF OPEN.
 

@@ -6,11 +6,17 @@
 
 * supply and ground network
 * The macro's VSS reaches the package ground (node 0) through 20 pH, and the RF
-* input's return shares that inductance. VDDA comes through 1 nH and 1 ohm.
+* input's return shares that inductance.
 Lground vss 0 20p
+
+* VDDA feed of `feed` henry with 1 ohm per nH, 1 nH unless a row sets it
+* A stiff feed is written as 0, which becomes 1 fH and 1 uohm, because ngspice
+* refuses a zero inductor.
+.param feed = 1n
+.param feed_inductance = {max(feed, 1f)}
 Vdda vdda_supply 0 {vdd}
-Rfeed vdda_supply vdda_feed 1
-Lfeed vdda_feed vdda 1n
+Rfeed vdda_supply vdda_feed {feed_inductance * 1e9}
+Lfeed vdda_feed vdda {feed_inductance}
 
 * The digital supply, the control cells and the reference mirror sit beside the
 * macro on its own VSS, so they add no path around the 20 pH.

@@ -108,3 +108,28 @@ def wakeup_record(time, enable=2e-9, tau=4e-9, start_ratio=0.01, final_dbm=-25.0
 def settle_time(tau=4e-9, start_ratio=0.01, tolerance_db=1.0):
     """Time after EN at which the exponential envelope enters -1 dB of its final value."""
     return tau * np.log((1 - start_ratio) / (1 - 10 ** (-tolerance_db / 20)))
+
+
+def mode_record(time, rise=3e-9, fall=35e-9, default_dbm=-25.0, high_dbm=-13.0, tau_rise=1e-9,
+                tau_fall=2e-9, power_default=8e-3, power_high=10e-3, vddd=1.2):
+    """HG high from `rise` to `fall`: the 25 GHz output envelope moves exponentially to each
+    mode's level, and the power steps between modes with a ripple at twice the carrier."""
+    default, high = tone_amplitude(default_dbm), tone_amplitude(high_dbm)
+    after_rise = np.clip(time - rise, 0, None)
+    raised = high + (default - high) * np.exp(-after_rise / tau_rise)
+    at_fall = high + (default - high) * np.exp(-(fall - rise) / tau_rise)
+    lowered = default + (at_fall - default) * np.exp(-np.clip(time - fall, 0, None) / tau_fall)
+    envelope = np.where(time < rise, default, np.where(time < fall, raised, lowered))
+
+    rfout = envelope * np.cos(2 * np.pi * 25e9 * time + 0.3) + 0.05
+    hg = ramp(time, rise, 0.0, vddd) - ramp(time, fall, 0.0, vddd)
+    in_high = (time >= rise) & (time < fall)
+    power = np.where(in_high, power_high, power_default) * (1 + 0.2 * np.sin(2 * np.pi * 50e9 * time))
+    return {"time": time, "v(rfout)": rfout, "v(hg)": hg, "power": power}
+
+
+def step_settle_time(tau, ratio, tolerance_db=1.0):
+    """Time at which an envelope moving exponentially from `ratio` times its final value
+    comes within `tolerance_db` of it, from below or above."""
+    bound = 10 ** (np.sign(ratio - 1) * tolerance_db / 20)
+    return tau * np.log((ratio - 1) / (bound - 1))

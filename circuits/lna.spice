@@ -2,7 +2,7 @@
 .include circuits/inductor.spice
 
 .subckt lna rfin rfout vdda vddd vss iref iref2 on bypass hg
-Xcore in emit coll out iref pd bypass_hv bypass_hv_b vdda vss lna_core
+Xcore in emit coll out iref pd bypass_hv bypass_hv_b vtank vdda vss lna_core
 Xoffcore rfin in2 in emit coll out vtank vss lna_offcore
 Xstage2 in2 coll2 out2 emit2 tap2 iref2 pd bypass_hv bypass_hv_b hg_hv vtank vdda vss lna_stage2
 Xoffcore2 rfout coll2 out2 emit2 tap2 vtank vdda vss lna_offcore2
@@ -41,8 +41,9 @@ XLS2a emit2 tap2 inductor l=30p
 XLS2b tap2 vss inductor l=300p
 XLD2 vtank coll2 inductor l=500p
 
-* Both tanks hang from vtank, whose decoupling sits in lna_stage2, so their RF
-* current closes on the VSS plane and never through the VDDA pin.
+* Both tanks hang from vtank, decoupled beside each tank in lna_core and in
+* lna_stage2, so their RF current closes on the VSS plane and never through
+* the VDDA pin.
 XLfeed vdda vtank inductor l=200p
 
 * estimated route from out2 to the RFOUT pad until stage 2 is drawn

@@ -1,5 +1,5 @@
 * moonrise-lna amplifier core
-.subckt lna_core in emit coll out iref pd bypass bypass_b vdda vss
+.subckt lna_core in emit coll out iref pd bypass bypass_b vtank vdda vss
 
 * Q1, eight groups of three emitters at 0.2 mA per emitter (device sweep)
 XQ1a mid base emit vss npn13G2 Nx=3
@@ -88,13 +88,17 @@ XCcas vcas vss cap_cmim w=36.5u l=36.5u
 XMgnd1 base pd vss vss sg13_hv_nmos w=1u l=0.45u
 XMgnd2 vcas pd vss vss sg13_hv_nmos w=2u l=0.45u
 
-* VDDA decoupling to the VSS plane
-* Cdec 3 pF sits under the vdda pad where LD's cold end lands, so the tank's RF
-* current returns beside the coll port instead of through the supply feed.
-XCdec vdda vss cap_cmim w=70u l=28.3u
+* tank supply decoupling to the VSS plane
+* LD's cold end lands on the vtank pad over Ctank, so stage 1's tank current
+* closes on the plane beside the coll port and never through the VDDA pin.
+* The other 3 pF on vtank sit in lna_stage2 beside LD2.
+XCtank vtank vss cap_cmim w=70u l=28.3u
 
-* Cdamp in series with Rdamp damps the resonance of Cdec with the 1 nH supply
-* feed; Rdamp is about sqrt(1 nH / Cdec).
+* Cdec 3 pF decouples the VDDA pin's side of the off-core feed coil
+XCdec vdda vss cap_cmim w=28.3u l=70u
+
+* Cdamp in series with Rdamp damps the resonance of Cdec with a long supply
+* feed (1 nH); Rdamp is about sqrt(1 nH / Cdec).
 XCdamp vdda vdamp cap_cmim w=42u l=66u
 XRdamp vdamp vss vss rppd w=20u l=1.1u b=0
 

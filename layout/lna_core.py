@@ -14,7 +14,7 @@ THICK_OXIDE = (44, 0)
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 ROUTES = os.path.join(ROOT, "circuits", "lna_routes.spice")
 
-PORTS = ["in", "emit", "coll", "out", "iref", "pd", "bypass", "bypass_b", "vdda", "vss"]
+PORTS = ["in", "emit", "coll", "out", "iref", "pd", "bypass", "bypass_b", "vtank", "vdda", "vss"]
 
 # metal stack bottom up, and the via above each metal as (layer, size, space, enclosure below,
 # enclosure above). Via1 to Via4 are spaced 0.29 um, the rule for arrays above 3 by 3, so that
@@ -56,6 +56,11 @@ DEVICE_MA = 0.6
 CURRENT_MARGIN = 1.15
 DENSITY_LIMIT = 0.8
 
+# A return above either bound needs a port of its own with its R and L beside the coils,
+# since the benches tie vss to one node.
+RETURN_OHMS = 0.2
+RETURN_PH = 5.0
+
 # kit layer stack, read from its technology LEF when the core is built
 LAYERS = {}
 
@@ -70,7 +75,8 @@ RPPD_END = 35.0
 # sizes as in circuits/lna_core.spice, MIM sides and Rout's width and length in um, and each
 # MOS as (PCell, width, fingers)
 CIN, CEX, COUT, CREF, CCAS = 18.4, 2.0, 5.45, 22.4, 36.5
-CDEC = (70.0, 28.3)
+CTANK = (70.0, 28.3)
+CDEC = (28.3, 70.0)
 CDAMP = (42.0, 66.0)
 ROUT = (1.3, 1.4)
 RDAMP = (20.0, 1.1)
@@ -527,7 +533,8 @@ def build(library):
     core = Core(library)
     c = core.cell
     row = supply_row()
-    cdamp_x = row["right"] + 1.0
+    cdec_x = row["right"] + 3.0
+    cdamp_x = cdec_x + CDEC[0] + 2.2
     right = cdamp_x + CDAMP[0] + 3.0
     plane = []
     x_of = [index * PITCH for index in range(len(ROW))]
@@ -876,7 +883,7 @@ def build(library):
     x0, y0, x1, y1 = supply["XMhead"]["upper"]
     box(c, M1, x0 + 2.0, y1, x0 + 2.6, -6.8)
     vias(c, M1, x0 + 2.05, -7.35, x0 + 2.55, -6.85)
-    vdda_drop = (row["right"] - 4.0, -7.9, row["right"] - 1.0, 21.0)
+    vdda_drop = (row["right"] - 4.0, -7.9, row["right"] - 1.0, 20.0)
     box(c, M2, x0 + 2.0, -7.4, vdda_drop[2], -6.8)
 
     # divider from the header's drain through Rtop and Rbot, and the vcas ground switch
@@ -907,16 +914,25 @@ def build(library):
         vias(c, M3, x + 0.05, tracks[name][0] + 0.05, x + 0.75, tracks[name][1] - 0.05)
         kit.port(c, kit.METAL4, name, x, BOTTOM, x + 0.8, BOTTOM + 0.8)
 
-    # VDDA decoupling to the plane. LD's cold end lands on the vdda pad over Cdec, which
-    # closes the tank's RF loop beside the coll port. Cdamp and Rdamp damp the resonance of
-    # Cdec with the supply's feed inductance.
-    cdec = core.cmim("cmim_cdec", 91.0, 18.5, *CDEC)
-    cdec_landings = landing_frame(c, cdec, ("left", "right", "top"))
-    vdda_pad = (cdec[0] + 0.5, 30.0, cdec[0] + 5.3, TOP)
+    # tank supply decoupling. LD's cold end lands on the vtank pad over Ctank, which closes
+    # the tank's RF loop on the plane beside the coll port.
+    ctank = core.cmim("cmim_ctank", 91.0, 18.5, *CTANK)
+    ctank_landings = landing_frame(c, ctank, ("left", "right", "top"))
+    vtank_pad = (ctank[0] + 0.5, 30.0, ctank[0] + 5.3, TOP)
+    box(c, TM2, *vtank_pad)
+    vtank_pad_vias = vias(c, TM1, vtank_pad[0] + 0.5, vtank_pad[1] + 0.5, vtank_pad[2] - 0.5, ctank[3] - 0.65)
+    kit.port(c, kit.TOPMETAL2, "vtank", vtank_pad[0], TOP - 3.0, vtank_pad[2], TOP)
+
+    # VDDA decoupling on the pin side, Cdec beside the header's drop with the vdda pad over
+    # its upper end. Cdamp and Rdamp damp the resonance of Cdec with a long supply feed.
+    cdec = core.cmim("cmim_cdec", cdec_x, BOTTOM + 3.5, *CDEC)
+    cdec_landings = landing_frame(c, cdec, ("left", "bottom", "top"))
+    vdda_pad = (cdec[0] + 0.5, cdec[3] - 16.8, cdec[0] + 5.3, TOP)
     box(c, TM2, *vdda_pad)
     vdda_pad_vias = vias(c, TM1, vdda_pad[0] + 0.5, vdda_pad[1] + 0.5, vdda_pad[2] - 0.5, cdec[3] - 0.65)
     kit.port(c, kit.TOPMETAL2, "vdda", vdda_pad[0], TOP - 3.0, vdda_pad[2], TOP)
     cdamp = core.cmim("cmim_cdamp", cdamp_x, BOTTOM + 3.5, *CDAMP)
+    box(c, TM1, vdda_drop[2], 0.0, cdec[0] + 1.0, vdda_drop[3])
     box(c, TM1, cdec[2] - 1.0, 20.0, cdamp[0] + 1.0, 40.0)
     box(c, TM1, *grow(vdda_drop, 0.5))
     stack(c, vdda_drop[0], -7.6, vdda_drop[2], -6.3, M2, TM1)
@@ -947,7 +963,7 @@ def build(library):
     keep_off = [grow(cin, 1.4), (cin_tap[0] - 0.8, cin_tap[1] - 0.8, cin_tap[2] + 0.8, cin_tap[3] + 0.8),
                 (43.2, -7.8, 49.4, 0.5), grow(cout, 1.4)]
     draw_plane(c, (LEFT, BOTTOM, right, TOP), keep_off, plane,
-               ccas_landings + cref_landings + cdec_landings)
+               ccas_landings + cref_landings + ctank_landings + cdec_landings)
 
     # RF routes from each port to its devices, every stretch from the drawn shapes. A bus that
     # feeds devices along its length counts a third of that length, and parallel branches
@@ -996,6 +1012,8 @@ def build(library):
          SHEET[TM1] * squares(middle(vcas_feed) - ccas[2], vcas_strap[3] - vcas_strap[1])
          + array_ohms(vcas_vias) / len(feeds),
          sum(line.inductance() for line in vcas_lines)),
+        ("Ctank's bottom plate, Via4 to the plane", VIA_OHMS[M4] / frame_vias(ctank_landings), 0.0),
+        ("vtank pad to Ctank's top plate, TopVia2", VIA_OHMS[TM1] / vtank_pad_vias, 0.0),
         ("Cdec's bottom plate, Via4 to the plane", VIA_OHMS[M4] / frame_vias(cdec_landings), 0.0),
         ("vdda pad to Cdec's top plate, TopVia2", VIA_OHMS[TM1] / vdda_pad_vias, 0.0),
         ("Cref's bottom plate, Via4 to the plane", VIA_OHMS[M4] / frame_vias(cref_landings), 0.0),
@@ -1093,6 +1111,10 @@ def main():
     over = report(mirror)
     if over:
         raise SystemExit(f"current density above {DENSITY_LIMIT:.0%} of the kit's limit in: {', '.join(over)}")
+    long_returns = [name for name, ohms, inductance in mirror["returns"]
+                    if ohms > RETURN_OHMS or inductance > RETURN_PH]
+    if long_returns:
+        raise SystemExit(f"RF return above {RETURN_OHMS} ohm or {RETURN_PH} pH in: {', '.join(long_returns)}")
 
     os.makedirs(os.path.dirname(os.path.abspath(options.gds)), exist_ok=True)
     library.write_gds(options.gds)

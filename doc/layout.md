@@ -6,7 +6,7 @@ The core (lna_core) is drawn by one gdstk script, `python3 layout/lna_core.py bu
 
 ![lna_core](lna_core.png)
 
-The plot is drawn by `python3 layout/plot.py build/gds/lna_core.gds doc/lna_core.png`. The core covers 19,651 um², about 248 by 80 um.
+The plot is drawn by `python3 layout/plot.py build/gds/lna_core.gds doc/lna_core.png`. The core covers 22,236 um², about 279 by 80 um.
 
 ### Floorplan
 
@@ -24,12 +24,13 @@ Q1, QR and two dummies form one row of eleven npn13G2 devices at a 10 um pitch, 
 | Cin | left of the row, its top plate facing the in port and its bottom plate tapped onto the base bus | |
 | Cout, Rout | right of the Q2 row, fed from the end of the coll bar | |
 | Ccas | above Cin, left of Q2, its top plate on an 8 um TopMetal1 strap that feeds the vcas line at three points between Q2's bases | Q2's base returns through 3.7 pH and 0.19 ohm |
-| Cdec | top right, under the vdda pad | LD's cold end returns to the plane beside the coll port |
-| Cdamp, Rdamp | right edge, Rdamp above Cdamp | damps Cdec against the supply feed |
+| Ctank | top right of the rows, under the vtank pad | LD's cold end returns to the plane beside the coll port |
+| Cdec | upright between the bias corner and Cdamp, under the vdda pad | pin-side decoupling next to the header's supply drop |
+| Cdamp, Rdamp | right edge, Rdamp above Cdamp | damps Cdec against a long supply feed |
 | Riso and Rrep | nine equal rppd units (0.5 by 3.6 um) in one array under QR, Riso in the centre | Rrep = 8 Riso with the same surroundings |
 | Rcoll, ballast | Rcoll beside the array, the 65.27 um wide ballast left of it under Q1 | QR's collector and emitter reach them without crossing the tree |
 | Bypass gates, XMgnd1 | right of the array, the pMOS halves in one n-well tied to ref | |
-| Cref, XMiref, header, divider, XMgnd2 | a separate corner on the right, each pMOS in its own n-well tied to its source | away from the RF nets |
+| Cref, XMiref, header, divider, XMgnd2 | a separate corner right of the rows, under Ctank, each pMOS in its own n-well tied to its source | away from the RF nets |
 
 The architecture places Ccas in the bias corner. We moved it next to Q2 because it is Q2's base return at 25 GHz, and the 110 um of line to the right-hand corner would put about 100 pH in series with it.
 
@@ -42,30 +43,35 @@ The architecture places Ccas in the bias corner. We moved it next to Q2 because 
 | vss | TopMetal2 | bottom, two 8 by 8 um pads either side of emit (the left one labelled), and one 8 by 8 um pad each at in (left edge, below it) and out (top edge, left of it) | LS's ground and the outside ground, the input's and the next stage's grounds |
 | coll | TopMetal2 | top | LD |
 | out | TopMetal2 | top, right of coll | the RFOUT pad |
-| vdda | TopMetal2 | top, right of out | LD's cold end and the supply feed |
+| vtank | TopMetal2 | top, right of out | LD's cold end and the tank end of the feed coil (XLfeed) |
+| vdda | TopMetal2 | top, over Cdec | the supply and the pin end of XLfeed |
 | iref | Metal2 | right | |
 | pd, bypass, bypass_b | Metal4 | bottom, right of emit | |
 
-LD's cold end and the supply both land on the vdda pad, so the tank's 4.8 mA reaches LD without crossing the core's metal. The vdda pad sits 42 um right of coll, on Cdec's top plate.
+LD's cold end and the feed coil both land on the vtank pad, so the tank's 4.8 mA reaches LD without crossing the core's metal, and only the divider's current enters at the vdda pad. The vtank pad sits 42 um right of coll, on Ctank's top plate, and the vdda pad about 80 um further right, on Cdec's.
 
 ### VSS plane and returns
 
-The benches tie vss to one node and the extraction carries no resistance or inductance, so an RF return drawn through a thin line would be invisible to every signed-off figure. The core therefore has a VSS plane on Metal4 under its devices and its RF routes. Metal4 carries little else here (the gate drops of the switches and the control ports), so the plane is one sheet with a 0.8 um clearance round every Metal4 shape of another net. It is kept off the bottom plates of Cin, Cex and Cout, whose nets would otherwise gain capacitance. The kit asks for a slit in any metal wider than 30 um (Slt.c), so the plane carries 3 um square holes on an 18 um grid, and the script adds more until the kit's own sizing test finds no solid 30 um square. The ring is stitched to the plane at 100 places through Metal2 to Metal4 stacks.
+The benches tie vss to one node and the extraction carries no resistance or inductance, so an RF return drawn through a thin line would be invisible to every signed-off figure. The core therefore has a VSS plane on Metal4 under its devices and its RF routes. Metal4 carries little else here (the gate drops of the switches and the control ports), so the plane is one sheet with a 0.8 um clearance round every Metal4 shape of another net. It is kept off the bottom plates of Cin, Cex and Cout, whose nets would otherwise gain capacitance. The kit asks for a slit in any metal wider than 30 um (Slt.c), so the plane carries 3 um square holes on an 18 um grid, and the script adds more until the kit's own sizing test finds no solid 30 um square. The ring is stitched to the plane at 112 places through Metal2 to Metal4 stacks.
 
 Every RF return lands on the plane next to the device that needs it, and the outside ground meets it at the two vss pads beside emit, which is also where LS returns. The in and out ports each have a vss pad of their own beside them, so the input's ground and the next stage's ground land on the plane at their port. Each return is computed from its drawn vias and metal by `make layout`.
 
 | Return | Path | R | L |
 |---|---|---|---|
 | Ccas's bottom plate | Metal5 frame on three sides, Via4 to the plane | 13 mohm | below 1 pH |
+| Ctank's bottom plate | Metal5 frame on three sides, Via4 to the plane | 11 mohm | below 1 pH |
+| vtank pad to Ctank | TopVia2 array under the pad | 69 mohm | below 1 pH |
 | Cdec's bottom plate | Metal5 frame on three sides, Via4 to the plane | 11 mohm | below 1 pH |
 | Cref's bottom plate | Metal5 frame on two sides, Via4 to the plane | 26 mohm | below 1 pH |
 | vdda pad to Cdec | TopVia2 array under the pad | 69 mohm | below 1 pH |
 | vss pads beside emit, in and out | Via4, TopVia1 and TopVia2 under each 8 by 8 um pad | 127 mohm each | below 1 pH |
 | vcas feed | Ccas's top plate along the strap and down three stacks to the vcas line | 185 mohm | 3.7 pH |
 
-Every return is under 5 pH and 0.2 ohm, so none needs its own port. The vcas feed is on the signal side of Ccas and sits in series with Q2's base, whose own base resistance is far larger, so its 0.19 ohm costs little. Via inductance is left out of the table: a via array a few um tall over a plane is well under 1 pH.
+Every return is under 5 pH and 0.2 ohm, so none needs its own port, and `make layout` stops if one passes either bound. The vcas feed is on the signal side of Ccas and sits in series with Q2's base, whose own base resistance is far larger, so its 0.19 ohm costs little. Via inductance is left out of the table: a via array a few um tall over a plane is well under 1 pH.
 
-The core carries its own VDDA decoupling. Cdec (3 pF, cap_cmim 70 by 28.3 um) sits under the vdda pad, so LD's RF current closes its loop through Cdec and the plane right beside the coll port instead of through the supply's feed. On its own, Cdec would ring with the 1 nH supply feed near 2.9 GHz. Cdamp (4.2 pF, 42 by 66 um) in series with Rdamp (17.8 ohm, rppd 20 by 1.1 um, about the square root of 1 nH over Cdec) damps that resonance. With a 1 nH, 1 ohm feed, a hand calculation of the three branches puts the impedance at the vdda pad at a peak of 29 ohm near 2.2 GHz and 2.1 ohm at 25 GHz, against a peak of 141 ohm with Cdamp undamped and 337 ohm with Cdec alone.
+The tanks hang from their own supply node, vtank, which the off-core feed coil XLfeed (0.2 nH) joins to the VDDA pin (design review Y4). Ctank (3 pF, cap_cmim 70 by 28.3 um) sits under the vtank pad, so stage 1's tank current closes through Ctank and the plane right beside the coll port and never through the pin. The rest of vtank's decoupling, for about 6 pF in all, sits in lna_stage2 beside LD2.
+
+The pin side keeps its own decoupling. Cdec (3 pF, cap_cmim 28.3 by 70 um, drawn upright so the core grows only to the right) sits under the vdda pad, beside the TopMetal1 drop that feeds the header. On its own, Cdec would ring with a 1 nH supply feed near 2.9 GHz. Cdamp (4.2 pF, 42 by 66 um) in series with Rdamp (17.8 ohm, rppd 20 by 1.1 um, about the square root of 1 nH over Cdec) damps that resonance. For these three branches alone with a 1 nH, 1 ohm feed, a hand calculation puts the impedance at the vdda pad at a peak of 29 ohm near 2.2 GHz, against a peak of 141 ohm with Cdamp undamped and 337 ohm with Cdec alone.
 
 ### RF routes
 
@@ -171,7 +177,7 @@ A ptap ring runs round the core on Metal1, with Metal2 over it except where iref
 
 ### Parasitics
 
-`signoff run signoff/lna_core.toml` extracts the core into build/signoff/lna_core/netlists/lna_core.spice with 768.7 fF of wiring capacitance in CI's run of commit dc3389a, 217 fF of which is Cdamp's bottom plate over the plane. The RF nets carry the following, beside the first drawing's figures.
+`signoff run signoff/lna_core.toml` extracts the core into build/signoff/lna_core/netlists/lna_core.spice with 786.2 fF of wiring capacitance (run at commit 46751db, outside CI), 218 fF of which is Cdamp's bottom plate over the plane. The RF nets carry the following in that run, beside the first drawing's figures. They are the same as in CI's run of commit dc3389a, before Ctank was added.
 
 | Nets | With the plane | First drawing |
 |---|---|---|
@@ -186,16 +192,17 @@ A ptap ring runs round the core on Metal1, with Metal2 over it except where iref
 | emit to mid | 5.5 fF | 5.6 fF |
 | in to vss | 5.4 fF | 4.1 fF |
 | coll to mid | 3.3 fF | 4.2 fF |
+| vtank to vss | 13.8 fF | |
 
-The RF nets in the extracted netlist are in, emit, coll and out (the ports), base for Q1's bases, mid for the cascode node and vcas for Q2's bases. The plane is the price of a return the benches can trust: most of the emitter tree sits 1.83 um over it, which nearly doubles emit's capacitance, and base gains 15 fF. Extracting each base structure alone on the first drawing gave 8.7 fF for the TopMetal1 base bus, 6.3 fF for Cin's bottom plate and 3.9 fF for the Metal2 base line to the bypass gates; Cin's plate is now kept off the plane.
+The RF nets in the extracted netlist are in, emit, coll, out and vtank (the ports), base for Q1's bases, mid for the cascode node and vcas for Q2's bases. vtank carries 13.8 fF of wiring beside Ctank's 3 pF. The plane is the price of a return the benches can trust: most of the emitter tree sits 1.83 um over it, which nearly doubles emit's capacitance, and base gains 15 fF. Extracting each base structure alone on the first drawing gave 8.7 fF for the TopMetal1 base bus, 6.3 fF for Cin's bottom plate and 3.9 fF for the Metal2 base line to the bypass gates; Cin's plate is now kept off the plane.
 
 ### Sign-off
 
-DRC runs the kit's KLayout deck with its maximal rules and finds no violation. LVS matches 43 devices and 10 ports. `signoff run signoff/lna_core.toml --out build/signoff/layout-core` passes (SIGNOFF PASS) and also runs the layout rule script (scripts/layout_rules.py) as the bench rules: the farthest N+ area lies 12.1 um from a substrate tie (LU.b, at most 20 um) and the smallest wide-metal spacing margin is 0.16 um.
+DRC runs the kit's KLayout deck with its maximal rules and finds no violation. LVS matches 44 devices and 11 ports. `signoff run signoff/lna_core.toml` at commit 46751db, outside CI, passes (SIGNOFF PASS) and also runs the layout rule script (scripts/layout_rules.py) as the bench rules: the farthest N+ area lies 12.1 um from a substrate tie (LU.b, at most 20 um) and the smallest wide-metal spacing margin is 0.16 um.
 
-The core bench (benches/core.sp) simulates the extracted core alone with the coils and route models of circuits/lna.spice, the bench reference and 50 ohm ports. Its row core_gain is met at every corner, at 11.81 dB at slow_hot in CI's run of commit dc3389a.
+The core bench (benches/core.sp) simulates the extracted core alone with the coils and route models of circuits/lna.spice, the bench reference and 50 ohm ports. LD's cold end and the core's vtank port are fed straight from the bench's VDDA, without XLfeed. Its row core_gain is met at every corner, at 11.80 dB at slow_hot and 14.26 dB at tt in the run at commit 46751db.
 
-The whole amplifier's sparam bench on the extracted core gives the following in the same run, after the retune (LG 405 pH with Cpad, LS 60 pH, LD 366 pH, Cout 45 fF, Rout 330 ohm).
+Before the second stage was added, the whole amplifier's sparam bench on the extracted core gave the following in CI's run of commit dc3389a, after the retune (LG 405 pH with Cpad, LS 60 pH, LD 366 pH, Cout 45 fF, Rout 330 ohm).
 
 | Figure | tt | slow_hot | Worst over the corners |
 |---|---|---|---|

@@ -17,11 +17,8 @@ Vsense iref_source iref 0
 
 Xcore in emit coll out iref pd bypass bypass_b vtank vdda 0 lna_core
 
-* off-core coils and routes as in the amplifier, LD's cold end on vtank
-Xoffcore rfin rfout in emit coll out vtank 0 lna_offcore
-
-* vtank straight from the supply, without the amplifier's feed coil
-Vtank vdda vtank 0
+* off-core coils, routes and tank feed as in the amplifier
+Xoffcore rfin rfout in emit coll out vtank vdda 0 lna_offcore
 
 V1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 V2 rfout 0 dc 0 ac 0 portnum 2 z0 50

@@ -3,9 +3,9 @@
 
 .subckt lna rfin rfout vdda vddd vss iref iref2 on bypass hg
 Xcore in emit coll out iref pd bypass_hv bypass_hv_b vtank vdda vss lna_core
-Xoffcore rfin in2 in emit coll out vtank vss lna_offcore
-Xstage2 in2 coll2 out2 emit2 tap2 iref2 pd bypass_hv bypass_hv_b hg_hv vtank vdda vss lna_stage2
-Xoffcore2 rfout coll2 out2 emit2 tap2 vtank vdda vss lna_offcore2
+Xoffcore rfin link in emit coll out vtank vdda vss lna_offcore
+Xstage2 in2 coll2 out2 emit2 tap2 iref2 pd bypass_hv bypass_hv_b hg_hv vtank2 vdda vss lna_stage2
+Xoffcore2 link rfout in2 coll2 out2 emit2 tap2 vtank2 vdda vss lna_offcore2
 
 * control shifters, pd is the inverted on
 Xshift_on on on_hv pd vddd vdda vss lna_shifter
@@ -14,7 +14,7 @@ Xshift_hg hg hg_hv hg_hv_b vddd vdda vss lna_shifter
 .ends lna
 
 * stage 1 coils and the drawn routes that reach them, around the core's RF ports
-.subckt lna_offcore rfin rfout in emit coll out vtank vss
+.subckt lna_offcore rfin rfout in emit coll out vtank vdda vss
 
 * coils and the input's shunt capacitor
 * Q1's current gain has turned well past -90 degrees at 25 GHz, so more LS adds
@@ -22,10 +22,19 @@ Xshift_hg hg hg_hv hg_hv_b vddd vdda vss lna_shifter
 * Cpad and LG therefore form an L section from 30 to 50 ohm. LS is kept small for
 * gain at slow_hot. Each coil is its tuned total less the estimated inductance of
 * its drawn route.
-XLG rfin in_coil inductor l=405p
+XLG rfin in_coil inductor l=409p
 XCpad rfin vss cap_cmim w=8.4u l=8.4u
 XLS emit_coil vss inductor l=60p
-XLD vtank coll_coil inductor l=366p
+XLD vtank coll_coil inductor l=398p
+
+* tank supply feed
+* LD hangs from vtank, which Ctank decouples inside the core, so the tank's RF
+* current closes on the VSS plane and never through the VDDA pin. The feed coil
+* and Ctank resonate near 4 GHz, where a stiff feed would leave them undamped,
+* so a damping branch of about sqrt(Lfeed / Ctank) sits across Ctank.
+XLfeed vdda vtank inductor l=400p
+XCdamp_tank vtank damp_tank cap_cmim w=70u l=57u
+XRdamp_tank damp_tank vss vss rppd w=18u l=0.5u b=0
 
 * drawn routes from the core's RF ports to their devices (doc/layout.md)
 * Magic extracts capacitance only, so the routes' estimated inductance sits
@@ -35,16 +44,21 @@ XLD vtank coll_coil inductor l=366p
 .include circuits/lna_routes.spice
 .ends lna_offcore
 
-* stage 2 coils and the tank supply feed
-.subckt lna_offcore2 rfout coll2 out2 emit2 tap2 vtank vdda vss
-XLS2a emit2 tap2 inductor l=30p
-XLS2b tap2 vss inductor l=300p
-XLD2 vtank coll2 inductor l=500p
+* stage 2 coils, the interstage coil and stage 2's tank feed
+.subckt lna_offcore2 link rfout in2 coll2 out2 emit2 tap2 vtank2 vdda vss
 
-* Both tanks hang from vtank, decoupled beside each tank in lna_core and in
-* lna_stage2, so their RF current closes on the VSS plane and never through
-* the VDDA pin.
-XLfeed vdda vtank inductor l=200p
+* interstage
+XLi link in2 inductor l=700p
+
+* emitter coil, LS2b shorted at RF by the gain switch in the high-gain mode
+XLS2a emit2 tap2 inductor l=29p
+XLS2b tap2 vss inductor l=252p
+
+* tank and its own feed
+* Each tank has its own feed coil and decoupling, because with both tanks on one
+* node the high-gain mode closed a loop through it and S22 moved by 3 dB.
+XLD2 vtank2 coll2 inductor l=552p
+XLfeed2 vdda vtank2 inductor l=400p
 
 * estimated route from out2 to the RFOUT pad until stage 2 is drawn
 Lroute_out2 out2 rfout 20p

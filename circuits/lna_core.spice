@@ -91,7 +91,7 @@ XMgnd2 vcas pd vss vss sg13_hv_nmos w=2u l=0.45u
 * tank supply decoupling to the VSS plane
 * LD's cold end lands on the vtank pad over Ctank, so stage 1's tank current
 * closes on the plane beside the coll port and never through the VDDA pin.
-* The other 3 pF on vtank sit in lna_stage2 beside LD2.
+* Stage 2 has its own tank node and decoupling.
 XCtank vtank vss cap_cmim w=70u l=28.3u
 
 * Cdec 3 pF decouples the VDDA pin's side of the off-core feed coil

@@ -1,5 +1,5 @@
 * moonrise-lna second gain stage (tuning draft)
-.subckt lna_stage2 in coll2 out2 emit2 tap2 iref2 pd bypass bypass_b hg vtank vdda vss
+.subckt lna_stage2 in coll2 out2 emit2 tap2 iref2 pd bypass bypass_b hg vtank2 vdda vss
 
 XCc2 in base2 cap_cmim w=12u l=12u
 
@@ -27,7 +27,7 @@ XRout2 out2 vss vss rppd w=1.3u l=1.4u b=0
 * gain switch
 XCsw tap2 sw cap_cmim w=50u l=50u
 XMsw sw hg vss vss sg13_hv_nmos w=400u l=0.45u ng=80
-XRsw sw vss vss rppd w=0.5u l=38u b=0
+XRsw sw vss vss rppd w=0.5u l=3.6u b=0
 
 * replica
 XQR2 rcoll2 rbase2 rem2 vss npn13G2 Nx=1
@@ -58,7 +58,9 @@ XMgnd3 base2 pd vss vss sg13_hv_nmos w=1u l=0.45u
 XMgnd4 vcas2 pd vss vss sg13_hv_nmos w=2u l=0.45u
 
 * tank supply decoupling
-XCtank vtank vss cap_cmim w=70u l=57u
+XCtank2 vtank2 vss cap_cmim w=70u l=28.3u
+XCdamp_tank2 vtank2 damp_tank2 cap_cmim w=70u l=57u
+XRdamp_tank2 damp_tank2 vss vss rppd w=18u l=0.5u b=0
 
 * estimated wire loads
 Cwire_in in vss 6f

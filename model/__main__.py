@@ -123,7 +123,8 @@ def simulate_junction(corner, core, group, current, vce, base):
                   BASE=f"{base:.6g}", BASE_SPAN=f"{BASE_SPAN:g}", COLLECTOR_SPAN=f"{COLLECTOR_SPAN:g}")
     values["NAME"] = f"{group}_junction"
     echoed = spice.run(corner.folder, f"{group}_junction", spice.fill("junction.sp", values))
-    names = ["rise", "re", "rbx", "rbi", "rcx", "rci", "ikf", "xre", "xrb", "xrc", "tnom", "ic", "vbe", "vbc", "gm"]
+    names = ["rise", "re", "rbx", "rbi", "rcx", "rci", "ikf", "xre", "xrb", "xrc", "tnom", "cbeo", "cbco", "ic", "vbe",
+             "vbc", "gm"]
     figures = dict(zip(names, spice.require(echoed, names, f"{group}_junction.log")))
     return volterra.read_junction(os.path.join(corner.folder, f"{group}_junction.txt"), figures, count, corner.temp)
 

@@ -19,30 +19,32 @@ Z0 = 50.0
 CURRENT_FIT = 5
 CAPACITANCE_FIT = 3
 
-# Terminals 0, 1 and 2 are base, collector and emitter, each reached through a series
-# resistance of the junction. Controlling voltages, each from one inner node to another:
+# Terminals 0, 1 and 2 are base, collector and emitter. Inner voltages of a group:
 # internal base-emitter, internal base-collector, and the extrinsic base-collector
-# junction between the external base and collector regions.
-VOLTAGES = {"be": ((0, "rb"), (2, "re")), "bc": ((0, "rb"), (1, "rc")), "bcx": ((0, "rbx"), (1, "rcx"))}
+# junction between the extrinsic base and collector regions.
+VOLTAGES = ("be", "bc", "bcx")
 
-# nonlinear currents inside the device, from one inner node to another: collector to
-# emitter, base to emitter, and across each base-collector junction
-BRANCHES = {"c": ((1, "rc"), (2, "re")), "b": ((0, "rb"), (2, "re")), "bc": ((0, "rb"), (1, "rc")),
-            "bcx": ((0, "rbx"), (1, "rcx"))}
+# nonlinear currents inside the device, from one inner node to another, each end with
+# the series resistances between it and its terminal: collector to emitter, base to
+# emitter, and across each base-collector junction
+BRANCHES = {"c": ((1, ("rcx", "rci")), (2, ("re",))), "b": ((0, ("rbx", "rbi")), (2, ("re",))),
+            "bc": ((0, ("rbx", "rbi")), (1, ("rcx", "rci"))), "bcx": ((0, ("rbx",)), (1, ("rcx",)))}
 
 
 class Junction:
-    """Power series of a transistor group in its internal base-emitter and base-collector voltages.
+    """Power series of a transistor group in its inner voltages, and the parts around them.
 
     `currents` and `charges` map each branch to {monomial: coefficient}, a
     monomial being a sorted tuple of voltage names ("bc", "be", "be") for
-    vbe^2 vbc. `resistances` gives rb, rbx, re, rc and rcx, the series
-    resistances between the terminals and the inner nodes.
+    vbe^2 vbc. `resistances` gives rbx, rbi, re, rcx and rci, and
+    `capacitances` the overlap capacitances cbeo and cbco and the extrinsic
+    junction's cbep at the operating point.
     """
 
-    def __init__(self, currents, charges, resistances):
+    def __init__(self, currents, charges, resistances, capacitances=None):
         self.currents, self.charges = currents, charges
-        self.resistances = dict({"rb": 0.0, "rbx": 0.0, "re": 0.0, "rc": 0.0, "rcx": 0.0}, **resistances)
+        self.resistances = dict(dict.fromkeys(("rbx", "rbi", "re", "rcx", "rci"), 0.0), **resistances)
+        self.capacitances = dict(dict.fromkeys(("cbeo", "cbco", "cbep"), 0.0), **(capacitances or {}))
 
     def coefficients(self, branch, hertz):
         """Coefficients of a branch's current at `hertz`, its charge's taken as j omega q."""
@@ -50,6 +52,53 @@ class Junction:
         currents, charges = self.currents.get(branch, {}), self.charges.get(branch, {})
         return {monomial: currents.get(monomial, 0.0) + omega * charges.get(monomial, 0.0)
                 for monomial in set(currents) | set(charges)}
+
+    def path(self, names):
+        return sum(self.resistances[name] for name in names)
+
+    def overlap(self, hertz):
+        """Admittance of the overlap capacitances between the outer terminals."""
+        cbeo, cbco = self.capacitances["cbeo"], self.capacitances["cbco"]
+        matrix = np.array([[cbeo + cbco, -cbco, -cbeo], [-cbco, cbco, 0.0], [-cbeo, 0.0, cbeo]])
+        return 2j * np.pi * np.asarray(hertz)[:, None, None] * matrix
+
+    def inner(self, hertz, voltages, currents, branch=None):
+        """Inner voltages from the terminal voltages and the currents into the terminals.
+
+        The base current splits as VBIC carries it. The overlap capacitances sit at
+        the outer terminals and the extrinsic junction behind rbx and rcx, so only
+        the remainder crosses rbi and rci. `branch` names a unit nonlinear current
+        flowing inside the device, if any.
+        """
+        omega = 2j * np.pi * np.asarray(hertz)
+        base, collector, emitter = voltages[:, 0], voltages[:, 1], voltages[:, 2]
+        resistance, capacitance = self.resistances, self.capacitances
+
+        # overlap capacitances at the outer terminals
+        overlap_emitter = omega * capacitance["cbeo"] * (base - emitter)
+        overlap_collector = omega * capacitance["cbco"] * (base - collector)
+        base_current = currents[:, 0] - overlap_emitter - overlap_collector
+        collector_current = currents[:, 1] + overlap_collector
+        emitter_current = currents[:, 2] + overlap_emitter
+
+        # extrinsic junction behind rbx and rcx
+        base_extrinsic = base - resistance["rbx"] * base_current
+        collector_extrinsic = collector - resistance["rcx"] * collector_current
+        extrinsic_current = omega * capacitance["cbep"] * (base_extrinsic - collector_extrinsic)
+        if branch == "bcx":
+            extrinsic_current = extrinsic_current + 1.0
+
+        # The substrate current, which leaves the three-port at ground, comes from the
+        # collector region behind rcx, so it never crosses rci.
+        substrate_current = currents.sum(axis=1)
+
+        # intrinsic remainder
+        base_intrinsic = base_extrinsic - resistance["rbi"] * (base_current - extrinsic_current)
+        collector_intrinsic = collector_extrinsic - resistance["rci"] * (
+            collector_current + extrinsic_current - substrate_current)
+        emitter_intrinsic = emitter - resistance["re"] * emitter_current
+        return {"be": base_intrinsic - emitter_intrinsic, "bc": base_intrinsic - collector_intrinsic,
+                "bcx": base_extrinsic - collector_extrinsic}
 
 
 def monomials(degree):
@@ -111,11 +160,15 @@ def read_junction(path, figures, count, temp_c):
     ratio = (temp_c + 273.15 + figures["rise"]) / (figures["tnom"] + 273.15)
     charge = (1 + np.sqrt(1 + 4 * figures["ic"] / figures["ikf"])) / 2
     resistances = {"re": figures["re"] * ratio ** figures["xre"],
-                   "rb": (figures["rbx"] + figures["rbi"] / charge) * ratio ** figures["xrb"],
                    "rbx": figures["rbx"] * ratio ** figures["xrb"],
-                   "rc": (figures["rcx"] + figures["rci"]) * ratio ** figures["xrc"],
-                   "rcx": figures["rcx"] * ratio ** figures["xrc"]}
-    return Junction(currents, charges, {name: value / count for name, value in resistances.items()})
+                   "rbi": figures["rbi"] / charge * ratio ** figures["xrb"],
+                   "rcx": figures["rcx"] * ratio ** figures["xrc"],
+                   "rci": figures["rci"] * ratio ** figures["xrc"]}
+
+    # overlap capacitances from the kit's card at the device's size, cbep at the operating point
+    capacitances = {"cbeo": figures["cbeo"], "cbco": figures["cbco"], "cbep": extrinsic_side[0, 0]}
+    return Junction(currents, charges, {name: value / count for name, value in resistances.items()},
+                    {name: value * count for name, value in capacitances.items()})
 
 
 class Nodal:
@@ -177,36 +230,35 @@ class Stage:
 
         for name, _ in cases:
             currents = {nodal.source: np.full(self.hertz.size, 1 / Z0, dtype=complex)}
-            shift = None
             if name != "emf":
                 block, nodes, junction = devices[name[0]]
                 (source, into), (sink, out_of) = BRANCHES[name[1]]
                 # The nonlinear current flows inside the device, through its series
                 # resistances, where the block cannot take it. It is injected at the
-                # terminals, and its drop across those resistances moves the block's
-                # terminals by `shift` per ampere, which the block answers with
-                # currents of its own.
+                # terminals, and its drop across those resistances moves the terminals
+                # of the block less its overlap capacitances by `shift` per ampere. That
+                # part answers with currents of its own, and `answer` is what the device
+                # draws from each terminal beyond the block's own current.
                 shift = np.zeros(3)
-                shift[source] -= junction.resistances[into]
-                shift[sink] += junction.resistances[out_of]
-                moved = -np.einsum("fij,j->fi", block.y, shift)
+                shift[source] -= junction.path(into)
+                shift[sink] += junction.path(out_of)
+                answer = np.einsum("fij,j->fi", block.y - junction.overlap(self.hertz), shift)
+                answer[:, source] += 1.0
+                answer[:, sink] -= 1.0
                 currents = {}
                 for port, node in enumerate(nodes):
-                    currents[node] = currents.get(node, 0) + moved[:, port]
-                currents[nodes[source]] = currents.get(nodes[source], 0) - 1.0
-                currents[nodes[sink]] = currents.get(nodes[sink], 0) + 1.0
+                    currents[node] = currents.get(node, 0) - answer[:, port]
             solution = nodal.solve(currents)
 
             internal = {}
             for index, (block, nodes, junction) in enumerate(devices):
                 terminals = np.stack([nodal.voltage(solution, node) for node in nodes], axis=1)
-                if shift is not None and name[0] == index:
-                    terminals = terminals + shift
                 flowing = np.einsum("fij,fj->fi", block.y, terminals)
-                for voltage, ((first, first_resistance), (second, second_resistance)) in VOLTAGES.items():
-                    internal[index, voltage] = (
-                        terminals[:, first] - junction.resistances[first_resistance] * flowing[:, first]
-                        - terminals[:, second] + junction.resistances[second_resistance] * flowing[:, second])
+                branch = None
+                if name != "emf" and name[0] == index:
+                    flowing, branch = flowing + answer, name[1]
+                for voltage, value in junction.inner(self.hertz, terminals, flowing, branch).items():
+                    internal[index, voltage] = value
             out = nodal.voltage(solution, nodal.load)
             if name == "emf":
                 self.drive, self.gain = internal, out

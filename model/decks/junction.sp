@@ -30,7 +30,7 @@ alterparam base_bias = $&base_bias
 alterparam collector_bias = $&collector_bias
 reset
 
-* series resistances of the device, for its internal voltages
+* series resistances and overlap capacitances of the device, for its inner voltages
 op
 let re = @xq1:npn13g2_nx_vbic[re]
 let rbx = @xq1:npn13g2_nx_vbic[rbx]
@@ -42,6 +42,8 @@ let xre = @xq1:npn13g2_nx_vbic[xre]
 let xrb = @xq1:npn13g2_nx_vbic[xrb]
 let xrc = @xq1:npn13g2_nx_vbic[xrc]
 let tnom = @xq1:npn13g2_nx_vbic[tnom]
+let cbeo = @xq1:npn13g2_nx_vbic[cbeo]
+let cbco = @xq1:npn13g2_nx_vbic[cbco]
 let ic = @q.xq1.qnpn13g2[ic]
 let vbe = @q.xq1.qnpn13g2[vbe]
 let vbc = @q.xq1.qnpn13g2[vbc]
@@ -56,6 +58,8 @@ echo "model_xre = $&xre"
 echo "model_xrb = $&xrb"
 echo "model_xrc = $&xrc"
 echo "model_tnom = $&tnom"
+echo "model_cbeo = $&cbeo"
+echo "model_cbco = $&cbco"
 echo "model_ic = $&ic"
 echo "model_vbe = $&vbe"
 echo "model_vbc = $&vbc"

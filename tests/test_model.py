@@ -401,6 +401,111 @@ def test_volterra_with_the_device_own_emitter_resistance():
     assert stage.iip3_dbm(25e9, 25.4e9) == pytest.approx(expected, abs=1e-6)
 
 
+# outer terminals, then the inner nodes of VBIC's topology
+DEVICE_NODES = ("base", "collector", "emitter", "base_x", "base_i", "collector_x", "collector_i", "emitter_i")
+
+
+def drawn_device(hertz, parts):
+    """Admittance of a small-signal device with its inner nodes drawn out, one matrix per frequency."""
+    omega = 2j * np.pi * hertz
+    index = {name: position for position, name in enumerate(DEVICE_NODES)}
+    y = np.zeros((hertz.size, len(DEVICE_NODES), len(DEVICE_NODES)), dtype=complex)
+
+    def branch(first, second, admittance):
+        for one, other, sign in ((first, first, 1), (second, second, 1), (first, second, -1), (second, first, -1)):
+            if one is not None and other is not None:
+                y[:, index[one], index[other]] += sign * admittance
+
+    branch("base", "emitter", omega * parts["cbeo"])
+    branch("base", "collector", omega * parts["cbco"])
+    branch("base", "base_x", 1 / parts["rbx"])
+    branch("base_x", "base_i", 1 / parts["rbi"])
+    branch("collector", "collector_x", 1 / parts["rcx"])
+    branch("collector_x", "collector_i", 1 / parts["rci"])
+    branch("emitter", "emitter_i", 1 / parts["re"])
+    branch("base_x", "collector_x", omega * parts["cbep"])
+    branch("collector_x", None, omega * parts["substrate"])
+    branch("base_i", "emitter_i", parts["gpi"] + omega * parts["cpi"])
+    branch("base_i", "collector_i", omega * parts["cmu"])
+    for row, sign in (("collector_i", 1), ("emitter_i", -1)):
+        y[:, index[row], index["base_i"]] += sign * parts["gm"]
+        y[:, index[row], index["emitter_i"]] -= sign * parts["gm"]
+    return y
+
+
+def outer_block(hertz, y):
+    """Three-port (base, collector, emitter) of the drawn device, its inner nodes eliminated."""
+    outer, inner = slice(0, 3), slice(3, None)
+    reduced = y[:, outer, outer] - y[:, outer, inner] @ np.linalg.solve(y[:, inner, inner], y[:, inner, outer])
+    return skrf.Network(frequency=network.frequency_axis(hertz), y=reduced, z0=50, name="q1")
+
+
+def drawn_solution(hertz, y, drive):
+    """Node voltages of the drawn device between 50 ohm at base and collector and 5 ohm at the emitter."""
+    y = y.copy()
+    for node, resistance in ((0, 50.0), (1, 50.0), (2, 5.0)):
+        y[:, node, node] += 1 / resistance
+    return np.linalg.solve(y, np.broadcast_to(drive, (hertz.size, len(DEVICE_NODES)))[..., None])[..., 0]
+
+
+def drawn_voltages(solution):
+    node = {name: solution[:, position] for position, name in enumerate(DEVICE_NODES)}
+    return {"be": node["base_i"] - node["emitter_i"], "bc": node["base_i"] - node["collector_i"],
+            "bcx": node["base_x"] - node["collector_x"]}
+
+
+def drawn_stage(hertz, parts):
+    y = drawn_device(hertz, parts)
+    block = outer_block(hertz, y)
+    blocks = [(block, ["rfin", "rfout", "emit"]), (network.series("re", hertz, 5.0), ["emit", "ground"])]
+    nodal = volterra.Nodal(hertz, blocks, "rfin", "rfout", ("ground",))
+    resistances = {name: parts[name] for name in ("rbx", "rbi", "re", "rcx", "rci")}
+    capacitances = {name: parts[name] for name in ("cbeo", "cbco", "cbep")}
+    junction = volterra.Junction({}, {}, resistances, capacitances)
+    return y, block, volterra.Stage(nodal, [(block, ["rfin", "rfout", "emit"], junction)])
+
+
+# a group with a large overlap and extrinsic junction, where the Miller current dwarfs
+# the intrinsic base current
+DRAWN = {"cbeo": 5e-15, "cbco": 40e-15, "cbep": 30e-15, "substrate": 20e-15, "rbx": 3.0, "rbi": 12.0,
+         "rcx": 4.0, "rci": 4.0, "re": 1.0, "gpi": 1e-3, "cpi": 200e-15, "cmu": 10e-15, "gm": 0.18}
+
+
+def test_inner_voltages_follow_the_base_current_split():
+    # overlap currents at the outer terminals, cbep's behind rbx and rcx, the rest through rbi
+    hertz = np.array([0.4e9, 23.5e9, 25e9, 26.5e9])
+    y, block, stage = drawn_stage(hertz, DRAWN)
+    drive = np.zeros(len(DEVICE_NODES), dtype=complex)
+    drive[0] = 1 / 50
+    expected = drawn_voltages(drawn_solution(hertz, y, drive))
+    for voltage in volterra.VOLTAGES:
+        assert np.allclose(stage.drive[0, voltage], expected[voltage], rtol=1e-9, atol=0)
+
+    # the whole base current across rbx + rbi would miss the inner vbe by far
+    terminals = drawn_solution(hertz, y, drive)[:, :3]
+    currents = np.einsum("fij,fj->fi", block.y, terminals)
+    resistance = DRAWN["rbx"] + DRAWN["rbi"]
+    whole = terminals[:, 0] - resistance * currents[:, 0] - terminals[:, 2] + DRAWN["re"] * currents[:, 2]
+    assert np.all(np.abs(whole[1:] / expected["be"][1:] - 1) > 0.1)
+
+
+def test_injected_current_behind_the_overlap_capacitances():
+    # without cbep and the substrate the shifted block is exact for every branch
+    hertz = np.array([0.4e9, 25e9, 50e9])
+    parts = dict(DRAWN, cbep=0.0, substrate=0.0)
+    y, _, stage = drawn_stage(hertz, parts)
+    ends = {"c": ("collector_i", "emitter_i"), "b": ("base_i", "emitter_i"), "bc": ("base_i", "collector_i"),
+            "bcx": ("base_x", "collector_x")}
+    for branch, (source, sink) in ends.items():
+        drive = np.zeros(len(DEVICE_NODES), dtype=complex)
+        drive[DEVICE_NODES.index(source)] -= 1.0
+        drive[DEVICE_NODES.index(sink)] += 1.0
+        expected = drawn_voltages(drawn_solution(hertz, y, drive))
+        for voltage in volterra.VOLTAGES:
+            assert np.allclose(stage.feedback[0, voltage][0, branch], expected[voltage], rtol=1e-9, atol=0), \
+                (branch, voltage)
+
+
 def test_nodal_solution_matches_the_circuit(ngspice_case):
     hertz, first = attenuator(ngspice_case("model_attenuator.sp"))
     shunt = network.series("shunt", hertz, 30.0 + 1j * 2 * np.pi * hertz * 1e-10)

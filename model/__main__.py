@@ -310,7 +310,7 @@ def linearity_figures(corner, stage):
     p1db_over = linearity.scaled(p1db, transfer_coll, anchor)
     iip3_over = np.array([stage.iip3_worse_dbm(hertz, SPACING) for hertz in ac_hertz])
     write_csv(corner.folder, "model_linearity.csv", corner, "input P1dB scaled by the transfer to coll and "
-              f"IIP3 from the Volterra kernels of Q1's junction, tones {SPACING / 1e9:g} GHz apart",
+              f"IIP3 from the Volterra kernels of Q1 and Q2, tones {SPACING / 1e9:g} GHz apart",
               ["frequency_ghz", "p1db_dbm", "iip3_dbm"],
               [[hertz / 1e9, float(p1db_at), float(iip3_at)]
                for hertz, p1db_at, iip3_at in zip(ac_hertz, p1db_over, iip3_over)])

@@ -88,6 +88,8 @@ def bench():
     index = {hertz: int(np.argmin(np.abs(ac_hertz - hertz))) for hertz in FREQUENCIES}
     transfer_coll = sweeps[ANCHOR][1]
     p1db_anchor = sweeps[ANCHOR][0]
+    # Q2's inner base-collector voltage in the model, for comparison with coll
+    transfer_inner = np.array([stage.at(stage.drive[1, "bc"], hertz) for hertz in ac_hertz])
 
     rows, figures = [], {}
     for hertz in FREQUENCIES:
@@ -95,9 +97,10 @@ def bench():
         predicted = stage.iip3_worse_dbm(hertz, SPACING)
         unmixed = stage.iip3_worse_dbm(hertz, SPACING, mixing=False)
         by_coll = float(linearity.scaled(p1db_anchor, transfer_coll, index[ANCHOR])[index[hertz]])
+        by_inner = float(linearity.scaled(p1db_anchor, transfer_inner, index[ANCHOR])[index[hertz]])
         rows.append({"frequency_ghz": hertz / 1e9, "iip3_two_tone_dbm": measured, "iip3_model_dbm": predicted,
                      "iip3_unmixed_dbm": unmixed, "im3_slope": slope, "p1db_sweep_dbm": sweeps[hertz][0],
-                     "p1db_by_coll_dbm": by_coll})
+                     "p1db_by_coll_dbm": by_coll, "p1db_by_inner_dbm": by_inner})
         tag = label(hertz)
         figures[f"iip3_error_{tag}ghz_db"] = abs(predicted - measured)
         if hertz != ANCHOR:
@@ -114,12 +117,12 @@ def bench():
 
 def table(folders):
     out = ["| Corner | Frequency | IIP3, two-tone | IIP3, model | IIP3, model without second-order mixing "
-           "| IM3 slope | P1dB, sweep | P1dB, 25 GHz sweep scaled by coll |",
-           "|---|---|---|---|---|---|---|---|"]
+           "| IM3 slope | P1dB, sweep | P1dB, 25 GHz sweep scaled by coll | P1dB, scaled by Q2's inner vbc |",
+           "|---|---|---|---|---|---|---|---|---|"]
     for corner, folder in folders:
         path = os.path.join(folder, "check.csv")
         if not os.path.isfile(path):
-            out.append(f"| {corner} | no result | | | | | | |")
+            out.append(f"| {corner} | no result | | | | | | | |")
             continue
         with open(path) as handle:
             lines = handle.read().splitlines()[1:]
@@ -127,7 +130,7 @@ def table(folders):
             out.append(f"| {corner} | {float(row['frequency_ghz']):.1f} GHz | {float(row['iip3_two_tone_dbm']):.2f} dBm "
                        f"| {float(row['iip3_model_dbm']):.2f} dBm | {float(row['iip3_unmixed_dbm']):.2f} dBm "
                        f"| {float(row['im3_slope']):.2f} | {float(row['p1db_sweep_dbm']):.2f} dBm "
-                       f"| {float(row['p1db_by_coll_dbm']):.2f} dBm |")
+                       f"| {float(row['p1db_by_coll_dbm']):.2f} dBm | {float(row['p1db_by_inner_dbm']):.2f} dBm |")
     return "\n".join(out)
 
 

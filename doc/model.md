@@ -54,13 +54,15 @@ Compression starts at the output, where the swing on coll forward-biases Q2's ba
 
 - P1dB(f) = P1dB(25 GHz) + 20 log10(|H_coll(25 GHz)| / |H_coll(f)|)
 
+The transfer to Q2's inner base-collector voltage in the model would do no better, since it follows coll within 0.04 dB across the band (Model check).
+
 The P1dB anchor comes from one transient of the whole amplifier at 25 GHz whose EMF steps from -30 to -8 dBm available in 2 dB steps. Each level is held 0.8 ns and its tone is measured over the last 0.4 ns (10 periods) with a 1 ps step, because the output amplitude settles within 0.4 ns of a step at tt. The sweep must start in the small-signal range (the two lowest levels within 0.05 dB of gain) and must reach 1 dB of compression, or the model stops.
 
 ### IIP3 from Volterra kernels
 
 IIP3 comes from the third-order Volterra kernel of the model's own network, by the method of nonlinear currents (P. Wambacq and W. Sansen, Distortion Analysis of Analog Integrated Circuits, the chapters on the calculation of Volterra kernels, on the bipolar transistor and on feedback). Each transistor group's nonlinearity is expanded around its operating point, its second- and third-order currents are injected into the linear network as sources, and the network carries them to the output. The emitter and base impedances at the tone spacing and near twice the carrier therefore shape IM3 as they do in the circuit. At low levels Q2 contributes more IM3 than Q1, mostly through its base-collector junctions, which see the whole swing on coll (Attempts).
 
-Each group (Q1, Q2) is taken as a junction behind series resistances: rb (rbx + rbi / qb) at the base, re at the emitter and rc (rcx + rci) at the collector, with rbx and rcx alone for the extrinsic base-collector junction, from the kit's VBIC card at the device's temperature and divided by the number of devices. Its inner voltages are u = (vbe, vbc, vbcx), the internal base-emitter and base-collector voltages and the one across the extrinsic base-collector junction. Four nonlinear currents flow inside the device:
+Each group (Q1, Q2) is taken in VBIC's own topology. The overlap capacitances cbeo (base-emitter) and cbco (base-collector) sit at the outer terminals. Behind them rbx leads to the extrinsic base and rcx to the extrinsic collector, and the extrinsic base-collector junction (cbep) lies between those two nodes. Only then do rbi / qb lead to the intrinsic base, rci to the intrinsic collector and re to the emitter. The resistances come from the kit's VBIC card at the device's temperature. cbeo and cbco come from the same card at the device's Nx, which scales cbco with Nx and cbeo with Nx^0.975, so an Nx = 3 device has 1.77 fF of cbco and 0.60 fF of cbeo. cbep is taken at the operating point from the junction sweep below (2.65 fF per Q2 device at tt). Resistances are divided by the number of devices and capacitances multiplied by it. Its inner voltages are u = (vbe, vbc, vbcx), the internal base-emitter and base-collector voltages and the one across the extrinsic base-collector junction. Four nonlinear currents flow inside the device:
 
 | Branch | From, to | Current |
 |---|---|---|
@@ -78,7 +80,15 @@ The linear network is the wired model itself: every block's Y matrix joined by n
 - Z_u,m(omega): from a unit current of branch m (of any group) to inner voltage u;
 - O_m(omega): from a unit current of branch m to the output voltage.
 
-An inner voltage is taken from the block's terminal voltages V and currents I, for example vbe = (V_b - rb I_b) - (V_e - re I_e). A branch current really flows through the series resistances, where the block cannot take it, so it is injected at the terminals and its drop across those resistances shifts the block's terminals, which the block answers with currents of its own (I = Y (V + shift)). Without this shift the inner voltage would count the device's own emitter resistance twice for a branch current.
+An inner voltage is taken from the block's terminal voltages V and the currents I into its terminals, with the base current split as VBIC carries it. The overlap currents i_beo = j omega cbeo (V_b - V_e) and i_bco = j omega cbco (V_b - V_c) are taken off the terminal currents first, so they cross no series resistance. The rest of the base current crosses rbx, cbep's current i_bep = j omega cbep (V_bx - V_cx) leaves it at the extrinsic base, and only the remainder crosses rbi / qb:
+
+- V_bx = V_b - rbx (I_b - i_beo - i_bco)
+- V_bi = V_bx - rbi / qb (I_b - i_beo - i_bco - i_bep)
+- vbe = V_bi - (V_e - re (I_e + i_beo))
+
+On the collector side, the substrate current (the sum of the three terminal currents, since the three-port's substrate is on ground) crosses rcx but not rci. The split matters for Q2, whose base current at 25 GHz is mostly the Miller current of cbco and cbep, driven by coll's swing about 20 dB above the source EMF. Dropped across rbi / qb, that current puts a false term into Q2's inner vbe that turns with coll's phase across the tank (Attempts).
+
+A branch current really flows through the series resistances, where the block cannot take it, so it is injected at the terminals and its drop across those resistances shifts the terminals of the block less its overlap capacitances, which that part answers with currents of its own (I = Y V + (Y - Y_overlap) shift). Without this shift the inner voltage would count the device's own emitter resistance twice for a branch current. cbep and the substrate sit behind rbx and rcx only, but they still see the whole shift of a branch that crosses rbi or rci. That misroutes about 1% of such a branch current at 25 GHz (omega cbep rbi / qb for Q2), which we accept.
 
 With the products of order 2 written sym[...] (the mean over the ways of giving the frequencies to the factors), the kernels are:
 
@@ -90,7 +100,7 @@ For tones f1 and f2 = f1 + 0.4 GHz the lower IM3 line is H3(f1, f1, -f2). Its se
 
 - IIP3 = (4/3) |G(f1)| / |H3(f1, f1, -f2)| / (8 x 50 ohm), in W,
 
-and the model takes the worse of the two lines, as the twotone bench does. `iip3_25ghz_dbm` is for tones at 25.0 and 25.4 GHz, and model_linearity.csv gives IIP3 with the lower tone from 20 to 30 GHz. tests/test_model.py checks the kernels against the closed form of a transconductor with an emitter resistor, a3 = (g3 (1 + T) - 2 g2^2 RE) / (1 + T)^5 with T = gm RE, both with RE outside the device and inside it.
+and the model takes the worse of the two lines, as the twotone bench does. `iip3_25ghz_dbm` is for tones at 25.0 and 25.4 GHz, and model_linearity.csv gives IIP3 with the lower tone from 20 to 30 GHz. tests/test_model.py checks the kernels against the closed form of a transconductor with an emitter resistor, a3 = (g3 (1 + T) - 2 g2^2 RE) / (1 + T)^5 with T = gm RE, both with RE outside the device and inside it. It also checks the inner voltages against a device drawn with its inner nodes, once for the EMF and once for each branch current injected inside. That device has large overlap and extrinsic capacitances, so its Miller current dwarfs its intrinsic base current, and dropping the whole base current across rbx + rbi misses its vbe by 16 to 18%.
 
 ## Results
 
@@ -103,6 +113,8 @@ Each figure comes from the model bench in CI's run of commit dc3389a (`signoff r
 | slow_hot | 0.37 dB | 1.99 dB | 2.32 dB | 13.80 / 13.48 / 13.06 dB | 3.73 dB | -13.22 dBm | -2.69 dBm | 4.60 mA |
 | fast_cold | 0.29 dB | 3.06 dB | 3.30 dB | 16.05 / 15.82 / 12.79 dB | 1.93 dB | -15.04 dBm | -3.74 dBm | 4.67 mA |
 | fast_hot | 0.28 dB | 3.03 dB | 3.27 dB | 14.91 / 14.69 / 11.72 dB | 2.80 dB | -14.96 dBm | -4.46 dBm | 4.73 mA |
+
+The IIP3 column predates the base current split (Model check). With it, the model bench at commit 68ef77e (outside CI) gives -2.26, -1.03, -2.39, -1.67 and -3.91 dBm at tt, slow_cold, slow_hot, fast_cold and fast_hot. The change touches IIP3 only, and the runs at tt, slow_hot and fast_cold reproduced every other figure of the table.
 
 Each run takes one to one and a half minutes on one core. The NF over temperature at the tt process is 2.23 dB at -20 C, 2.66 dB at 27 C and 3.21 dB at 85 C.
 
@@ -144,7 +156,9 @@ The closed form that came before (2 sqrt(2) n VT across the junction, referred t
 | 2 | ic and ib in (vbe, vbc), the base-collector charges qbc and qbcx with the whole collector swing, rc | -3.30 / -2.76 / -0.66 dBm | 1.03 dB (tt), 1.19 dB (slow_cold) |
 | 3 | the extrinsic junction (cbep) on its own voltage, behind rbx and rcx only | -3.09 / -2.39 / -0.25 dBm | 0.84 dB (tt), 1.06 dB (slow_cold) |
 
-The first build read IM3 about 8 dB low, because at these levels Q2 sets IM3. The cascode's base-emitter voltage is the logarithm of the current that Q1 drives into mid, and only part of that current reaches coll at 25 GHz, since mid carries Q1's collector-substrate capacitance (about 150 fF) and Q2's Cpi. Attempt 2 added the junctions that see coll's swing, about ten times the EMF. The model is attempt 3, which on the first drawing's input missed by 1.06 dB at worst (slow_cold, 26.5 GHz). It reads IIP3 rising more steeply across the band than the two-tones do, and on the retuned input (Cpad and a larger LG) that slope grew, so it now misses low at 23.5 GHz by 2.5 to 3.2 dB. The Model check below gives every corner.
+The first build read IM3 about 8 dB low, because at these levels Q2 sets IM3. The cascode's base-emitter voltage is the logarithm of the current that Q1 drives into mid, and only part of that current reaches coll at 25 GHz, since mid carries Q1's collector-substrate capacitance (about 150 fF) and Q2's Cpi. Attempt 2 added the junctions that see coll's swing, about ten times the EMF. Attempt 3 missed by 1.06 dB at worst on the first drawing's input (slow_cold, 26.5 GHz). It read IIP3 rising more steeply across the band than the two-tones do, and on the retuned input (Cpad and a larger LG) that slope grew, so it missed low at 23.5 GHz by 2.5 to 3.2 dB.
+
+The cause was in attempt 3's inner voltages, which dropped each group's whole base current across rbx + rbi / qb. Attempt 4, the model now, splits the base current as VBIC carries it (IIP3 from Volterra kernels). At tt the transfer from the EMF to Q2's inner vbe had read -8.20 dB at 23.5 GHz and -12.07 dB at 26.5 GHz, and with the split it reads -11.59 and -12.83 dB, while the transfer to Q2's inner vbc moves by 0.02 dB at most. On the retuned input the model's IIP3 at tt went from -4.27, -3.22 and -1.00 dBm to -1.09, -2.26 and -1.43 dBm at 23.5, 25.0 and 26.5 GHz, against two-tones of -1.11, -2.25 and -1.38 dBm. The Model check below gives every corner.
 
 ## Planted fault
 
@@ -157,7 +171,7 @@ tests/faults/cex_four_times.patch draws Cex 8 um on a side instead of 2 um in la
 | model.s11_model_max_db | -15.81 dB | -11.99 dB |
 | model.nf_25ghz_db | 2.66 dB | 3.52 dB |
 | model.p1db_25ghz_dbm | -14.68 dBm | -13.00 dBm |
-| model.iip3_25ghz_dbm | -3.22 dBm | -1.71 dBm |
+| model.iip3_25ghz_dbm, before the base current split | -3.22 dBm | -1.71 dBm |
 | model.s21_error_db | 0.29 dB | 0.28 dB |
 | model.s21_error_unwired_db | 2.64 dB | 2.70 dB |
 
@@ -167,43 +181,51 @@ The wired model still agrees with the faulty amplifier, as it should, since it r
 
 `make model-check` runs model/check.toml through signoff at tt, slow_cold and fast_hot, outside CI, one corner after another with at most two simulators at once. At each corner it runs the model (for its Volterra IIP3), a power sweep at 23.5, 25.0 and 26.5 GHz (up to -4 dBm), and a two-tone at each frequency with the twotone bench's method (tones 0.4 GHz apart, 0.25 ps step, 10 ns window after 3 ns, reltol 1e-6, -45 and -40 dBm per tone, measured by measure.twotone). Each IIP3 must agree within 1 dB, and the P1dB law must hold within 1 dB at both band edges. The record below is written by the target, failures included. A corner takes about 12 minutes.
 
-In the run below, on the retuned input, the Volterra IIP3 agrees with the two-tones within 1 dB at 26.5 GHz at every corner and at 25.0 GHz except slow_cold (1.02 dB), but reads 2.5 to 3.2 dB low at 23.5 GHz. The two-tones barely change across the band, while the model's IIP3 rises by about 3 dB from 23.5 to 26.5 GHz. The earlier input (LG 295 pH, LS 83 pH, no Cpad) gave 1.06 dB at worst with the same model, so the larger slope came with the L section. Its cause within the model has not been found yet. Both misses at 23.5 GHz are listed in signoff/pending.
+In the run below (make model-check at commit 68ef77e, outside CI) the Volterra IIP3 agrees with the two-tones within 0.16 dB at every corner and frequency, so every IIP3 row is met. The run before the base current split (make model-check at commit bece76a, outside CI, same circuit) read 2.48 to 3.16 dB low at 23.5 GHz, because the model's IIP3 rose by about 3 dB across the band where the two-tones barely change:
 
-The P1dB law holds at slow_cold and at 26.5 GHz everywhere, but misses at 23.5 GHz by 1.06 dB at tt and 1.95 dB at fast_hot, where the sweep compresses later than the 25 GHz sweep scaled by the transfer to coll predicts. So the compression at the lower band edge does not follow coll's swing alone, and the datasheet's P1dB over frequency is pessimistic there.
+| Corner | IIP3 error at 23.5 / 25.0 / 26.5 GHz, commit bece76a | The same, commit 68ef77e |
+|---|---|---|
+| tt | 3.16 / 0.98 / 0.39 dB | 0.02 / 0.01 / 0.05 dB |
+| slow_cold | 2.86 / 1.02 / 0.72 dB | 0.14 / 0.08 / 0.16 dB |
+| fast_hot | 2.48 / 0.69 / 0.06 dB | 0.11 / 0.15 / 0.16 dB |
+
+The column without second-order mixing shows the net effect of mixing, not its size. At 23.5 GHz at tt, the mixing part of Q1's collector current alone is about 1.1 times the whole IM3 and Q2's about 0.8 times, and they largely cancel. Leaving all of them out moves IIP3 by up to 3.2 dB (slow_cold, 26.5 GHz).
+
+The P1dB law still misses at 23.5 GHz, by 1.06 dB at tt and 1.95 dB at fast_hot, where the sweep compresses later than the 25 GHz sweep scaled by the transfer to coll predicts. This miss has another cause than the IIP3 one. Scaling by the model's transfer to Q2's inner base-collector voltage, printed beside it, gives the same figures within 0.04 dB, since coll's swing reaches that junction nearly unchanged. The transfers to Q1's and Q2's inner vbe miss by more (2.6 and 2.2 dB at tt, 4.2 and 3.9 dB at fast_hot, in a run of the check's sweeps at commit 5f0ac4d). The compression is abrupt, from 0.12 dB at -18 dBm to 1.29 dB at -14 dBm (tt, 25 GHz), and at fast_hot the 23.5 GHz sweep first expands by 0.12 dB before it compresses. The lower band edge is therefore set by a large-signal effect that no small-signal transfer carries, and the datasheet's P1dB over frequency is pessimistic there by up to 2 dB. Both P1dB misses stay listed in signoff/pending.
 
 <!-- model-check record -->
 
-Written by `make model-check` from `signoff sim model/check.toml check --corner C` at tt, slow_cold, fast_hot in build/signoff/model_check-C, finished 2026-12-24 23:51 UTC at commit bece76a. Result: failed.
+Written by `make model-check` from `signoff sim model/check.toml check --corner C` at tt, slow_cold, fast_hot in build/signoff/model_check-C, finished 2026-12-25 03:21 UTC at commit 68ef77e. Result: failed.
 
-| Corner | Frequency | IIP3, two-tone | IIP3, model | IIP3, model without second-order mixing | IM3 slope | P1dB, sweep | P1dB, 25 GHz sweep scaled by coll |
-|---|---|---|---|---|---|---|---|
-| tt | 23.5 GHz | -1.11 dBm | -4.27 dBm | -4.33 dBm | 3.03 | -13.11 dBm | -14.17 dBm |
-| tt | 25.0 GHz | -2.25 dBm | -3.22 dBm | -3.37 dBm | 3.04 | -14.68 dBm | -14.68 dBm |
-| tt | 26.5 GHz | -1.38 dBm | -1.00 dBm | -1.16 dBm | 3.07 | -13.62 dBm | -13.40 dBm |
-| slow_cold | 23.5 GHz | -1.19 dBm | -4.05 dBm | -3.24 dBm | 3.03 | -13.54 dBm | -14.04 dBm |
-| slow_cold | 25.0 GHz | -0.95 dBm | -1.97 dBm | -1.52 dBm | 3.10 | -13.54 dBm | -13.54 dBm |
-| slow_cold | 26.5 GHz | 0.01 dBm | 0.74 dBm | 1.34 dBm | 3.13 | -11.75 dBm | -11.59 dBm |
-| fast_hot | 23.5 GHz | -1.24 dBm | -3.72 dBm | -5.00 dBm | 2.99 | -11.62 dBm | -13.58 dBm |
-| fast_hot | 25.0 GHz | -3.76 dBm | -4.46 dBm | -5.29 dBm | 3.03 | -14.96 dBm | -14.96 dBm |
-| fast_hot | 26.5 GHz | -3.71 dBm | -3.65 dBm | -4.23 dBm | 3.03 | -15.46 dBm | -14.77 dBm |
+| Corner | Frequency | IIP3, two-tone | IIP3, model | IIP3, model without second-order mixing | IM3 slope | P1dB, sweep | P1dB, 25 GHz sweep scaled by coll | P1dB, scaled by Q2's inner vbc |
+|---|---|---|---|---|---|---|---|---|
+| tt | 23.5 GHz | -1.11 dBm | -1.09 dBm | -2.47 dBm | 3.03 | -13.11 dBm | -14.17 dBm | -14.19 dBm |
+| tt | 25.0 GHz | -2.25 dBm | -2.26 dBm | -2.03 dBm | 3.04 | -14.68 dBm | -14.68 dBm | -14.68 dBm |
+| tt | 26.5 GHz | -1.38 dBm | -1.43 dBm | 0.13 dBm | 3.07 | -13.62 dBm | -13.40 dBm | -13.41 dBm |
+| slow_cold | 23.5 GHz | -1.19 dBm | -1.05 dBm | -0.92 dBm | 3.03 | -13.54 dBm | -14.04 dBm | -14.03 dBm |
+| slow_cold | 25.0 GHz | -0.95 dBm | -1.03 dBm | 0.28 dBm | 3.10 | -13.54 dBm | -13.54 dBm | -13.54 dBm |
+| slow_cold | 26.5 GHz | 0.01 dBm | -0.14 dBm | 3.05 dBm | 3.13 | -11.75 dBm | -11.59 dBm | -11.60 dBm |
+| fast_hot | 23.5 GHz | -1.24 dBm | -1.35 dBm | -3.72 dBm | 2.99 | -11.62 dBm | -13.58 dBm | -13.61 dBm |
+| fast_hot | 25.0 GHz | -3.76 dBm | -3.91 dBm | -4.32 dBm | 3.03 | -14.96 dBm | -14.96 dBm | -14.96 dBm |
+| fast_hot | 26.5 GHz | -3.71 dBm | -3.87 dBm | -3.57 dBm | 3.03 | -15.46 dBm | -14.77 dBm | -14.80 dBm |
 
 ```
-check tt: iip3_error_23p5ghz_db=3.1617, p1db_law_error_23p5ghz_db=1.0645, iip3_error_25p0ghz_db=0.97854, iip3_error_26p5ghz_db=0.38573, p1db_law_error_26p5ghz_db=0.22384
-row iip3_low, missed: 3.161664 dB (at most 1) at tt
-row iip3_centre, met: 0.9785398 dB (at most 1) at tt
-row iip3_high, met: 0.3857293 dB (at most 1) at tt
+check tt: iip3_error_23p5ghz_db=0.018903, p1db_law_error_23p5ghz_db=1.0645, iip3_error_25p0ghz_db=0.014383, iip3_error_26p5ghz_db=0.050035, p1db_law_error_26p5ghz_db=0.22384
+row iip3_low, met: 0.01890283 dB (at most 1) at tt
+row iip3_centre, met: 0.01438292 dB (at most 1) at tt
+row iip3_high, met: 0.05003506 dB (at most 1) at tt
 row p1db_law_low, missed: 1.064467 dB (at most 1) at tt
 row p1db_law_high, met: 0.2238375 dB (at most 1) at tt
-check slow_cold: iip3_error_23p5ghz_db=2.8591, p1db_law_error_23p5ghz_db=0.49928, iip3_error_25p0ghz_db=1.0198, iip3_error_26p5ghz_db=0.72229, p1db_law_error_26p5ghz_db=0.15626
-row iip3_low, missed: 2.859145 dB (at most 1) at slow_cold
-row iip3_centre, missed: 1.019776 dB (at most 1) at slow_cold
-row iip3_high, met: 0.7222904 dB (at most 1) at slow_cold
+check slow_cold: iip3_error_23p5ghz_db=0.13698, p1db_law_error_23p5ghz_db=0.49928, iip3_error_25p0ghz_db=0.078995, iip3_error_26p5ghz_db=0.15644, p1db_law_error_26p5ghz_db=0.15626
+row iip3_low, met: 0.1369793 dB (at most 1) at slow_cold
+row iip3_centre, met: 0.07899468 dB (at most 1) at slow_cold
+row iip3_high, met: 0.1564413 dB (at most 1) at slow_cold
 row p1db_law_low, met: 0.4992779 dB (at most 1) at slow_cold
 row p1db_law_high, met: 0.1562645 dB (at most 1) at slow_cold
-check fast_hot: iip3_error_23p5ghz_db=2.4838, p1db_law_error_23p5ghz_db=1.9533, iip3_error_25p0ghz_db=0.69305, iip3_error_26p5ghz_db=0.060864, p1db_law_error_26p5ghz_db=0.69148
-row iip3_low, missed: 2.483787 dB (at most 1) at fast_hot
-row iip3_centre, met: 0.6930529 dB (at most 1) at fast_hot
-row iip3_high, met: 0.06086373 dB (at most 1) at fast_hot
+check fast_hot: iip3_error_23p5ghz_db=0.11349, p1db_law_error_23p5ghz_db=1.9533, iip3_error_25p0ghz_db=0.15061, iip3_error_26p5ghz_db=0.15629, p1db_law_error_26p5ghz_db=0.69148
+row iip3_low, met: 0.1134913 dB (at most 1) at fast_hot
+row iip3_centre, met: 0.1506137 dB (at most 1) at fast_hot
+row iip3_high, met: 0.1562914 dB (at most 1) at fast_hot
 row p1db_law_low, missed: 1.953263 dB (at most 1) at fast_hot
 row p1db_law_high, met: 0.6914764 dB (at most 1) at fast_hot
 ```

@@ -22,10 +22,10 @@ Xshift_hg hg hg_hv hg_hv_b vddd vdda vss lna_shifter
 * Cpad and LG therefore form an L section from 30 to 50 ohm. LS is kept small for
 * gain at slow_hot. Each coil is its tuned total less the estimated inductance of
 * its drawn route.
-XLG rfin in_coil inductor l=409p
-XCpad rfin vss cap_cmim w=8.4u l=8.4u
+XLG rfin in_coil inductor l=403p
+XCpad rfin vss cap_cmim w=8.25u l=8.25u
 XLS emit_coil vss inductor l=60p
-XLD vtank coll_coil inductor l=398p
+XLD vtank coll_coil inductor l=330p
 
 * tank supply feed
 * LD hangs from vtank, which Ctank decouples inside the core, so the tank's RF
@@ -48,16 +48,16 @@ XRdamp_tank damp_tank vss vss rppd w=18u l=0.5u b=0
 .subckt lna_offcore2 link rfout in2 coll2 out2 emit2 tap2 vtank2 vdda vss
 
 * interstage
-XLi link in2 inductor l=700p
+XLi link in2 inductor l=620p
 
 * emitter coil, LS2b shorted at RF by the gain switch in the high-gain mode
-XLS2a emit2 tap2 inductor l=29p
-XLS2b tap2 vss inductor l=252p
+XLS2a emit2 tap2 inductor l=18p
+XLS2b tap2 vss inductor l=193p
 
 * tank and its own feed
 * Each tank has its own feed coil and decoupling, because with both tanks on one
 * node the high-gain mode closed a loop through it and S22 moved by 3 dB.
-XLD2 vtank2 coll2 inductor l=552p
+XLD2 vtank2 coll2 inductor l=474p
 XLfeed2 vdda vtank2 inductor l=400p
 
 * estimated route from out2 to the RFOUT pad until stage 2 is drawn

@@ -314,9 +314,9 @@ Cases W1 to W9 came out of that.
 Review of the second stage's plan
 ---------------------------------
 
-Cases X1 to X5 concern the second gain stage, which is not built yet and is
-listed in signoff/pending, so their last column gives the planned run. Only X3
-bears on the present macro, through its integration network.
+Cases X1 to X5 concern the second gain stage, which is now built on the
+schematic behind the extracted core (circuits/lna_stage2.spice). Its rows run
+in ``signoff run signoff/lna.toml`` in both modes.
 
 .. list-table::
    :header-rows: 1
@@ -331,18 +331,20 @@ bears on the present macro, through its integration network.
      - Current steering cannot meet NF, IIP3 and gain together in the default
        mode, because of its partition noise.
      - serious
-     - All of Q3's current stays in the tank, and the gain step comes from a
-       switched shunt across LD2 or switched degeneration.
-     - planned: noise, twotone and sparam rows in the default mode at every
-       corner, and the high-gain rows
+     - All of Q3's current stays in the tank in both modes. The step comes
+       from switching part of Q3's reactive degeneration (Y6).
+     - Rows noise_figure_cascade, noise_figure_cascade_typical, iip3_cascade
+       and gain_cascade in the default mode at every corner, and
+       gain_high_gain
    * - X2
      - Stage 2's reactive input pulls S11 past the locked row through stage
        1's reverse transfer.
      - serious
-     - The interstage loads stage 1 with close to 50 ohm, or the coils are
-       re-centred on the whole cascade.
-     - planned: ``sparam.s11_max_db`` on the cascade at every corner and the
-       slow_hot mismatch rows
+     - An off-core interstage coil (XLi) with Cc2 matches Q3's input towards
+       stage 1, and LG, LD, LD2 and Cpad are re-centred on the whole cascade.
+     - ``sparam.s11_max_db`` on the cascade at every corner in both modes
+       (rows input_match, input_match_high_gain) and the slow_hot mismatch
+       rows input_match_mismatch (-11 dB) and gain_mismatch_slow_hot
    * - X3
      - Inductance shared by the two port returns makes the two-stage
        amplifier oscillate.
@@ -350,19 +352,98 @@ bears on the present macro, through its integration network.
      - The RF output returns on the macro's own VSS, only the input's return
        shares the package ground, and the datasheet forbids inductance shared
        by the two returns.
-     - The integration bench, which returns the output on the macro's VSS,
-       with its rows at every corner for the present amplifier; planned in
-       both modes for the cascade
+     - The integration bench, which returns the output on the macro's VSS:
+       rows integration_stability, integration_gain,
+       integration_gain_high_gain and integration_input_match at four feeds in
+       both modes at every corner
    * - X4
      - A degeneration resistor large enough for IIP3 leaves the second
        cascode no headroom at slow_cold.
      - minor
-     - At most 40 mV of DC drop in Q3's emitter, the rest of the degeneration
-       from an off-core LS2.
-     - planned: VCE3 printed by the sparam bench at every corner in both modes
+     - The degeneration is reactive (off-core LS2a and LS2b), so Q3's emitter
+       drops only a few mV, and vcas2 sits near 0.98 VDDA.
+     - Row headroom_q3 (VCE3 at least 0.45 V at slow_cold); VCE3, and Q2's
+       and Q4's VCB, printed by the sparam bench at every corner in both
+       modes
    * - X5
      - CI time passes 30 minutes with every high-gain record in it.
      - minor
-     - Printed-only high-gain records become make targets with recorded
-       results.
-     - planned: CI's run time in the README
+     - The high-gain two-tone is a make target with a recorded result
+       (``make twotone-high-gain``, doc/high_gain.md), and the mode-change
+       bench starts from the operating point without the sequencer.
+     - CI's run time in the README
+
+Review of the closed specification
+----------------------------------
+
+Cases Y1 to Y7 were found on the closed single-stage macro and in trials of
+the second stage's plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Y1
+     - With a stiff or 50 pH VDDA feed the macro's decoupling resonates with
+       the feed and the ground inductance, and mu falls to -1.1 to -1.3.
+     - serious
+     - Each tank hangs from its own local node (vtank in the core, vtank2 in
+       stage 2) behind an off-core feed coil, with local decoupling on the
+       plane and a damping branch across it.
+     - Rows integration_stability and integration_input_match at four feeds
+       (stiff, 20 pH, 50 pH, 1 nH with 1 ohm) in both modes at every corner
+   * - Y2
+     - Only one planted circuit fault is still caught.
+     - serious
+     - routes_counted_twice stays as a listed miss. Stage 2 brings
+       gain_switch_inverted, the gain switch gated by the HG shifter's
+       inverted output.
+     - ``[[fault]]`` gain_switch_inverted on the row gain_high_gain
+       (sparam bench)
+   * - Y3
+     - The model's IIP3 misses the two-tones by 2.5 to 3.2 dB at 23.5 GHz,
+       because the Volterra stage dropped each group's whole base current
+       across rb.
+     - serious
+     - The inner voltages follow VBIC's own split: overlap capacitances at
+       the outer terminals, cbep behind rbx only, the rest across rbi.
+     - tests/test_model.py (inner voltages against a device drawn with its
+       inner nodes), and ``make model-check`` recorded in doc/model.md
+   * - Y4
+     - A resistive supply repair fails again once stage 2's tank shares the
+       supply node.
+     - serious
+     - Series feed coils with local decoupling instead, one for each tank,
+       since with both tanks on one node the high-gain mode closed a loop
+       through it.
+     - Rows integration_stability at four feeds in both modes at every corner
+   * - Y5
+     - A resistive supply repair takes S11 past the row in the integration
+       network.
+     - serious
+     - No resistance in the feed. The damping branches sit from each tank
+       node to the plane, so no tank current crosses the pin.
+     - Row integration_input_match at four feeds in both modes at every
+       corner
+   * - Y6
+     - A shunt across the output tank cannot give a 10 dB step with S22
+       matched in both modes.
+     - serious
+     - The step is made in Q3's transconductance by a capacitor-coupled
+       sg13_hv switch across LS2b, so it carries no DC, and the output network
+       is the same in both modes.
+     - Rows output_match (S22 at tt in both modes) and gain_high_gain; the
+       step is printed by the mode bench
+   * - Y7
+     - With the shunt, the default mode's degeneration caps the high-gain
+       mode's gain, and a resistive interstage costs NF.
+     - serious
+     - Switched reactive degeneration and a reactive interstage (Cc2 and
+       XLi), with no resistive termination at Q3's base.
+     - Rows gain_cascade, noise_figure_cascade, iip3_cascade and
+       gain_high_gain at every corner

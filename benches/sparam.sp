@@ -48,6 +48,8 @@ echo "ic1_ma = $&ic1_ma"
 echo "iref_ma = $&iref_ma"
 echo "mirror_error_pct = $&mirror_error"
 echo "vce1_v = $&vce1"
+let vddd_volts = v(vddd)
+set vddd_level = $&vddd_volts
 
 * stage 2 and the cascodes' headroom
 * Ic3 is read in LS2b, which carries Q3's emitter current at DC.
@@ -66,5 +68,15 @@ echo "vcb4_v = $&vcb4"
 
 sp lin 591 1e9 60e9
 wrs2p sparam.s2p
+
+* both modes again, for the step and the S11 shift between them
+alter @vhg[dc] = 0
+op
+sp lin 591 1e9 60e9
+wrs2p sparam_default.s2p
+alter @vhg[dc] = $vddd_level
+op
+sp lin 591 1e9 60e9
+wrs2p sparam_high.s2p
 .endc
 .end

@@ -60,6 +60,14 @@ def limit_text(row):
     return " and ".join(parts) + (f" {row['unit']}" if row.get("unit") else "")
 
 
+def where(row, corner):
+    """The run's name for a row at a corner, e.g. 'tt hg=1.0' for a row with at = {hg = 1}."""
+    settings = row.get("at", {})
+    if any(isinstance(value, list) for value in settings.values()):
+        sys.exit(f"row {row['name']} sweeps its parameters, which the report does not tabulate")
+    return " ".join([corner] + [f"{name}={float(value)}" for name, value in settings.items()])
+
+
 def table(rows, corners, runs_at, values, statuses):
     text = "| Row | Limit | " + " | ".join(corners) + " | Status |\n"
     text += "|---|---|" + "---|" * len(corners) + "---|\n"
@@ -68,10 +76,10 @@ def table(rows, corners, runs_at, values, statuses):
         for corner in corners:
             if corner not in runs_at[row["name"]]:
                 cells.append("")
-            elif (row["name"], corner) not in values:
-                sys.exit(f"no value for row {row['name']} at {corner}")
+            elif (row["name"], where(row, corner)) not in values:
+                sys.exit(f"no value for row {row['name']} at {where(row, corner)}")
             else:
-                cells.append(f"{values[(row['name'], corner)][0]:.4g}")
+                cells.append(f"{values[(row['name'], where(row, corner))][0]:.4g}")
         status = statuses.get(row["about"])
         if status is None:
             sys.exit(f"row {row['name']} is not in the run's spec table")
@@ -112,11 +120,15 @@ def main():
     # A configuration of kind models runs no LVS, so signoff labels its figures as the
     # schematic's even where the cells are simulated from their extracted layouts.
     drawn = settings.get("library", {}).get("layout", "")
+    undrawn = [cell["name"] for cell in settings.get("cell", []) if cell.get("layout") == ""]
     if drawn:
-        cells = " and ".join(settings["library"]["cells"])
+        cells = " and ".join(cell for cell in settings["library"]["cells"] if cell not in undrawn)
         text += (f"\n## Results\n\nEvery figure below comes from the extracted layouts of {cells} "
                  f"({drawn}); signoff's status column says 'schematic' because this configuration "
-                 "runs no LVS of its own.\n\n")
+                 "runs no LVS of its own.")
+        if undrawn:
+            text += f" {' and '.join(undrawn)} is not drawn yet and is simulated from its schematic."
+        text += "\n\n"
     else:
         text += "\n## Results\n\nEvery figure below comes from the schematic.\n\n"
     if any(bench["name"] == "supply" for bench in settings.get("bench", [])):

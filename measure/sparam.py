@@ -87,13 +87,32 @@ def figures(network):
     }
 
 
-def measure(folder):
-    return figures(load(os.path.join(folder, "sparam.s2p")))
+def mode_figures(default, high):
+    """Gain step at 25 GHz and the largest in-band S11 shift between the default and high-gain modes."""
+    if default.f.shape != high.f.shape or np.any(default.f != high.f):
+        raise MeasureError("the two modes were swept on different grids")
+    in_band = check_coverage(default.f, *BAND, "the band")
+    default_db, high_db = default.s_db, high.s_db
+    return {
+        "step_db": float(np.interp(25e9, high.f, high_db[:, 1, 0]) - np.interp(25e9, default.f, default_db[:, 1, 0])),
+        "s11_shift_db": np.abs(high_db[in_band, 0, 0] - default_db[in_band, 0, 0]).max(),
+    }
+
+
+def measure(folder, modes=False):
+    found = figures(load(os.path.join(folder, "sparam.s2p")))
+    if modes:
+        found.update(mode_figures(load(os.path.join(folder, "sparam_default.s2p")),
+                                  load(os.path.join(folder, "sparam_high.s2p"))))
+    return found
 
 
 def main():
-    options = parser("S-parameter figures from sparam.s2p").parse_args()
-    report(lambda: measure(run_dir(options)))
+    arguments = parser("S-parameter figures from sparam.s2p")
+    arguments.add_argument("--modes", action="store_true",
+                           help="also the step and S11 shift from sparam_default.s2p and sparam_high.s2p")
+    options = arguments.parse_args()
+    report(lambda: measure(run_dir(options), options.modes))
 
 
 if __name__ == "__main__":

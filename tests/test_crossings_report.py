@@ -82,3 +82,10 @@ def test_missing_value_fails(tmp_path):
     result, _ = write_run(tmp_path, VALUES.replace("input_match,tt_routes_long,-9.5,dB,schematic\n", ""))
     assert result.returncode != 0
     assert "no value for row input_match at tt_routes_long" in result.stderr
+
+
+def test_where_names_a_row_with_parameters():
+    sys.path.insert(0, os.path.join(ROOT, "crossings"))
+    import report
+    assert report.where({"name": "gain"}, "tt") == "tt"
+    assert report.where({"name": "gain_high_gain", "at": {"hg": 1}}, "slow_hot") == "slow_hot hg=1.0"

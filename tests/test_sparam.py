@@ -191,3 +191,47 @@ def test_cli_fails_without_folder(run_cli):
     result = run_cli("sparam")
     assert result.returncode != 0
     assert "SIGNOFF_DIR" in result.stderr
+
+
+def test_modes_give_step_and_s11_shift(tmp_path, run_cli):
+    frequency = uniform_band_grid()
+    default = amplifier(frequency)
+    high = default.copy()
+    high[:, 1, 0] *= 10 ** (12.0 / 20)
+    band = (frequency >= 23.5e9) & (frequency <= 26.5e9)
+    # S11 of the high-gain mode 2 dB up at one in-band point only
+    index = np.nonzero(band)[0][5]
+    high[index, 0, 0] *= 10 ** (2.0 / 20)
+    write_s2p(tmp_path / "sparam.s2p", frequency, default)
+    write_s2p(tmp_path / "sparam_default.s2p", frequency, default)
+    write_s2p(tmp_path / "sparam_high.s2p", frequency, high)
+    result = run_cli("sparam", "--modes", SIGNOFF_DIR=str(tmp_path))
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert found["step_db"] == pytest.approx(12.0, abs=1e-3)
+    assert found["s11_shift_db"] == pytest.approx(2.0, abs=1e-3)
+
+
+def test_modes_swapped_give_negative_step(tmp_path):
+    frequency = uniform_band_grid()
+    default = amplifier(frequency)
+    high = default.copy()
+    high[:, 1, 0] *= 10 ** (12.0 / 20)
+    found = sparam.mode_figures(_network(tmp_path, "a", frequency, high),
+                                _network(tmp_path, "b", frequency, default))
+    assert found["step_db"] == pytest.approx(-12.0, abs=1e-3)
+
+
+def _network(folder, name, frequency, s):
+    path = folder / f"{name}.s2p"
+    write_s2p(path, frequency, s)
+    return sparam.load(str(path))
+
+
+def test_modes_missing_file_fails(tmp_path, run_cli):
+    frequency = uniform_band_grid()
+    write_s2p(tmp_path / "sparam.s2p", frequency, amplifier(frequency))
+    write_s2p(tmp_path / "sparam_default.s2p", frequency, amplifier(frequency))
+    result = run_cli("sparam", "--modes", SIGNOFF_DIR=str(tmp_path))
+    assert result.returncode != 0
+    assert "sparam_high.s2p" in result.stderr

@@ -18,20 +18,57 @@ PASSIVES = {
     "riso": ("rppd", ("base", "ref")),
     "ccas": ("cap_cmim", ("vcas", "vss")),
     "cref": ("cap_cmim", ("ref", "vss")),
+    "ctank": ("cap_cmim", ("vtank", "vss")),
 }
 
-# kit devices that lna_offcore may hold beside its coils, taken at their drawn size
+# kit devices that the off-core subcircuits may hold beside their coils, taken at their drawn size
 KIT_PASSIVES = ("cap_cmim", "rppd")
 
 # ports of lna_core that the model knows; any other one is a return brought out on its own,
 # and a device that the model expects on vss may land on it instead
-PORTS = ("in", "emit", "coll", "out", "iref", "pd", "bypass", "bypass_b", "vdda", "vss")
+PORTS = ("in", "emit", "coll", "out", "iref", "pd", "bypass", "bypass_b", "vtank", "vdda", "vss")
 
 # transistor groups: collector, base and emitter nets
 TRANSISTORS = {
     "q1": ("mid", "base", "emit"),
     "q2": ("coll", "vcas", "mid"),
     "qr": ("rcoll", "rbase", "rem"),
+}
+
+# MOS switches that the model keeps: kit device, drain, gate and source nets
+SWITCHES = {
+    "miso_n": ("sg13_hv_nmos", ("ref", "bypass", "base")),
+    "miso_p": ("sg13_hv_pmos", ("base", "bypass_b", "ref")),
+    "mgnd1": ("sg13_hv_nmos", ("base", "pd", "vss")),
+}
+
+# the same for lna_stage2
+STAGE2_PASSIVES = {
+    "cc2": ("cap_cmim", ("in", "base2")),
+    "cout2": ("cap_cmim", ("coll2", "out2")),
+    "rout2": ("rppd", ("out2", "vss")),
+    "csw": ("cap_cmim", ("tap2", "sw")),
+    "rsw": ("rppd", ("sw", "vss")),
+    "riso2": ("rppd", ("base2", "ref2")),
+    "cref2": ("cap_cmim", ("ref2", "vss")),
+    "ccas2": ("cap_cmim", ("vcas2", "vss")),
+    "ctank2": ("cap_cmim", ("vtank2", "vss")),
+    "cdamp_tank2": ("cap_cmim", ("vtank2", "damp_tank2")),
+    "rdamp_tank2": ("rppd", ("damp_tank2", "vss")),
+}
+STAGE2_PORTS = ("in", "coll2", "out2", "emit2", "tap2", "iref2", "pd", "bypass", "bypass_b", "hg", "vtank2", "vdda",
+                "vss")
+STAGE2_TRANSISTORS = {
+    "q3": ("mid2", "base2", "emit2"),
+    "q4": ("coll2", "vcas2", "mid2"),
+    "qr2": ("rcoll2", "rbase2", "rem2"),
+}
+
+STAGE2_SWITCHES = {
+    "msw": ("sg13_hv_nmos", ("sw", "hg", "vss")),
+    "miso2_n": ("sg13_hv_nmos", ("ref2", "bypass", "base2")),
+    "miso2_p": ("sg13_hv_pmos", ("base2", "bypass_b", "ref2")),
+    "mgnd3": ("sg13_hv_nmos", ("base2", "pd", "vss")),
 }
 
 
@@ -98,34 +135,40 @@ def instances(lines):
     return found
 
 
-class Core:
-    """Drawn devices of lna_core as the extracted netlist gives them."""
+class Cell:
+    """Devices of one leaf cell as $SIGNOFF_NETLIST gives it, extracted or as its schematic."""
+
+    NAME = ""
+    PORTS = ()
+    PASSIVES = {}
+    TRANSISTORS = {}
+    SWITCHES = {}
 
     def __init__(self, path):
         if not os.path.isfile(path):
-            raise MeasureError(f"{path}: extracted netlist not found")
+            raise MeasureError(f"{path}: netlist not found")
         with open(path) as handle:
             text = handle.read()
-        self.devices = instances(subcircuit(text, "lna_core", path))
+        self.devices = instances(subcircuit(text, self.NAME, path))
         self.path = path
         headers = [words(line) for line in logical_lines(text) if words(line)[0].lower() == ".subckt"
-                   and words(line)[1].lower() == "lna_core"]
+                   and words(line)[1].lower() == self.NAME]
         self.ports = [field.lower() for field in headers[0][2:] if "=" not in field]
-        self.returns = [port for port in self.ports if port not in PORTS]
+        self.returns = [port for port in self.ports if port not in self.PORTS]
 
     def nets(self, joined):
         """Each port mapped to the net of the lna subcircuit that `joined` lists in port order."""
         if len(joined) != len(self.ports):
-            raise MeasureError(f"{self.path}: lna_core has {len(self.ports)} ports, its instance in lna "
+            raise MeasureError(f"{self.path}: {self.NAME} has {len(self.ports)} ports, its instance in lna "
                                f"joins {len(joined)}")
         return dict(zip(self.ports, joined))
 
     def wiring(self, nets):
-        return wiring(self.path, nets)
+        return wiring(self.path, nets, self.NAME)
 
     def passive(self, name):
         """Model, nets in netlist order and (w, l) in metres of one named passive."""
-        model, nets = PASSIVES[name]
+        model, nets = self.PASSIVES[name]
         choices = [set(nets)]
         if nets[1] == "vss":
             choices += [{nets[0], port} for port in self.returns]
@@ -144,7 +187,7 @@ class Core:
 
     def transistors(self, name):
         """Number of devices and their emitter count (Nx) in one group."""
-        nets = TRANSISTORS[name]
+        nets = self.TRANSISTORS[name]
         matches = [device for device in self.devices
                    if device[2] == "npn13g2" and tuple(device[1][:3]) == nets]
         if not matches:
@@ -155,14 +198,65 @@ class Core:
             raise MeasureError(f"{self.path}: {name} mixes Nx {sorted(sizes)}")
         return len(matches), sizes.pop()
 
+    def switch(self, name):
+        """Model and the devices, each its nets (drain, gate, source, bulk) and parameters, of one MOS switch.
 
-def wiring(path, nets):
-    """Extracted wiring capacitance that reaches `nets`, summed for each pair of nets.
+        An extraction splits a switch into its fingers and may give drain and
+        source either way round, so every device on the gate and the pair of
+        nets belongs to the switch.
+        """
+        model, (drain, gate, source) = self.SWITCHES[name]
+        matches = [(nets, parameters) for _, nets, device_model, parameters in self.devices
+                   if device_model == model and len(nets) == 4 and nets[1] == gate
+                   and {nets[0], nets[2]} == {drain, source}]
+        if not matches:
+            raise MeasureError(f"{self.path}: no {model} from {drain} to {source} gated by {gate} for {name}")
+        for _, parameters in matches:
+            for key in ("w", "l"):
+                if key not in parameters:
+                    raise MeasureError(f"{self.path}: {name} ({model}) has no {key}")
+        return model, matches
+
+
+class Core(Cell):
+    """Drawn devices of lna_core as the extracted netlist gives them."""
+
+    NAME = "lna_core"
+    PORTS = PORTS
+    PASSIVES = PASSIVES
+    TRANSISTORS = TRANSISTORS
+    SWITCHES = SWITCHES
+
+
+class Shifter(Cell):
+    """The level shifter, whose output drives the gain switch's gate."""
+
+    NAME = "lna_shifter"
+    PORTS = ("in", "out", "out_b", "vddd", "vdda", "vss")
+
+    def __init__(self, path):
+        super().__init__(path)
+        if self.returns or len(self.ports) != len(self.PORTS):
+            raise MeasureError(f"{path}: lna_shifter has ports {self.ports}, the model knows {list(self.PORTS)}")
+
+
+class Stage2(Cell):
+    """Devices of lna_stage2, its schematic with estimated wire loads until it is drawn."""
+
+    NAME = "lna_stage2"
+    PORTS = STAGE2_PORTS
+    PASSIVES = STAGE2_PASSIVES
+    TRANSISTORS = STAGE2_TRANSISTORS
+    SWITCHES = STAGE2_SWITCHES
+
+
+def wiring(path, nets, name="lna_core"):
+    """Wiring capacitance of subcircuit NAME that reaches `nets`, summed for each pair of nets.
 
     A capacitor from one of `nets` to any other net counts as one to ground.
     """
     with open(path) as handle:
-        body = subcircuit(handle.read(), "lna_core", path)
+        body = subcircuit(handle.read(), name, path)
     total = {}
     for line in body:
         words = line.split()
@@ -366,17 +460,21 @@ class Coil:
 
 
 class Offcore:
-    """Coils, routes and returns of lna_offcore in circuits/lna.spice, its includes expanded.
+    """Coils, kit passives, routes and returns of one off-core subcircuit in circuits/lna.spice.
 
-    Nodes are named as the lna subcircuit names them, so the core's ports and the
-    off-core nodes meet by name; a node inside lna_offcore alone gets an offcore. prefix.
+    Nodes are named as the lna subcircuit names them, so the cells' ports and the
+    off-core nodes meet by name. A node inside the subcircuit alone gets its name as
+    a prefix (offcore.in_coil, offcore2.damp).
     """
 
-    COILS = ("xlg", "xls", "xld")
+    # coils that each off-core subcircuit must hold once
+    COILS = {"lna_offcore": ("xlg", "xls", "xld", "xlfeed"),
+             "lna_offcore2": ("xli", "xls2a", "xls2b", "xld2", "xlfeed2")}
 
-    def __init__(self, root, environment=os.environ):
+    def __init__(self, root, name="lna_offcore", environment=os.environ):
         lna = os.path.join(root, "circuits", "lna.spice")
         top, subcircuits = split_subcircuits(expanded(lna, root), lna)
+        self.name, self.source, self.subcircuits = name, lna, subcircuits
 
         # route_scale's default comes through the benches' own include, never lna.spice,
         # where a .param would override the value that a crossing corner sets
@@ -385,53 +483,51 @@ class Offcore:
         if os.path.isfile(defaults):
             parameters = read_parameters(expanded(defaults, root), parameters, defaults)
         parameters = overridden(read_parameters(top, parameters, lna), environment)
-        for name in ("lna", "lna_offcore", "inductor"):
-            if name not in subcircuits:
-                raise MeasureError(f"{lna}: no subcircuit {name}")
+        for needed in ("lna", name, "inductor"):
+            if needed not in subcircuits:
+                raise MeasureError(f"{lna}: no subcircuit {needed}")
         inductor = self.inductor = Inductor(*subcircuits["inductor"], lna)
 
-        # nets of the lna subcircuit that the core's and the off-core network's ports meet
-        self.core_nets = self.joined(subcircuits, "lna_core", lna)
-        header, body = subcircuits["lna_offcore"]
+        header, body = subcircuits[name]
         ports = [field.lower() for field in header[2:] if "=" not in field]
-        nets = self.joined(subcircuits, "lna_offcore", lna)
+        nets = self.joined(name)
         if len(ports) != len(nets):
-            raise MeasureError(f"{lna}: lna_offcore has {len(ports)} ports, its instance in lna joins {len(nets)}")
+            raise MeasureError(f"{lna}: {name} has {len(ports)} ports, its instance in lna joins {len(nets)}")
         offcore_ports = dict(zip(ports, nets))
         parameters = read_parameters(body, parameters, lna)
         parameters = overridden(parameters, environment)
         self.parameters = parameters
+        prefix = name[len("lna_"):] if name.startswith("lna_") else name
 
-        def node(name):
-            name = name.lower()
-            return offcore_ports.get(name, f"offcore.{name}")
+        def node(net):
+            net = net.lower()
+            return offcore_ports.get(net, f"{prefix}.{net}")
 
         self.coils, self.elements, self.passives = [], [], []
-        self.kit_blocks = []
         for line in body:
             fields = words(line)
             kind = fields[0][0].lower()
             if fields[0].lower() == ".param":
                 continue
             if kind == "x":
-                (name, nets, model, values), = instances([line])
+                (device, nets, model, values), = instances([line])
                 if model in KIT_PASSIVES:
                     for key in ("w", "l"):
                         if key not in values:
-                            raise MeasureError(f"{lna}: {name} ({model}) has no {key}")
+                            raise MeasureError(f"{lna}: {device} ({model}) has no {key}")
                     size = [float(evaluate(values[key], parameters)) for key in ("w", "l")]
-                    self.passives.append((name.lower(), model, [node(net) for net in nets[:2]], *size))
+                    self.passives.append((device.lower(), model, [node(net) for net in nets[:2]], *size))
                     continue
                 if model != "inductor":
-                    raise MeasureError(f"{lna}: unexpected instance '{line}' in lna_offcore")
+                    raise MeasureError(f"{lna}: unexpected instance '{line}' in {name}")
                 if len(nets) != 2:
-                    raise MeasureError(f"{lna}: coil {name} has {len(nets)} terminals")
+                    raise MeasureError(f"{lna}: coil {device} has {len(nets)} terminals")
                 values = {key: str(evaluate(value, parameters)) for key, value in values.items()}
                 if "l" not in values:
-                    raise MeasureError(f"{lna}: coil {name} has no l")
+                    raise MeasureError(f"{lna}: coil {device} has no l")
                 elements = inductor.elements(values)
                 capacitance = evaluate(values.get("c", inductor.defaults["c"]), {})
-                self.coils.append(Coil(name, [node(net) for net in nets], elements, float(values["l"]),
+                self.coils.append(Coil(device, [node(net) for net in nets], elements, float(values["l"]),
                                        capacitance))
             elif kind in "lrc":
                 if len(fields) < 4:
@@ -440,23 +536,32 @@ class Offcore:
                 self.elements.append((fields[0], kind, [node(fields[1]), node(fields[2])],
                                       evaluate(value, parameters)))
             else:
-                raise MeasureError(f"{lna}: unexpected line '{line}' in lna_offcore")
-        names = sorted(coil.name.lower() for coil in self.coils)
-        missing = [name for name in self.COILS if name not in names]
-        if missing or len(set(names)) != len(names):
-            raise MeasureError(f"{lna}: coils {names}, expected XLG, XLS and XLD once each")
+                raise MeasureError(f"{lna}: unexpected line '{line}' in {name}")
 
-    @staticmethod
-    def joined(subcircuits, name, source):
+        names = sorted(coil.name.lower() for coil in self.coils)
+        expected = self.COILS.get(name, ())
+        missing = [coil for coil in expected if coil not in names]
+        if missing or len(set(names)) != len(names):
+            raise MeasureError(f"{lna}: coils {names} in {name}, expected {', '.join(expected)} once each")
+
+    def joined(self, name):
         """Nets of the lna subcircuit that the one instance of NAME is joined to, in port order."""
-        calls = [found for found in instances(subcircuits["lna"][1]) if found[2] == name]
+        calls = self.calls(name)
         if len(calls) != 1:
-            raise MeasureError(f"{source}: {len(calls)} instances of {name} in lna, expected one")
+            raise MeasureError(f"{self.source}: {len(calls)} instances of {name} in lna, expected one")
         return calls[0][1]
 
+    def calls(self, name):
+        """Instance name and nets of every instance of NAME in the lna subcircuit."""
+        return [(found[0].lower(), found[1]) for found in instances(self.subcircuits["lna"][1]) if found[2] == name]
 
-def reference_current(root):
-    """IREF as the bench reference gives it (iref_nominal in benches/reference.spice)."""
+
+def reference_currents(root, bench="benches/sparam.sp"):
+    """Nominal reference current into each lna pin that a bench_reference feeds in the sparam bench.
+
+    Each bench_reference gives iref_nominal, its own or the default of
+    benches/reference.spice. A pin may reach it through 0 V sources (ammeters).
+    """
     path = os.path.join(root, "benches", "reference.spice")
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: not found")
@@ -464,4 +569,45 @@ def reference_current(root):
         found = re.findall(r"^\s*\.param\s+iref_nominal\s*=\s*(\S+)", handle.read(), re.MULTILINE)
     if len(found) != 1:
         raise MeasureError(f"{path}: {len(found)} iref_nominal parameters, expected one")
-    return number(found[0])
+    default = number(found[0])
+
+    deck = os.path.join(root, bench)
+    lna = os.path.join(root, "circuits", "lna.spice")
+    for needed in (deck, lna):
+        if not os.path.isfile(needed):
+            raise MeasureError(f"{needed}: not found")
+    _, subcircuits = split_subcircuits(expanded(lna, root), lna)
+    if "lna" not in subcircuits:
+        raise MeasureError(f"{lna}: no subcircuit lna")
+    pins = [field.lower() for field in subcircuits["lna"][0][2:] if "=" not in field]
+    with open(deck) as handle:
+        lines = [line for line in logical_lines(handle.read()) if not line.startswith(".")]
+
+    # nets joined by ammeters count as one
+    group = {}
+
+    def root_of(net):
+        while group.get(net, net) != net:
+            net = group[net]
+        return net
+
+    for line in lines:
+        fields = words(line)
+        value = [field.lower() for field in fields[3:]]
+        if fields[0][0].lower() == "v" and value in (["0"], ["dc", "0"]):
+            group[root_of(fields[1].lower())] = root_of(fields[2].lower())
+
+    sources, amplifier = {}, []
+    for name, nets, model, parameters in instances(lines):
+        if model == "bench_reference":
+            current = number(parameters["iref_nominal"]) if "iref_nominal" in parameters else default
+            sources[root_of(nets[0])] = current
+        elif model == "lna":
+            amplifier.append(dict(zip(pins, nets)))
+    if len(amplifier) != 1:
+        raise MeasureError(f"{deck}: {len(amplifier)} instances of lna, expected one")
+    currents = {}
+    for pin, net in amplifier[0].items():
+        if root_of(net) in sources:
+            currents[pin] = sources[root_of(net)]
+    return currents

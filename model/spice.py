@@ -25,7 +25,7 @@ class Corner:
 
     def __init__(self, environment=os.environ):
         missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER",
-                                     "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+                                     "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_VDDD", "SIGNOFF_TEMP")
                    if not environment.get(name)]
         if missing:
             raise MeasureError(f"not run by signoff: {', '.join(missing)} not set")
@@ -35,6 +35,7 @@ class Corner:
         self.name = environment["SIGNOFF_CORNER"]
         self.process = environment["SIGNOFF_PROCESS"]
         self.vdd = float(environment["SIGNOFF_VDD"])
+        self.vddd = float(environment["SIGNOFF_VDDD"])
         self.temp = float(environment["SIGNOFF_TEMP"])
         if not os.path.isdir(self.folder):
             raise MeasureError(f"{self.folder}: run folder not found")

@@ -10,7 +10,8 @@ import skrf
 from conftest import ROOT
 from measure.common import MeasureError
 from model import linearity, network, spice, volterra
-from model.netlist import Core, Offcore, evaluate
+from model.__main__ import PASSIVE_NAMES, shifter_terminal
+from model.netlist import Core, Offcore, Shifter, Stage2, evaluate, reference_currents
 from model.noise import NoiseParameters, to_290
 
 
@@ -210,7 +211,7 @@ def test_sweep_without_compression_fails():
 # netlists
 
 CORE = """* extracted
-.subckt lna_core in emit coll out iref pd bypass bypass_b vdda vss
+.subckt lna_core in emit coll out iref pd bypass bypass_b vtank vdda vss
 X1 in base cap_cmim l=18.4u w=18.4u
 X2 base emit cap_cmim l=2u w=2u
 X3 mid base emit vss npn13g2 nx=3
@@ -271,7 +272,8 @@ def test_offcore_routes_in_an_included_file():
     # the offcore's own ground port name meets the lna subcircuit's vss, the return its own net
     assert elements["rret_cas"] == ("r", ["offcore.ret_mid", "vss"], pytest.approx(0.5))
     assert elements["lret_cas"][1] == ["ret_cas", "offcore.ret_mid"]
-    assert offcore.core_nets[-1] == "ret_cas"
+    assert offcore.joined("lna_core")[-1] == "ret_cas"
+    assert elements["lroute_out"][1] == ["out", "link"]
 
     coils = {coil.name.lower(): coil for coil in offcore.coils}
     assert coils["xls"].nodes == ["offcore.emit_coil", "vss"]
@@ -316,7 +318,7 @@ def test_return_port_on_the_core(tmp_path):
     core = Core(str(path))
     assert core.returns == ["ret_cas"]
     assert core.passive("ccas")[1] == ["vcas", "ret_cas"]
-    assert core.nets(["in", "emit", "coll", "out", "iref", "pd", "b", "b_b", "vdda", "vss", "r"])["ret_cas"] == "r"
+    assert core.nets(["in", "emit", "coll", "out", "iref", "pd", "b", "b_b", "t", "vdda", "vss", "r"])["ret_cas"] == "r"
 
 
 def test_model_outside_signoff_fails():
@@ -525,3 +527,134 @@ def test_offcore_kit_capacitor_at_its_drawn_size():
     assert model == "cap_cmim"
     assert nodes == ["rfin", "vss"]
     assert width == pytest.approx(8.4e-6) and length == pytest.approx(8.4e-6)
+
+
+# the second stage
+
+def test_second_offcore_subcircuit():
+    offcore = Offcore(OFFCORE, "lna_offcore2", environment={})
+    coils = {coil.name.lower(): coil for coil in offcore.coils}
+    assert coils["xli"].nodes == ["link", "in2"]
+    assert coils["xls2b"].nodes == ["tap2", "vss"]
+    assert coils["xld2"].inductance == pytest.approx(552e-12)
+
+    # a node inside the subcircuit alone is its own, apart from the first one's
+    found = {name: (model, nodes, width, length) for name, model, nodes, width, length in offcore.passives}
+    assert found["xcdamp"] == ("cap_cmim", ["vtank2", "offcore2.damp"], pytest.approx(70e-6), pytest.approx(57e-6))
+    assert found["xrdamp"][:2] == ("rppd", ["offcore2.damp", "vss"])
+    (name, kind, nodes, value), = offcore.elements
+    assert (kind, nodes, value) == ("l", ["out2", "rfout"], pytest.approx(20e-12))
+    assert offcore.joined("lna_stage2")[9] == "hg_hv"
+
+
+def test_both_offcore_subcircuits_of_the_project():
+    first, second = Offcore(ROOT, "lna_offcore"), Offcore(ROOT, "lna_offcore2")
+    assert {"xlg", "xls", "xld", "xlfeed"} <= {coil.name.lower() for coil in first.coils}
+    assert {"xli", "xls2a", "xls2b", "xld2", "xlfeed2"} <= {coil.name.lower() for coil in second.coils}
+    # stage 1's output port and stage 2's input port meet on one net
+    assert first.joined("lna_offcore")[1] == second.joined("lna_offcore2")[0]
+
+
+def test_missing_subcircuit_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no subcircuit lna_offcore3"):
+        Offcore(OFFCORE, "lna_offcore3", environment={})
+    shutil.copytree(OFFCORE, tmp_path / "case")
+    lna = tmp_path / "case" / "circuits" / "lna.spice"
+    text = lna.read_text()
+    lna.write_text(text.replace("XLS2a emit2 tap2 inductor l=29p\n", ""))
+    with pytest.raises(MeasureError, match="expected xli, xls2a"):
+        Offcore(str(tmp_path / "case"), "lna_offcore2", environment={})
+    path = tmp_path / "cells.spice"
+    path.write_text(CORE)
+    with pytest.raises(MeasureError, match="no subcircuit lna_stage2"):
+        Stage2(str(path))
+
+
+STAGE2 = """* stage 2 as drawn by hand
+.subckt lna_stage2 in coll2 out2 emit2 tap2 iref2 pd bypass bypass_b hg vtank2 vdda vss
+XCc2 in base2 cap_cmim w=12u l=12u
+XQ3a mid2 base2 emit2 vss npn13G2 Nx=1
+XQ3b mid2 base2 emit2 vss npn13G2 Nx=1
+XQ4a coll2 vcas2 mid2 vss npn13G2 Nx=1
+XQR2 rcoll2 rbase2 rem2 vss npn13G2 Nx=1
+XCsw tap2 sw cap_cmim w=50u l=50u
+XMsw sw hg vss vss sg13_hv_nmos w=400u l=0.45u ng=80
+XRsw sw vss vss rppd w=0.5u l=3.6u b=0
+X7 ref2 bypass base2 vss sg13_hv_nmos w=2u l=0.45u
+X8 base2 bypass ref2 vss sg13_hv_nmos w=2u l=0.45u
+Cwire_base base2 vss 10f
+Cwire_emit emit2 vss 8f
+C3 base2 emit2 2f
+.ends lna_stage2
+"""
+
+
+def test_stage2_devices_from_the_schematic(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(CORE + STAGE2)
+    stage = Stage2(str(path))
+    assert stage.passive("csw") == ("cap_cmim", ["tap2", "sw"], pytest.approx(50e-6), pytest.approx(50e-6))
+    assert stage.passive("rsw")[2:] == pytest.approx((0.5e-6, 3.6e-6))
+    assert stage.transistors("q3") == (2, 1)
+    assert stage.transistors("q4") == (1, 1)
+    model, devices = stage.switch("msw")
+    assert model == "sg13_hv_nmos"
+    assert devices == [(["sw", "hg", "vss", "vss"], {"w": "400u", "l": "0.45u", "ng": "80"})]
+
+    # two fingers of one switch, drawn with drain and source either way round
+    _, fingers = stage.switch("miso2_n")
+    assert [nets for nets, _ in fingers] == [["ref2", "bypass", "base2", "vss"], ["base2", "bypass", "ref2", "vss"]]
+
+    # the estimated loads are the stage's wiring, as the extraction is the core's
+    wiring = stage.wiring(("base2", "emit2"))
+    assert wiring[("base2", "ground")] == pytest.approx(10e-15)
+    assert wiring[("base2", "emit2")] == pytest.approx(2e-15)
+    with pytest.raises(MeasureError, match="ctank2 should be exactly one"):
+        stage.passive("ctank2")
+    with pytest.raises(MeasureError, match="no sg13_hv_nmos from base2 to vss"):
+        stage.switch("mgnd3")
+
+
+def test_tables_meet_the_schematics(tmp_path):
+    # every device that the model takes is in the project's own schematics, the passives once
+    path = tmp_path / "cells.spice"
+    text = "".join(open(os.path.join(ROOT, "circuits", f"{name}.spice")).read() + "\n"
+                   for name in ("lna_core", "lna_stage2"))
+    path.write_text(text)
+    for cell, name in ((Core(str(path)), "core"), (Stage2(str(path)), "stage2")):
+        for passive in PASSIVE_NAMES[name]:
+            cell.passive(passive)
+        for group in cell.TRANSISTORS:
+            assert cell.transistors(group)[0] >= 1
+        for switch in cell.SWITCHES:
+            assert cell.switch(switch)[1]
+        assert cell.returns == []
+
+
+def test_gain_switch_gate_and_its_shifter(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt lna_shifter in out out_b vddd vdda vss\nR1 in out 1k\n.ends lna_shifter\n")
+    calls = Offcore(OFFCORE, environment={}).calls("lna_shifter")
+    assert shifter_terminal(Shifter(str(path)), calls, "hg_hv") == ("out", "hg")
+    assert shifter_terminal(Shifter(str(path)), calls, "hg_hv_b") == ("out_b", "hg")
+    with pytest.raises(MeasureError, match="0 shifters drive pd"):
+        shifter_terminal(Shifter(str(path)), calls, "pd")
+
+
+def test_reference_currents_through_ammeters(tmp_path):
+    shutil.copytree(OFFCORE, tmp_path / "case")
+    benches = tmp_path / "case" / "benches"
+    benches.mkdir()
+    (benches / "reference.spice").write_text(".subckt bench_reference iref vdda vss\n.param iref_nominal = 0.6m\n"
+                                             "Isink iref vss dc {iref_nominal}\n.ends bench_reference\n")
+    (benches / "sparam.sp").write_text("""* bench
+Xref one vdda 0 bench_reference
+Vsense one iref 0
+Xref2 two vdda 0 bench_reference iref_nominal=0.25m
+Vsense2 two middle dc 0
+Vsense3 middle iref2 0
+Xlna rfin rfout vdda vddd 0 iref iref2 on bypass hg lna
+.end
+""")
+    assert reference_currents(str(tmp_path / "case")) == {"iref": pytest.approx(0.6e-3), "iref2": pytest.approx(0.25e-3)}
+    assert set(reference_currents(ROOT)) == {"iref", "iref2"}

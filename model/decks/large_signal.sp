@@ -1,4 +1,4 @@
-* moonrise-lna model, transfer to coll and the power sweep
+* moonrise-lna model, transfers to the collectors and the power sweep
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/circuits/lna.spice
@@ -15,8 +15,16 @@ Xtie_lo low vddd 0 sg13g2_tielo
 Xbuf_on on high vddd 0 sg13g2_buf_1
 Xbuf_bypass bypass low vddd 0 sg13g2_buf_1
 
-Xref iref vdda 0 bench_reference
-Xlna rfin rfout vdda vddd 0 iref on bypass lna
+* reference currents as the sparam bench sets them
+Xref iref vdda 0 bench_reference iref_nominal=@IREF@
+Xref2 iref2 vdda 0 bench_reference iref_nominal=@IREF2@
+
+* gain mode from a kit buffer
+* The deck sets the mode itself, since the header's hg belongs to the benches.
+Vhg hg_source 0 {@HG@ * vddd}
+Xbuf_hg hg hg_source vddd 0 sg13g2_buf_1
+
+Xlna rfin rfout vdda vddd 0 iref iref2 on bypass hg lna
 
 * One tone whose EMF steps through the levels, sqrt(8 Rs P) for P available.
 * The .ac source sits in series and is zero in the transient.
@@ -36,9 +44,11 @@ op
 ac lin @AC_POINTS@ @AC_START@ @AC_STOP@
 let coll_re = real(v(xlna.coll))
 let coll_im = imag(v(xlna.coll))
+let coll2_re = real(v(xlna.coll2))
+let coll2_im = imag(v(xlna.coll2))
 let out_re = real(v(rfout))
 let out_im = imag(v(rfout))
-wrdata @FOLDER@/transfer.txt coll_re coll_im out_re out_im
+wrdata @FOLDER@/transfer.txt coll_re coll_im coll2_re coll2_im out_re out_im
 destroy all
 
 * Each level is held @HOLD@ s and measured over its last @WINDOW@ s, after the

@@ -1,5 +1,6 @@
 * moonrise-lna model, @NAME@ as drawn (@DEVICE@)
 .include @HEADER@
+@INCLUDES@
 
 .options method=gear reltol=1e-4
 

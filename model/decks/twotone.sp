@@ -16,8 +16,16 @@ Xtie_lo low vddd 0 sg13g2_tielo
 Xbuf_on on high vddd 0 sg13g2_buf_1
 Xbuf_bypass bypass low vddd 0 sg13g2_buf_1
 
-Xref iref vdda 0 bench_reference
-Xlna rfin rfout vdda vddd 0 iref on bypass lna
+* reference currents as the sparam bench sets them
+Xref iref vdda 0 bench_reference iref_nominal=@IREF@
+Xref2 iref2 vdda 0 bench_reference iref_nominal=@IREF2@
+
+* gain mode from a kit buffer
+* The deck sets the mode itself, since the header's hg belongs to the benches.
+Vhg hg_source 0 {@HG@ * vddd}
+Xbuf_hg hg hg_source vddd 0 sg13g2_buf_1
+
+Xlna rfin rfout vdda vddd 0 iref iref2 on bypass hg lna
 
 Vtone_low source middle dc 0 sin(0 @AMPLITUDE@ @LOW@)
 Vtone_high middle 0 dc 0 sin(0 @AMPLITUDE@ @HIGH@)

@@ -13,11 +13,13 @@ import numpy as np
 from measure import twotone
 from measure.common import read_table, report
 from model import linearity, spice
-from model.__main__ import AC_GRID, HOLD, PERIODS, SPACING, STEP, common, grid, simulate_model, sweep_output
+from model.__main__ import (AC_GRID, COMPRESSION_GROUP, COMPRESSION_NODE, GROUPS, HOLD, MODES, PERIODS, SPACING, STEP,
+                            amplifier_values, grid, read_transfers, simulate_model, sweep_output)
+from model.netlist import reference_currents
 
 FREQUENCIES = (23.5e9, 25.0e9, 26.5e9)
 ANCHOR = 25.0e9
-LEVELS = tuple(range(-30, -3, 2))
+LEVELS = tuple(range(-40, -7, 2))
 TWO_TONE_LEVELS = (-45.0, -40.0)
 CORNERS = ("tt", "slow_cold", "fast_hot")
 
@@ -38,7 +40,8 @@ def label(hertz):
 def power_sweep(corner, hertz):
     name = f"sweep_{label(hertz)}ghz"
     count, start, stop = AC_GRID
-    values = dict(common(corner), ENVELOPE=linearity.envelope_points(LEVELS, HOLD), FREQUENCY=f"{hertz:g}",
+    values = dict(amplifier_values(corner, reference_currents(spice.ROOT), MODES["default"]),
+                  ENVELOPE=linearity.envelope_points(LEVELS, HOLD), FREQUENCY=f"{hertz:g}",
                   AC_POINTS=count, AC_START=f"{start:g}", AC_STOP=f"{stop:g}", HOLD=f"{HOLD:g}",
                   WINDOW=f"{PERIODS / hertz:g}", STEP=f"{STEP:g}", STOP=f"{len(LEVELS) * HOLD:g}")
     text = spice.fill("large_signal.sp", values)
@@ -46,10 +49,7 @@ def power_sweep(corner, hertz):
     text = text.replace(f"{corner.folder}/sweep.txt", f"{corner.folder}/{name}.txt")
     spice.run(corner.folder, name, text)
 
-    path = os.path.join(corner.folder, f"{name}_transfer.txt")
-    table = read_table(path, ["frequency", "coll_re", "coll_im"])
-    spice.check_grid(path, table["frequency"], grid(AC_GRID))
-    transfer = table["coll_re"] + 1j * table["coll_im"]
+    transfer = read_transfers(os.path.join(corner.folder, f"{name}_transfer.txt"))[COMPRESSION_NODE]
 
     path = os.path.join(corner.folder, f"{name}.txt")
     table = read_table(path, ["time", "v(rfout)"])
@@ -59,7 +59,8 @@ def power_sweep(corner, hertz):
 
 def two_tone(corner, hertz, level):
     name = f"twotone_{label(hertz)}ghz_{-level:g}dbm"
-    values = dict(common(corner), NAME=name, LOW=f"{hertz:g}", HIGH=f"{hertz + SPACING:g}", LEVEL=f"{level:g}",
+    values = dict(amplifier_values(corner, reference_currents(spice.ROOT), MODES["default"]), NAME=name,
+                  LOW=f"{hertz:g}", HIGH=f"{hertz + SPACING:g}", LEVEL=f"{level:g}",
                   AMPLITUDE=f"{float(linearity.emf(level)):.6e}")
     spice.run(corner.folder, name, spice.fill("twotone.sp", values))
     path = os.path.join(corner.folder, f"{name}.txt")
@@ -88,8 +89,9 @@ def bench():
     index = {hertz: int(np.argmin(np.abs(ac_hertz - hertz))) for hertz in FREQUENCIES}
     transfer_coll = sweeps[ANCHOR][1]
     p1db_anchor = sweeps[ANCHOR][0]
-    # Q2's inner base-collector voltage in the model, for comparison with coll
-    transfer_inner = np.array([stage.at(stage.drive[1, "bc"], hertz) for hertz in ac_hertz])
+    # the cascode's inner base-collector voltage in the model, for comparison with its collector
+    cascode = list(GROUPS).index(COMPRESSION_GROUP)
+    transfer_inner = np.array([stage.at(stage.drive[cascode, "bc"], hertz) for hertz in ac_hertz])
 
     rows, figures = [], {}
     for hertz in FREQUENCIES:
@@ -117,7 +119,8 @@ def bench():
 
 def table(folders):
     out = ["| Corner | Frequency | IIP3, two-tone | IIP3, model | IIP3, model without second-order mixing "
-           "| IM3 slope | P1dB, sweep | P1dB, 25 GHz sweep scaled by coll | P1dB, scaled by Q2's inner vbc |",
+           f"| IM3 slope | P1dB, sweep | P1dB, 25 GHz sweep scaled by {COMPRESSION_NODE} "
+           f"| P1dB, scaled by {COMPRESSION_GROUP.upper()}'s inner vbc |",
            "|---|---|---|---|---|---|---|---|---|"]
     for corner, folder in folders:
         path = os.path.join(folder, "check.csv")

@@ -13,8 +13,14 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECKS = os.path.join(os.path.dirname(os.path.abspath(__file__)), "decks")
 
 # ngspice messages that void a run
-FATAL = re.compile(r"\berror\b|aborted|interrupted|timestep too small|singular matrix|"
-                   r"no convergence|gmin stepping failed|source stepping failed", re.IGNORECASE)
+FATAL = re.compile(r"\berror\b|aborted|interrupted|timestep too small|no convergence|gmin stepping failed|"
+                   r"source stepping failed", re.IGNORECASE)
+
+# An operating point whose first iteration meets a singular matrix falls back to gmin
+# stepping. Stage 2's replica chain does so at slow_hot, in the benches too. The run
+# stands only if the stepping then completes.
+SINGULAR = re.compile(r"singular matrix", re.IGNORECASE)
+RECOVERED = re.compile(r"gmin stepping completed", re.IGNORECASE)
 
 # figures a deck echoes for the model, as `model_NAME = value`
 ECHO = re.compile(r"^model_(\w+) = (\S+)\s*$")
@@ -86,9 +92,9 @@ def run(folder, name, text):
 
     if result.returncode != 0:
         raise MeasureError(f"{deck}: ngspice exited with {result.returncode} (see {log})")
-    for line in output.splitlines():
-        if FATAL.search(line):
-            raise MeasureError(f"{deck}: ngspice reported '{line.strip()}' (see {log})")
+    fatal = problems(result.stdout) or problems(result.stderr)
+    if fatal:
+        raise MeasureError(f"{deck}: ngspice reported '{fatal}' (see {log})")
 
     figures = {}
     for line in output.splitlines():
@@ -99,6 +105,19 @@ def run(folder, name, text):
             except ValueError:
                 raise MeasureError(f"{log}: '{line.strip()}' is not a number")
     return figures
+
+
+def problems(text):
+    """The first message of one ngspice output stream that voids the run, if any."""
+    pending = None
+    for line in text.splitlines():
+        if SINGULAR.search(line):
+            pending = pending or line.strip()
+        elif RECOVERED.search(line):
+            pending = None
+        elif FATAL.search(line):
+            return line.strip()
+    return pending
 
 
 def require(figures, names, source):

@@ -338,6 +338,15 @@ def test_ngspice_error_fails(tmp_path):
                   ".control\nop\n.endc\n.end\n")
 
 
+def test_singular_matrix_stands_only_when_gmin_stepping_completes():
+    warning = "Warning: singular matrix:  check node n.x1.nr1#i1\n"
+    stepping = "Note: Starting dynamic gmin stepping\n"
+    assert spice.problems(warning + stepping + "Note: Dynamic gmin stepping completed\n") is None
+    assert spice.problems(warning + stepping).startswith("Warning: singular matrix")
+    assert "failed" in spice.problems(warning + stepping + "Warning: Dynamic gmin stepping failed\n")
+    assert spice.problems("Note: Dynamic gmin stepping completed\n" + warning) is not None
+
+
 def test_stale_output_is_removed(tmp_path):
     stale = tmp_path / "block_s.txt"
     stale.write_text("frequency s11_re\n")

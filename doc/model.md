@@ -1,8 +1,10 @@
 # Model
 
-The model rebuilds the amplifier's small-signal response from parts that are simulated on their own, and checks it against the whole transistor-level amplifier at the same corner. It is the `model` bench in signoff/lna.toml (`python3 -m model`), which runs once per corner on the extracted netlists of lna_core and lna_shifter. The row model_agreement holds the largest in-band |S21| difference to 1 dB.
+The model rebuilds the amplifier's small-signal response from parts that are simulated on their own, and checks it against the whole transistor-level amplifier at the same corner. It is the `model` bench in signoff/lna.toml (`python3 -m model`), which runs once per corner on the extracted netlists of lna_core and lna_shifter and on the schematic of lna_stage2 with its estimated wire loads, until stage 2 is drawn. The row model_agreement holds the largest in-band |S21| difference in the default mode to 1 dB.
 
-Q1 and Q2 are simulated as isolated transistor groups under ideal bias, the passives as single kit devices at their drawn sizes, the coils by their own subcircuit, and the drawn wiring by the capacitance that the extraction gives at the model's nodes. Composing the extracted core's own four-port with the coils would agree to rounding whatever the core did, so the model never uses it. What the model leaves out is what the row bounds.
+Q1 to Q4 are simulated as isolated transistor groups under ideal bias, the passives as single kit devices at their drawn sizes, the switches that touch an RF node as MOS blocks at their bias, the coils by their own subcircuit, and the wiring by the capacitance that the extraction gives at the model's nodes (for stage 2, by its estimated loads). Composing the extracted core's own four-port with the coils would agree to rounding whatever the core did, so the model never uses it. What the model leaves out is what the row bounds.
+
+Both gain modes are built. They differ only in the gain switch's bias, so the model in the high-gain mode is the same network with the switch's block at its other bias. The bench simulates the amplifier's own S-parameters in both modes and prints the high-gain model's difference beside the row's figure.
 
 ## Blocks
 
@@ -10,57 +12,70 @@ Q1 and Q2 are simulated as isolated transistor groups under ideal bias, the pass
 |---|---|---|
 | Q1 | three-port .sp (base, collector, emitter) of eight separate npn13G2 Nx=3 instances | base, mid, emit |
 | Q2 | the same for four instances | vcas, coll, mid |
-| Cin, Cex, Cout, Ccas, Cref | two-port .sp of one cap_cmim at its drawn size | in-base, base-emit, coll-out, vcas-ground, ref-ground |
-| Cpad | the same, at its size in lna_offcore | rfin-ground |
+| Q3 | the same for eight npn13G2 Nx=1 instances | base2, mid2, emit2 |
+| Q4 | the same for eight instances | vcas2, coll2, mid2 |
+| Cin, Cex, Cout, Ccas, Cref, Ctank | two-port .sp of one cap_cmim at its drawn size | in-base, base-emit, coll-out, vcas-ground, ref-ground, vtank-ground |
+| Cc2, Cout2, Csw, Ccas2, Cref2, Ctank2, Cdamp_tank2 | the same, at their size in the stage-2 schematic | in2-base2, coll2-out2, tap2-sw, vcas2-ground, ref2-ground, vtank2-ground, vtank2-damp_tank2 |
+| Cpad, Cdamp_tank | the same, at their size in lna_offcore | rfin-ground, vtank-damp_tank |
 | Rout, Riso | two-port .sp of one rppd (b=0) at its drawn size, bulk on ground | out-ground, base-ref |
-| Wiring | extracted capacitance that touches a model node, summed per pair of nodes | as extracted, other nets as ground |
-| LG, LS, LD | the inductor subcircuit of circuits/inductor.spice, solved as a network | as in lna_offcore |
-| Routes and returns | the L, R and C elements of lna_offcore and the files it includes | as in lna_offcore |
+| Rout2, Rsw, Riso2, Rdamp_tank2, Rdamp_tank | the same, from the stage-2 schematic and lna_offcore | out2-ground, sw-ground, base2-ref2, damp_tank2-ground, damp_tank-ground |
+| Gain switch Msw | two-port .sp (drain, gate) of the sg13_hv_nmos at its bias in each mode | sw, hg_hv |
+| hg shifter | one-port .sp of the extracted lna_shifter's output at its state in each mode | hg_hv |
+| Riso bypass gates, base ground switches | .sp of each sg13_hv MOS at its bias, gate held | base-ref and base-ground, base2-ref2 and base2-ground |
+| Wiring | extracted capacitance of lna_core, and the estimated loads (Cwire) of lna_stage2, that touch a model node, summed per pair of nodes | as extracted, other nets as ground |
+| LG, LS, LD, Lfeed, Li, LS2a, LS2b, LD2, Lfeed2 | the inductor subcircuit of circuits/inductor.spice, solved as a network | as in lna_offcore and lna_offcore2 |
+| Routes and returns | the L, R and C elements of lna_offcore, lna_offcore2 and the files they include | as in the off-core subcircuits |
 
-The transistor groups are biased by ideal bench sources. A current sink sets the emitter current to the design's nominal N x IREF, where N is the number of Q1 devices over the number of replica devices in the extraction and IREF is `iref_nominal` in the bench reference (8 x 0.6 mA = 4.8 mA). Q2 carries the same current. The collector follows the emitter at the VCE that an operating point of the whole amplifier gives at the corner (VCE1 from mid to emit, VCE2 from coll to mid), and the base sits at its voltage in that operating point, so the substrate junctions see about their real bias too. Bias tees are 1 H and 1 F, and the substrate terminal is grounded. Every block is swept from 1 to 60 GHz in 100 MHz steps, the sparam bench's grid, and also at 0.2 to 0.4 GHz and 60.1 to 61 GHz for the distortion products at the tone spacing and near twice the carrier (Linearity). Its S_i_j vectors are written with wrdata, since wrs2p writes two ports only.
+The transistor groups are biased by ideal bench sources. A current sink sets the emitter current to the stage's nominal N x IREF, where N is the number of input devices (Q1 or Q3) over the number of replica devices (QR or QR2) in the netlist. IREF and IREF2 are the bench_reference currents that the sparam bench feeds to the lna pins iref and iref2, traced through its ammeters, so Q1 runs at 8 x 0.6 mA = 4.8 mA and Q3 at 8 x 0.25 mA = 2.0 mA. Each cascode carries its input group's current. The collector follows the emitter at the VCE that an operating point of the whole amplifier gives at the corner (VCE1 from mid to emit, VCE2 from coll to mid, VCE3 from mid2 to emit2, VCE4 from coll2 to mid2), and the base sits at its voltage in that operating point, so the substrate junctions see about their real bias too. Bias tees are 1 H and 1 F, and the substrate terminal is grounded. Every block is swept from 1 to 60 GHz in 100 MHz steps, the sparam bench's grid, and also at 0.2 to 0.4 GHz and 60.1 to 61 GHz for the distortion products at the tone spacing and near twice the carrier (Linearity). Its S_i_j vectors are written with wrdata, since wrs2p writes two ports only. A kit device of one size and bias is simulated once per corner, however many instances use it.
 
-Drawn sizes are read from `$SIGNOFF_NETLIST`. Each passive is found as the one kit device between its two nets (Cex is the cap_cmim between base and emit), and the transistor groups are the npn13G2 devices on their collector, base and emitter nets. A missing or doubled device stops the model with a message, so a slip in the drawn core either moves the model or stops it. A port of lna_core beyond the ten the model knows is taken as a return brought out on its own: a device that the model expects on vss (Rout, Ccas, Cref) may land on it, and its wiring capacitance is kept on that net.
+Drawn sizes are read from `$SIGNOFF_NETLIST`, which holds lna_core and lna_shifter as extracted and lna_stage2 as its schematic. Each passive is found as the one kit device between its two nets (Cex is the cap_cmim between base and emit, Csw the one between tap2 and sw), and the transistor groups are the npn13G2 devices on their collector, base and emitter nets. A switch is every MOS of its kind on its gate and its pair of channel nets, since the extraction splits one into its fingers and may give drain and source either way round. A missing or doubled device stops the model with a message, so a slip in a cell either moves the model or stops it. A port of a cell beyond those the model knows is taken as a return brought out on its own: a device that the model expects on vss (Rout, Ccas, Cref) may land on it, and its wiring capacitance is kept on that net.
+
+## Switches
+
+The gain switch Msw shorts LS2b at RF through Csw in the high-gain mode. Its block is a two-port .sp of the sg13_hv_nmos at its drawn size, with its drain on port 1 at 0 V DC (Rsw holds sw there), its gate on port 2 at VDDA in the high-gain mode and at 0 in the default mode, and its source and bulk on ground. The gate is a port because it is no AC ground. It hangs on the hg shifter's output, whose small devices hold it only weakly at 25 GHz, and in the amplifier the gate follows the drain by about 40% of its swing through the switch's own overlap capacitance. A model with the gate on AC ground missed by 0.4 dB more (Attempts). So the shifter's output admittance joins the gate node as a one-port: a .sp of the extracted lna_shifter with its input held at 0 or VDDD and port 1 on its output behind a 1 F blocking capacitor, so that the output keeps its own DC level. The shifter is found as the one lna_shifter in the lna subcircuit whose output drives the switch's gate, and its input must be the lna pin hg.
+
+The Riso bypass gates (an sg13_hv_nmos and pMOS pair from ref to base) and the base ground switch of each stage are blocks too, at the bias that the decks leave them in: bypass low, so both gates are off, and on high, so pd and the ground switches are off. Their channel nets sit at the amplifier's operating point (base and ref near VBE) and their gates are held at their DC level, since each of those gate nets drives many devices that the model does not keep. They add only about 6 fF at Q3's base, but the interstage from stage 1's output to Q3's base is resonant, and leaving them out cost 0.7 dB of the row's figure at tt (Attempts).
 
 ## Wiring
 
-The extracted capacitance at the model's nodes is a parameter of the drawn core, read from `$SIGNOFF_NETLIST` like a drawn size, and is part of the model. The model reads the capacitors of lna_core that touch in, base, emit, mid, coll, out, vcas, ref and any return port, and sums them per pair of those nets. A capacitor to any other net (pd, bypass, vdda, vss, the replica's nets) counts as one to ground. On the drawn core with its VSS plane, the capacitance that the model adds is 80.5 fF at emit, 57.7 fF at base and 26.4 fF at coll, summed over every other net (`wiring_emit_ff`, `wiring_base_ff` and `wiring_coll_ff` in the run below).
+The extracted capacitance at the model's nodes is a parameter of the drawn core, read from `$SIGNOFF_NETLIST` like a drawn size, and is part of the model. The model reads the capacitors of lna_core that touch in, base, emit, mid, coll, out, vcas, ref, vtank and any return port, and sums them per pair of those nets. A capacitor to any other net (pd, bypass, vdda, vss, the replica's nets) counts as one to ground. On the drawn core with its VSS plane, the capacitance that the model adds is 80.5 fF at emit, 57.7 fF at base and 26.4 fF at coll, summed over every other net (`wiring_emit_ff`, `wiring_base_ff` and `wiring_coll_ff`). Stage 2 is read the same way, and until it is drawn its capacitors are the estimated loads Cwire_* of its schematic, which the amplifier simulates too.
 
-LG and LD are tuned on the extracted core with this wiring in place, so a model without it is detuned and can never agree within 1 dB. The model without the wiring is still built, and the bench prints how far it is from the amplifier (`s21_error_unwired_db`) and from the wired model (`wiring_cost_db`, the largest in-band |S21| difference between the two). These two are the wiring's cost, printed for the record, and no row judges them.
+LG and LD are tuned on the extracted core with this wiring in place, so a model without it is detuned and can never agree within 1 dB. The model without the wiring (both cells' capacitors) is still built, and the bench prints how far it is from the amplifier (`s21_error_unwired_db`) and from the wired model (`wiring_cost_db`, the largest in-band |S21| difference between the two). These two are the wiring's cost, printed for the record, and no row judges them.
 
 ## Coils, routes and returns
 
-Each coil is the inductor subcircuit of circuits/inductor.spice with the l and c of its instance in lna_offcore. The model reads the subcircuit's default parameters, its .param lines and its L, R and C elements, and solves the resulting two-terminal network by nodal analysis at every frequency, so the ladder's DC resistance and its loss that rises with frequency come from the file rather than being typed again. tests/test_model.py compares this impedance with an ngspice .ac run of the subcircuit from 5 to 60 GHz (within 1e-6). At 25 GHz the ladder has Q = 10 and exactly its l, and at DC its resistance is 0.02 omega0 l.
+Each coil is the inductor subcircuit of circuits/inductor.spice with the l and c of its instance. The model reads the subcircuit's default parameters, its .param lines and its L, R and C elements, and solves the resulting two-terminal network by nodal analysis at every frequency, so the ladder's DC resistance and its loss that rises with frequency come from the file rather than being typed again. tests/test_model.py compares this impedance with an ngspice .ac run of the subcircuit from 5 to 60 GHz (within 1e-6). At 25 GHz the ladder has Q = 10 and exactly its l, and at DC its resistance is 0.02 omega0 l.
 
-The off-core network is read from circuits/lna.spice with every `.include` expanded in place, from the project root or from the including file's folder. Inside lna_offcore it takes inductor instances, plain L, R and C lines, values written as numbers, parameters or expressions in braces (`{route_scale*51.2p}`), and `.param` lines. Parameters come from the files in order, and a parameter that the corner sets wins, so route_scale takes `SIGNOFF_ROUTE_SCALE` when crossings run it. The nodes of lna_offcore and of lna_core are mapped to the nets that the lna subcircuit joins them to, so a port added to either (a return with its Lret and Rret elements) joins the model by name. tests/cases/offcore holds a case with routes in an included file, a return port and an offcore ground port under another name.
+The off-core network is read from circuits/lna.spice with every `.include` expanded in place, from the project root or from the including file's folder. Both off-core subcircuits are read: lna_offcore (LG, LS, LD, the feed coil Lfeed with its damping branch, Cpad and stage 1's routes) and lna_offcore2 (the interstage coil Li, LS2a and LS2b, LD2, Lfeed2 and the output route). Each must hold its coils once, or the model stops. Inside them the reader takes inductor instances, cap_cmim and rppd instances, plain L, R and C lines, values written as numbers, parameters or expressions in braces (`{route_scale*51.2p}`), and `.param` lines. Parameters come from the files in order, and a parameter that the corner sets wins, so route_scale takes `SIGNOFF_ROUTE_SCALE` when crossings run it. The nodes of each off-core subcircuit and of each cell are mapped to the nets that the lna subcircuit joins them to, so a port added to either (a return with its Lret and Rret elements) joins the model by name, and a node inside one subcircuit alone gets that subcircuit's prefix (offcore.damp_tank, stage2.mid2). vtank and vtank2 are real nodes of the model, each fed from VDDA through its coil and decoupled by its tank capacitor and damping branch. VDDA and VSS are AC ground. tests/cases/offcore holds a case with routes in an included file, a return port, an offcore ground port under another name and a second off-core subcircuit with its own inner node.
 
 ## What it leaves out
 
-- The switches: both bypass transmission gates, the base ground switches and the IREF series switch.
-- The rest of the bias network: the cascode divider and its header, the replica QR with Rrep, Rcoll and its ballast, and the reference.
-- The mirror error. Q1 and Q2 run at the nominal 4.8 mA, where the amplifier's Q1 runs at 4.60 to 4.73 mA.
+- The other switches: the Rrep bypass gates, the IREF and IREF2 series switches, the cascode dividers' headers and the ground switches on vcas and vcas2. The gate nets of the kept switches (bypass, bypass_b, pd) are taken as AC ground.
+- The rest of the bias network: the cascode dividers, the replicas QR and QR2 with Rrep, Rcoll and their ballasts, and the references.
+- The mirror errors. Q1 and Q3 run at their nominal 4.8 and 2.0 mA, where at tt the amplifier's Q1 runs at 4.67 mA and its Q3 at 2.05 mA.
 - Coupling between two nets that the model does not keep, and the wiring's resistance and inductance, which the extraction does not give.
 
-The row bounds what these cost, and it is met at every corner with 0.28 to 0.37 dB (Results).
+The row bounds what these cost (Results).
 
 ## Noise
 
-The noise comes from a two-port .sp of the whole amplifier with the noise flag (`sp lin 101 20e9 30e9 1`), which gives NF, NFmin, Rn and SOpt. ngspice refers them to the circuit temperature T, so every noise factor is converted with F = 1 + (F_T - 1) T / 290. For the noise parameters that means Fmin converts the same way, Rn scales by T / 290, and Gamma_opt stays. The model rebuilds NF against 50 ohm from Fmin, Rn and Gamma_opt and stops if it differs from ngspice's own NF by more than 0.02 dB, which catches a garbled or misaligned file.
+The noise comes from a two-port .sp of the whole amplifier in the default mode with the noise flag (`sp lin 101 20e9 30e9 1`), which gives NF, NFmin, Rn and SOpt. ngspice refers them to the circuit temperature T, so every noise factor is converted with F = 1 + (F_T - 1) T / 290. For the noise parameters that means Fmin converts the same way, Rn scales by T / 290, and Gamma_opt stays. The model rebuilds NF against 50 ohm from Fmin, Rn and Gamma_opt and stops if it differs from ngspice's own NF by more than 0.02 dB, which catches a garbled or misaligned file.
 
-The same sweep runs at -20, 27 and 85 C at the corner's process and supply (`option temp`), and the run at the corner's own temperature gives `nf_25ghz_db`. In CI's run of commit a094ea6 it agreed with the noise bench's .noise figure to the printed digit at every corner, which confirms the conversion at -20 and 85 C as well. NF circles at 25 GHz are written for NFmin + 0.25, 0.5, 1 and 2 dB, with centre Gamma_opt / (N + 1) and radius sqrt(N (N + 1 - |Gamma_opt|^2)) / (N + 1), where N = (F - Fmin) |1 + Gamma_opt|^2 / (4 Rn / 50).
+The same sweep runs at -20, 27 and 85 C at the corner's process and supply (`option temp`), and the run at the corner's own temperature gives `nf_25ghz_db`. In CI's run of commit a094ea6 it agreed with the noise bench's .noise figure to the printed digit at every corner, which confirms the conversion at -20 and 85 C as well, and on the cascade it still does at tt (Results). NF circles at 25 GHz are written for NFmin + 0.25, 0.5, 1 and 2 dB, with centre Gamma_opt / (N + 1) and radius sqrt(N (N + 1 - |Gamma_opt|^2)) / (N + 1), where N = (F - Fmin) |1 + Gamma_opt|^2 / (4 Rn / 50).
 
 ## Linearity
 
-Compression starts at the output, where the swing on coll forward-biases Q2's base-collector junction. P1dB is therefore scaled over frequency by the transfer from the source EMF to coll, from an .ac run of the whole amplifier:
+In the default mode compression starts at stage 2's output, where the swing on coll2 forward-biases Q4's base-collector junction. In the 25 GHz sweep at tt, coll2's tone has lost 1.3 dB where coll's has lost 0.3 dB. P1dB is therefore scaled over frequency by the transfer from the source EMF to coll2, from an .ac run of the whole amplifier:
 
-- P1dB(f) = P1dB(25 GHz) + 20 log10(|H_coll(25 GHz)| / |H_coll(f)|)
+- P1dB(f) = P1dB(25 GHz) + 20 log10(|H_coll2(25 GHz)| / |H_coll2(f)|)
 
-The P1dB anchor comes from one transient of the whole amplifier at 25 GHz whose EMF steps from -30 to -8 dBm available in 2 dB steps. Each level is held 0.8 ns and its tone is measured over the last 0.4 ns (10 periods) with a 1 ps step, because the output amplitude settles within 0.4 ns of a step at tt. The sweep must start in the small-signal range (the two lowest levels within 0.05 dB of gain) and must reach 1 dB of compression, or the model stops.
+The P1dB anchor comes from one transient of the whole amplifier at 25 GHz whose EMF steps from -40 to -10 dBm available in 2 dB steps. The cascade's gain moves the small-signal range down, so the sweep starts 10 dB lower than for stage 1 alone. Each level is held 0.8 ns and its tone is measured over the last 0.4 ns (10 periods) with a 1 ps step, because the output amplitude settles within 0.02 dB by 0.4 ns after a step at tt. The sweep must start in the small-signal range (the two lowest levels within 0.05 dB of gain) and must reach 1 dB of compression, or the model stops.
 
 ### IIP3 from Volterra kernels
 
-IIP3 comes from the third-order Volterra kernel of the model's own network, by the method of nonlinear currents (P. Wambacq and W. Sansen, Distortion Analysis of Analog Integrated Circuits, the chapters on the calculation of Volterra kernels, on the bipolar transistor and on feedback). Each transistor group's nonlinearity is expanded around its operating point, its second- and third-order currents are injected into the linear network as sources, and the network carries them to the output. The emitter and base impedances at the tone spacing and near twice the carrier therefore shape IM3 as they do in the circuit. At low levels Q2 contributes more IM3 than Q1, mostly through its base-collector junctions, which see the whole swing on coll (Attempts).
+IIP3 comes from the third-order Volterra kernel of the model's own network, by the method of nonlinear currents (P. Wambacq and W. Sansen, Distortion Analysis of Analog Integrated Circuits, the chapters on the calculation of Volterra kernels, on the bipolar transistor and on feedback). Each transistor group's nonlinearity is expanded around its operating point, its second- and third-order currents are injected into the linear network as sources, and the network carries them to the output. The emitter and base impedances at the tone spacing and near twice the carrier therefore shape IM3 as they do in the circuit. All four groups are kept, and each group's currents mix through the whole network, so the products of one stage reach the other's junctions. In stage 1 alone Q2 contributed more IM3 than Q1, mostly through its base-collector junctions, which see the whole swing on coll (Attempts). In the cascade Q4 takes that place: at tt its own terms are 93, 84 and 72% of the IM3 line at 23.5, 25.0 and 26.5 GHz, since its base-collector junctions see coll2's swing at a VCB of under 50 mV.
 
-Each group (Q1, Q2) is taken as a junction behind series resistances: rb (rbx + rbi / qb) at the base, re at the emitter and rc (rcx + rci) at the collector, with rbx and rcx alone for the extrinsic base-collector junction, from the kit's VBIC card at the device's temperature and divided by the number of devices. Its inner voltages are u = (vbe, vbc, vbcx), the internal base-emitter and base-collector voltages and the one across the extrinsic base-collector junction. Four nonlinear currents flow inside the device:
+Each group (Q1 to Q4) is taken as a junction behind series resistances: rb (rbx + rbi / qb) at the base, re at the emitter and rc (rcx + rci) at the collector, with rbx and rcx alone for the extrinsic base-collector junction, from the kit's VBIC card at the device's temperature and divided by the number of devices. Its inner voltages are u = (vbe, vbc, vbcx), the internal base-emitter and base-collector voltages and the one across the extrinsic base-collector junction. Four nonlinear currents flow inside the device:
 
 | Branch | From, to | Current |
 |---|---|---|
@@ -94,24 +109,26 @@ and the model takes the worse of the two lines, as the twotone bench does. `iip3
 
 ## Results
 
-Each figure comes from the model bench in CI's run of commit dc3389a (`signoff run signoff/lna.toml`), on the extracted core. IIP3 is the Volterra figure for tones at 25.0 and 25.4 GHz.
+Each figure comes from `signoff sim signoff/lna.toml model --corner C` at commit 64898ff (outside CI), on the extracted core and stage 2's schematic with the circuit of commit 75a4657. IIP3 is the Volterra figure for tones at 25.0 and 25.4 GHz.
 
-| Corner | s21_error_db | s21_error_unwired_db | wiring_cost_db | S21 at 25 GHz, model / amplifier / model without wiring | NF at 25 GHz | P1dB at 25 GHz | IIP3 at 25 GHz | Ic1 in the amplifier |
-|---|---|---|---|---|---|---|---|---|
-| tt | 0.29 dB | 2.64 dB | 2.92 dB | 15.50 / 15.25 / 13.25 dB | 2.66 dB | -14.68 dBm | -3.22 dBm | 4.67 mA |
-| slow_cold | 0.32 dB | 2.13 dB | 2.40 dB | 15.29 / 15.02 / 14.30 dB | 2.62 dB | -13.54 dBm | -1.97 dBm | 4.62 mA |
-| slow_hot | 0.37 dB | 1.99 dB | 2.32 dB | 13.80 / 13.48 / 13.06 dB | 3.73 dB | -13.22 dBm | -2.69 dBm | 4.60 mA |
-| fast_cold | 0.29 dB | 3.06 dB | 3.30 dB | 16.05 / 15.82 / 12.79 dB | 1.93 dB | -15.04 dBm | -3.74 dBm | 4.67 mA |
-| fast_hot | 0.28 dB | 3.03 dB | 3.27 dB | 14.91 / 14.69 / 11.72 dB | 2.80 dB | -14.96 dBm | -4.46 dBm | 4.73 mA |
+| Corner | s21_error_db | s21_error_high_gain_db | s21_error_unwired_db | S21 at 25 GHz, default mode, model / amplifier | S21 at 25 GHz, high-gain mode, model / amplifier | NF at 25 GHz | P1dB at 25 GHz | IIP3 at 25 GHz | Ic1, Ic3 in the amplifier |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.22 dB | 0.20 dB | 5.76 dB | 23.31 / 23.21 dB | 32.98 / 32.91 dB | 2.78 dB | -24.76 dBm | -13.46 dBm | 4.67, 2.05 mA |
+| slow_cold | 0.33 dB | 0.25 dB | 5.17 dB | 23.32 / 23.14 dB | 30.99 / 30.84 dB | 2.73 dB | -23.76 dBm | -13.38 dBm | 4.62, 2.03 mA |
+| slow_hot | 0.39 dB | 0.37 dB | 4.76 dB | 20.67 / 20.42 dB | 26.59 / 26.33 dB | 3.91 dB | -22.31 dBm | -12.94 dBm | 4.60, 1.99 mA |
+| fast_cold | 0.18 dB | 0.09 dB | 6.60 dB | 22.96 / 22.95 dB | 36.52 / 36.61 dB | 2.02 dB | -24.56 dBm | -12.51 dBm | 4.67, 2.08 mA |
+| fast_hot | 0.15 dB | 0.09 dB | 6.40 dB | 21.36 / 21.36 dB | 32.70 / 32.78 dB | 2.94 dB | -23.80 dBm | -13.33 dBm | 4.73, 2.07 mA |
 
-Each run takes one to one and a half minutes on one core. The NF over temperature at the tt process is 2.23 dB at -20 C, 2.66 dB at 27 C and 3.21 dB at 85 C.
+The row is met at every corner with 0.15 to 0.39 dB, and the high-gain model agrees as well (0.09 to 0.37 dB). Before the second stage, CI's run of commit dc3389a gave 0.28 to 0.37 dB for stage 1 alone. NF agrees with the noise bench to the printed digit at tt (2.7788 dB both). The twotone bench gives -13.70 dBm at tt and -12.99 dBm at slow_hot, 0.24 and 0.05 dB from the model's IIP3.
+
+Each run takes 2.4 to 3.4 minutes on one core, of which about 2 minutes are the power sweep. The NF over temperature at the tt process is 2.32 dB at -20 C, 2.78 dB at 27 C and 3.36 dB at 85 C.
 
 The bench writes these files into its run folder for the datasheet, each with a first line that names the model and the corner:
 
 | File | Contents |
 |---|---|
-| model_sparam.csv | S-parameters in dB of the model, of the model without its wiring and of the amplifier, 1 to 60 GHz |
-| model_q1.csv, model_q2.csv | the transistor three-ports in dB and degrees |
+| model_sparam.csv | S-parameters in dB of the model, of the model without its wiring and of the amplifier in the default mode, and of the model and the amplifier in the high-gain mode, 1 to 60 GHz |
+| model_q1.csv to model_q4.csv | the transistor three-ports in dB and degrees |
 | model_nf_frequency.csv | NF against 50 ohm, NFmin, Rn and Gamma_opt, 20 to 30 GHz |
 | model_nf_temperature.csv | NF and NFmin at 25 GHz at -20, 27 and 85 C |
 | model_nf_circles.csv | NF circles at 25 GHz |
@@ -132,6 +149,16 @@ The model as first built, with Ccas and Cref taken as ideal ground and no wiring
 | 3 | each coil as the ladder of circuits/inductor.spice, in place of a fixed series R of omega0 L / 10 | 0.13 dB |
 
 Step 1 comes from CI's run of a094ea6, step 2 from a tt run at commit 60d65b5, before the coil change, and step 3 from a tt run at commit 1063fd5 (0.13 dB), all on the coils of the first drawing. The Results give the final input and coils.
+
+### Gain of the cascade
+
+The cascade's model as first built took the gain switch's gate as AC ground and left every other switch out, as stage 1's model had. It missed by 1.32 dB at tt in the default mode, reading S21 high in the upper half of the band. To find the cause we ran an .ac of the amplifier, took its voltage at every node of the model, and summed at each node the currents that the model's blocks draw at those voltages. A node whose blocks are right balances to rounding. The gain switch's drain (sw) was off by 23% of its largest branch current and Q3's base by 15%. The two steps below close those two nodes, after which every node that carries signal balances within 2%, the largest residues being the mirror errors at emit and emit2. Only ref and ref2 stay off, because the IREF switches and replica chains that the model leaves out sit there, but those nodes swing less than 1% as much as the bases. Both steps are tt runs on the circuit of commit 75a4657.
+
+| Step | Change | s21_error_db, default mode | s21_error_high_gain_db |
+|---|---|---|---|
+| first build | Q3, Q4 and the stage-2 passives, the gain switch with its gate on AC ground | 1.32 dB | 1.20 dB |
+| 1 | the hg shifter's output admittance on the gain switch's gate, which is a port of its block | 0.91 dB | 1.17 dB |
+| 2 | the Riso bypass gates and base ground switches of both stages as blocks at their bias | 0.22 dB | 0.20 dB |
 
 ### IIP3
 
@@ -161,11 +188,13 @@ tests/faults/cex_four_times.patch draws Cex 8 um on a side instead of 2 um in la
 | model.s21_error_db | 0.29 dB | 0.28 dB |
 | model.s21_error_unwired_db | 2.64 dB | 2.70 dB |
 
-The wired model still agrees with the faulty amplifier, as it should, since it reads the same drawn size. What catches the fault is that the model's own figures move with the amplifier's: its gain, input match and noise at 25 GHz.
+The wired model still agrees with the faulty amplifier, as it should, since it reads the same drawn size. What catches the fault is that the model's own figures move with the amplifier's: its gain, input match and noise at 25 GHz. These figures are of stage 1 alone and have not been rerun on the cascade.
 
 ## Model check
 
-`make model-check` runs model/check.toml through signoff at tt, slow_cold and fast_hot, outside CI, one corner after another with at most two simulators at once. At each corner it runs the model (for its Volterra IIP3), a power sweep at 23.5, 25.0 and 26.5 GHz (up to -4 dBm), and a two-tone at each frequency with the twotone bench's method (tones 0.4 GHz apart, 0.25 ps step, 10 ns window after 3 ns, reltol 1e-6, -45 and -40 dBm per tone, measured by measure.twotone). Each IIP3 must agree within 1 dB, and the P1dB law must hold within 1 dB at both band edges. The record below is written by the target, failures included. A corner takes about 12 minutes.
+`make model-check` runs model/check.toml through signoff at tt, slow_cold and fast_hot, outside CI, one corner after another with at most two simulators at once. At each corner it runs the model (for its Volterra IIP3), a power sweep of the cascade in the default mode at 23.5, 25.0 and 26.5 GHz (-40 to -8 dBm), and a two-tone at each frequency with the twotone bench's method (tones 0.4 GHz apart, 0.25 ps step, 10 ns window after 3 ns, reltol 1e-6, -45 and -40 dBm per tone, measured by measure.twotone). Each IIP3 must agree within 1 dB, and the P1dB law (now by coll2) must hold within 1 dB at both band edges. The record below is written by the target, failures included. A corner took about 12 minutes with stage 1 alone.
+
+The record below is still that of stage 1 alone, and the check has not been run on the cascade yet. For the cascade at 25 GHz the twotone bench gives -13.70 dBm at tt and -12.99 dBm at slow_hot, where the model gives -13.46 and -12.94 dBm (Results).
 
 In the run below, on the retuned input, the Volterra IIP3 agrees with the two-tones within 1 dB at 26.5 GHz at every corner and at 25.0 GHz except slow_cold (1.02 dB), but reads 2.5 to 3.2 dB low at 23.5 GHz. The two-tones barely change across the band, while the model's IIP3 rises by about 3 dB from 23.5 to 26.5 GHz. The earlier input (LG 295 pH, LS 83 pH, no Cpad) gave 1.06 dB at worst with the same model, so the larger slope came with the L section. Its cause within the model has not been found yet. Both misses at 23.5 GHz are listed in signoff/pending.
 

@@ -665,5 +665,6 @@ Vsense3 middle iref2 0
 Xlna rfin rfout vdda vddd 0 iref iref2 on bypass hg lna
 .end
 """)
-    assert reference_currents(str(tmp_path / "case")) == {"iref": pytest.approx(0.6e-3), "iref2": pytest.approx(0.25e-3)}
+    currents = reference_currents(str(tmp_path / "case"))
+    assert currents == {"iref": pytest.approx(0.6e-3), "iref2": pytest.approx(0.25e-3)}
     assert set(reference_currents(ROOT)) == {"iref", "iref2"}

@@ -73,7 +73,7 @@ The P1dB anchor comes from one transient of the whole amplifier at 25 GHz whose 
 
 ### IIP3 from Volterra kernels
 
-IIP3 comes from the third-order Volterra kernel of the model's own network, by the method of nonlinear currents (P. Wambacq and W. Sansen, Distortion Analysis of Analog Integrated Circuits, the chapters on the calculation of Volterra kernels, on the bipolar transistor and on feedback). Each transistor group's nonlinearity is expanded around its operating point, its second- and third-order currents are injected into the linear network as sources, and the network carries them to the output. The emitter and base impedances at the tone spacing and near twice the carrier therefore shape IM3 as they do in the circuit. All four groups are kept, and each group's currents mix through the whole network, so the products of one stage reach the other's junctions. In stage 1 alone Q2 contributed more IM3 than Q1, mostly through its base-collector junctions, which see the whole swing on coll (Attempts). In the cascade Q4 takes that place: at tt its own terms are 93, 84 and 72% of the IM3 line at 23.5, 25.0 and 26.5 GHz, since its base-collector junctions see coll2's swing at a VCB of under 50 mV.
+IIP3 comes from the third-order Volterra kernel of the model's own network, by the method of nonlinear currents (P. Wambacq and W. Sansen, Distortion Analysis of Analog Integrated Circuits, the chapters on the calculation of Volterra kernels, on the bipolar transistor and on feedback). Each transistor group's nonlinearity is expanded around its operating point, its second- and third-order currents are injected into the linear network as sources, and the network carries them to the output. The emitter and base impedances at the tone spacing and near twice the carrier therefore shape IM3 as they do in the circuit. All four groups are kept, and each group's currents mix through the whole network, so the products of one stage reach the other's junctions. In stage 1 alone Q2 contributed more IM3 than Q1, mostly through its base-collector junctions, which see the whole swing on coll (Attempts). In the cascade Q4 takes that place: at tt its own terms are 93, 84 and 72% of the IM3 line at 23.5, 25.0 and 26.5 GHz, since its base-collector junctions see coll2's swing at a VCB of under 50 mV. The switches, the shifter's output and the passives enter only through their small-signal blocks, so their own nonlinearity is left out. This includes the off gain switch, whose junction capacitance carries part of the degeneration's current, and the two-tones agree within 0.24 dB at tt and slow_hot (Results), so what it leaves out is small. The IIP3 is computed in the default mode only. The high-gain mode's IIP3, with the switch's channel in Q3's degeneration, is not modelled.
 
 Each group (Q1 to Q4) is taken as a junction behind series resistances: rb (rbx + rbi / qb) at the base, re at the emitter and rc (rcx + rci) at the collector, with rbx and rcx alone for the extrinsic base-collector junction, from the kit's VBIC card at the device's temperature and divided by the number of devices. Its inner voltages are u = (vbe, vbc, vbcx), the internal base-emitter and base-collector voltages and the one across the extrinsic base-collector junction. Four nonlinear currents flow inside the device:
 

@@ -194,7 +194,13 @@ The wired model still agrees with the faulty amplifier, as it should, since it r
 
 `make model-check` runs model/check.toml through signoff at tt, slow_cold and fast_hot, outside CI, one corner after another with at most two simulators at once. At each corner it runs the model (for its Volterra IIP3), a power sweep of the cascade in the default mode at 23.5, 25.0 and 26.5 GHz (-40 to -8 dBm), and a two-tone at each frequency with the twotone bench's method (tones 0.4 GHz apart, 0.25 ps step, 10 ns window after 3 ns, reltol 1e-6, -45 and -40 dBm per tone, measured by measure.twotone). Each IIP3 must agree within 1 dB, and the P1dB law (now by coll2) must hold within 1 dB at both band edges. The record below is written by the target, failures included. A corner took about 12 minutes with stage 1 alone.
 
-The record below is still that of stage 1 alone, and the check has not been run on the cascade yet. For the cascade at 25 GHz the twotone bench gives -13.70 dBm at tt and -12.99 dBm at slow_hot, where the model gives -13.46 and -12.94 dBm (Results).
+The record below is still that of stage 1 alone. On the cascade the check has run at tt only, by `signoff sim model/check.toml check --corner tt` at commit d7caf6e, which the target does not record. Every row was met there, and the run took 16 minutes:
+
+| Frequency | IIP3, two-tone | IIP3, model | P1dB, sweep | P1dB, 25 GHz sweep scaled by coll2 |
+|---|---|---|---|---|
+| 23.5 GHz | -11.92 dBm | -11.67 dBm | -22.57 dBm | -22.96 dBm |
+| 25.0 GHz | -13.70 dBm | -13.46 dBm | -24.76 dBm | -24.76 dBm |
+| 26.5 GHz | -11.80 dBm | -11.61 dBm | -21.65 dBm | -21.95 dBm |
 
 In the run below, on the retuned input, the Volterra IIP3 agrees with the two-tones within 1 dB at 26.5 GHz at every corner and at 25.0 GHz except slow_cold (1.02 dB), but reads 2.5 to 3.2 dB low at 23.5 GHz. The two-tones barely change across the band, while the model's IIP3 rises by about 3 dB from 23.5 to 26.5 GHz. The earlier input (LG 295 pH, LS 83 pH, no Cpad) gave 1.06 dB at worst with the same model, so the larger slope came with the L section. Its cause within the model has not been found yet. Both misses at 23.5 GHz are listed in signoff/pending.
 

@@ -261,3 +261,23 @@ routes_counted_twice keeps the coils at their tuned totals while the routes are 
 ## A fault patch that lost its header
 
 The Cex fault patch was regenerated after the retune by a command that read the old patch's first lines while writing the new one, which left it without its first lines, and signoff refused it because a planted patch must say that it is a deliberate test bug. The header was restored from the previous version.
+
+## The gain switch's off-capacitance
+
+An sg13_hv nMOS of 100 um with 1.5 V on its gate is 24 ohm with 38 fF off (sg13_lv would be 4.8 ohm and 64 fF, but its gate would sit at VDDA). With a 400 um switch across 300 to 400 pH of LS2b, the switch's off-capacitance through Csw resonated with LS2b just above the band in the default mode, so the default gain rose and fell by 6 to 8 dB with LS2b and the corners. LS2b went to about 190 pH, which puts that resonance well above the band, and the switch to 570 um, which leaves about 5 ohm with LS2a (18 pH) in the high-gain mode.
+
+## Stage 2's input is nearly a capacitor
+
+Through Cc2, Q3's base looked like 28 - j158 ohm in the default mode and 13 - j105 ohm in the high-gain mode (stage 2 alone at tt), so stage 1 delivered most of its power into Rout and the cascade's S11 moved with the interstage phase. An off-core interstage coil (XLi, about 0.6 nH) between the core's out port and Cc2 cancels most of that reactance. It raised the cascade's gain by 3 to 6 dB, which was then spent on a lower-Q tank at coll2 (Rtank2) for flatness over the corners.
+
+## Both tanks on one supply node
+
+With LD and LD2 both hanging from one vtank node behind one feed coil and 6 pF, S22 at tt was -9.2 dB in the default mode and -7.2 dB in the high-gain mode, while stage 2 alone gave the same S22 in both modes. The 6 pF (about 1 ohm at 25 GHz) coupled the two tanks, and the high-gain mode closed a loop through it. With each tank on its own node, feed coil and decoupling, S22 came back to within 0.2 dB between the modes.
+
+## The feed coil's resonance with the tank decoupling
+
+With 200 pH feeding 6 pF, the integration bench gave mu of -1.34 at 4 to 6 GHz for every feed from stiff to 50 pH, in both modes. The coil and the decoupling form a parallel resonance that nothing damps once the pin is stiff, and Cdamp with Rdamp on the pin side is shorted out by then. A damping branch across each tank's decoupling (6 pF in series with about 11 ohm of rppd, near sqrt(Lfeed / Ctank) for the final 400 pH and 3 pF) brought mu back to 1.28 or more at every feed. The feed coils then went from 200 to 400 pH, because with 200 pH the high-gain mode's S11 in the integration network was -10.4 dB at tt with a stiff feed, where part of the tank current still returned through the pin.
+
+## The corners' resonances move apart
+
+The cascade's three resonators (LD, XLi with Q3's input, LD2) all sit on kit capacitors and HBT capacitances, so the response peaks near 24 GHz at slow_hot and near 26.5 GHz at fast_cold. A tuning at tt alone left 9 dB of gain at 26.5 GHz at slow_hot. The coils were tuned with a Nelder-Mead search over the five corners and both modes at once on the band's S-parameters, with penalties for the gain rows, S11 (-12.5 dB at slow_hot for the mismatch row, -11.8 dB elsewhere) and S22 at tt. The search scripts were scratch work and are not kept, and every figure was then taken from the project's own benches.

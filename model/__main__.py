@@ -39,7 +39,7 @@ CORE_NETS = ("in", "base", "emit", "mid", "coll", "out", "vcas", "ref", "vtank")
 STAGE2_NETS = ("in", "base2", "emit2", "tap2", "mid2", "coll2", "out2", "vcas2", "ref2", "sw", "vtank2", "damp_tank2")
 CELL_NETS = {"core": CORE_NETS, "stage2": STAGE2_NETS}
 PASSIVE_NAMES = {"core": ("cin", "cex", "cout", "rout", "riso", "ccas", "cref", "ctank"),
-                 "stage2": ("cc2", "cout2", "rout2", "csw", "rsw", "riso2", "cref2", "ccas2", "ctank2",
+                 "stage2": ("cc2", "cout2", "rout2", "rtank2", "csw", "rsw", "riso2", "cref2", "ccas2", "ctank2",
                             "cdamp_tank2", "rdamp_tank2")}
 
 # transistor groups: cell, base, collector and emitter nets, and the operating point's VCE and base voltage

@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -535,7 +536,9 @@ def test_offcore_kit_capacitor_at_its_drawn_size():
     model, nodes, width, length = found["xcpad"]
     assert model == "cap_cmim"
     assert nodes == ["rfin", "vss"]
-    assert width == pytest.approx(8.4e-6) and length == pytest.approx(8.4e-6)
+    with open(os.path.join(ROOT, "circuits", "lna.spice")) as handle:
+        side = re.search(r"^XCpad rfin vss cap_cmim w=([\d.]+)u l=\1u", handle.read(), re.M).group(1)
+    assert width == pytest.approx(float(side) * 1e-6) and length == pytest.approx(float(side) * 1e-6)
 
 
 # the second stage

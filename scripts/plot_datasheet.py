@@ -41,21 +41,25 @@ def finish(figure, axes, path, source):
 def sparam(run, output, label):
     figure, (gain, match) = plt.subplots(1, 2, figsize=SIZE, dpi=DPI)
     for corner in CORNERS:
-        network = load(os.path.join(bench_dir(run, "sparam", corner), "sparam.s2p"))
+        folder = bench_dir(run, "sparam", corner)
+        network = load(os.path.join(folder, "sparam.s2p"))
+        high = load(os.path.join(folder, "sparam_high.s2p"))
         frequency = network.f / 1e9
         shown = (frequency >= 15) & (frequency <= 35)
         line, = gain.plot(frequency[shown], network.s_db[shown, 1, 0], label=corner)
+        gain.plot(high.f[shown] / 1e9, high.s_db[shown, 1, 0], color=line.get_color(), linestyle="--")
         match.plot(frequency[shown], network.s_db[shown, 0, 0], color=line.get_color(), label=f"S11 {corner}")
         match.plot(frequency[shown], network.s_db[shown, 1, 1], color=line.get_color(), linestyle="--",
                    label=f"S22 {corner}")
-    for axes, title in ((gain, "|S21|"), (match, "S11 (solid), S22 (dashed)")):
+    for axes, title in ((gain, "|S21|, default (solid) and high-gain mode (dashed)"),
+                        (match, "S11 (solid), S22 (dashed), default mode")):
         axes.axvspan(BAND[0] / 1e9, BAND[1] / 1e9, color="0.92")
         axes.set_xlabel("frequency (GHz)")
         axes.set_ylabel("dB")
         axes.set_title(title, fontsize=9)
     gain.legend(fontsize=7)
     finish(figure, (gain, match), os.path.join(output, "datasheet_sparam.png"),
-           f"sparam bench, extracted core, {label}")
+           f"sparam bench, extracted core and stage 2 schematic, {label}")
 
 
 def read_model(run, corner, name):
@@ -96,7 +100,7 @@ def noise(run, output, label):
     temperature.set_title("NF over temperature", fontsize=9)
     temperature.legend(fontsize=7)
     finish(figure, (frequency, temperature), os.path.join(output, "datasheet_noise.png"),
-           f"model bench, .sp noise parameters referred to 290 K, extracted core, {label}")
+           f"model bench, .sp noise parameters referred to 290 K, extracted core and stage 2 schematic, {label}")
 
 
 def compression(run, output, label):
@@ -117,7 +121,7 @@ def compression(run, output, label):
     band.set_ylabel("dBm")
     band.set_title("P1dB (solid), IIP3 (dashed)", fontsize=9)
     finish(figure, (sweep, band), os.path.join(output, "datasheet_compression.png"),
-           f"model bench, transient sweep and .ac transfers, extracted core, {label}")
+           f"model bench, transient sweep and .ac transfers, extracted core and stage 2 schematic, {label}")
 
 
 def wakeup(run, output, label):
@@ -141,7 +145,7 @@ def wakeup(run, output, label):
     axes.set_title("wake-up at tt, -40 dBm in; dotted lines mark READY", fontsize=9)
     axes.legend(fontsize=7)
     finish(figure, axes, os.path.join(output, "datasheet_wakeup.png"),
-           f"wakeup bench, extracted core and shifters, sequencer in Icarus, {label}")
+           f"wakeup bench, extracted core and shifters, stage 2 schematic, sequencer in Icarus, {label}")
 
 
 def main():

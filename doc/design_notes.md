@@ -281,3 +281,23 @@ With 200 pH feeding 6 pF, the integration bench gave mu of -1.34 at 4 to 6 GHz f
 ## The corners' resonances move apart
 
 The cascade's three resonators (LD, XLi with Q3's input, LD2) all sit on kit capacitors and HBT capacitances, so the response peaks near 24 GHz at slow_hot and near 26.5 GHz at fast_cold. A tuning at tt alone left 9 dB of gain at 26.5 GHz at slow_hot. The coils were tuned with a Nelder-Mead search over the five corners and both modes at once on the band's S-parameters, with penalties for the gain rows, S11 (-12.5 dB at slow_hot for the mismatch row, -11.8 dB elsewhere) and S22 at tt. The search scripts were scratch work and are not kept, and every figure was then taken from the project's own benches.
+
+## The model dropped Q2's Miller current across rbi
+
+The Volterra stage dropped each group's whole base current across rbx + rbi / qb. In VBIC the overlap capacitances sit at the outer terminals and cbep behind rbx only, and Q2's base current at 25 GHz is mostly the Miller current of cbco and cbep. Dropped across rbi, it put a false term into Q2's inner vbe that turned with coll's phase across the tank, so the model's IIP3 read 2.5 to 3.2 dB low at 23.5 GHz. With the currents split as VBIC carries them, the nine points of `make model-check` agree within 0.16 dB (doc/model.md).
+
+## Gear integration reads the high-gain tone high
+
+In the mode bench, Gear integration at its default step read the high-gain mode's 25 GHz tone 0.37 dB above the S-parameter gain. The trapezoidal rule with the step held at 1 ps is within 0.07 dB and no slower, so the mode bench uses it.
+
+## The gain switch's gate is not an AC ground
+
+The HG shifter's output devices hold Msw's gate only weakly, so at 25 GHz the gate follows the drain by about 40%. A model that took the gate as an AC ground was 1.32 dB off at tt. The gate is a port of the switch's block in the model, loaded by a one-port of the shifter's output.
+
+## Small devices at Q3's base move the resonant interstage
+
+About 6 fF of bypass gates and ground switch at Q3's base moved the cascade's S21 by 0.7 dB near 26.5 GHz, because Li, Cc2 and Q3's input resonate in band. Stage 1 alone tolerated the same devices left out of the model. They are now blocks at their bias in the model.
+
+## A singular matrix in stage 2's replica chain
+
+At slow_hot the operating point meets a singular matrix at a node of the Rrep2 chain in its first iteration, and ngspice's gmin stepping then converges. The model accepts a run with that warning only when a completed gmin stepping follows it.

@@ -61,11 +61,11 @@ def limit_text(row):
 
 
 def where(row, corner):
-    """The run's name for a row at a corner, e.g. 'tt hg=1.0' for a row with at = {hg = 1}."""
+    """The run's name for a row at a corner, e.g. 'tt hg=1' for a row with at = {hg = 1}."""
     settings = row.get("at", {})
     if any(isinstance(value, list) for value in settings.values()):
         sys.exit(f"row {row['name']} sweeps its parameters, which the report does not tabulate")
-    return " ".join([corner] + [f"{name}={float(value)}" for name, value in settings.items()])
+    return " ".join([corner] + [f"{name}={value}" for name, value in settings.items()])
 
 
 def table(rows, corners, runs_at, values, statuses):

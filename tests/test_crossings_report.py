@@ -88,4 +88,4 @@ def test_where_names_a_row_with_parameters():
     sys.path.insert(0, os.path.join(ROOT, "crossings"))
     import report
     assert report.where({"name": "gain"}, "tt") == "tt"
-    assert report.where({"name": "gain_high_gain", "at": {"hg": 1}}, "slow_hot") == "slow_hot hg=1.0"
+    assert report.where({"name": "gain_high_gain", "at": {"hg": 1}}, "slow_hot") == "slow_hot hg=1"

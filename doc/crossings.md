@@ -5,7 +5,7 @@ The locked corners pair slow transistors with the low supply and fast ones with 
 
 The inductance of every drawn RF route is an estimate (doc/layout.md), so the sparam bench also runs with all of them moved 30% either way together (route_scale of 0.7 and 1.3 against 1 for the estimate), at the corners with the least S11 and gain margin.
 
-This file comes from the run in build/signoff/crossings, finished 2026-12-24 23:24 UTC, at commit 0f9d9c9 with uncommitted changes.
+This file comes from the run in build/signoff/crossings, finished 2026-12-25 05:30 UTC, at commit 3b712c8 with uncommitted changes.
 
 ## Corners
 
@@ -27,28 +27,34 @@ This file comes from the run in build/signoff/crossings, finished 2026-12-24 23:
 
 ## Results
 
-Every figure below comes from the extracted layouts of lna_core and lna_shifter (build/gds/{cell}.gds); signoff's status column says 'schematic' because this configuration runs no LVS of its own.
+Every figure below comes from the extracted layouts of lna_core and lna_shifter (build/gds/{cell}.gds); signoff's status column says 'schematic' because this configuration runs no LVS of its own. lna_stage2 is not drawn yet and is simulated from its schematic.
 
 The supply bench's sequencer is the routed netlist of the OpenROAD flow (`make flow`), kit cells at transistor level with each net's extracted wiring capacitance lumped to ground.
 
 | Row | Limit | tt | slow_cold_low | slow_cold_high | fast_hot_low | slow_best_passives | fast_worst_passives | Status |
 |---|---|---|---|---|---|---|---|---|
-| lowest \|S21\|^2 from 23.5 to 26.5 GHz, 50 ohm ports | at least 10 dB | 14.26 | 13.52 | 13.69 | 12.73 | 13.32 | 12.89 | met on the schematic |
-| highest S11 from 23.5 to 26.5 GHz | at most -10 dB | -15.3 | -14.7 | -15.29 | -12.81 | -12.45 | -13.75 | met on the schematic |
-| lowest Edwards-Sinsky mu from 1 to 60 GHz | at least 1 | 1.321 | 1.29 | 1.291 | 1.359 | 1.361 | 1.29 | met on the schematic |
-| highest S12 from 23.5 to 26.5 GHz | at most -35 dB | -38.79 | -38.37 | -38.54 | -39.02 | -39.4 | -38.22 | met on the schematic (stretch) |
+| lowest \|S21\|^2 from 23.5 to 26.5 GHz, 50 ohm ports | at least 10 dB | 15.75 | 17.32 | 17.41 | 13.49 | 14.25 | 16.67 | met on the schematic |
+| highest S11 from 23.5 to 26.5 GHz | at most -10 dB | -14.56 | -14.26 | -14.91 | -12.62 | -12.19 | -13.48 | met on the schematic |
+| lowest Edwards-Sinsky mu from 1 to 60 GHz | at least 1 | 1.329 | 1.3 | 1.3 | 1.365 | 1.365 | 1.3 | met on the schematic |
+| lowest \|S21\|^2 from 23.5 to 26.5 GHz in the high-gain mode | at least 22 dB | 25.8 | 26.9 | 27.42 | 22.09 | 23.82 | 25.37 | met on the schematic |
+| highest S11 from 23.5 to 26.5 GHz in the high-gain mode | at most -10 dB | -14.32 | -15.25 | -15.9 | -12.47 | -12.07 | -14.31 | met on the schematic |
+| lowest Edwards-Sinsky mu from 1 to 60 GHz in the high-gain mode | at least 1 | 1.329 | 1.3 | 1.3 | 1.365 | 1.365 | 1.3 | met on the schematic |
+| highest S12 from 23.5 to 26.5 GHz | at most -35 dB | -85.21 | -82.39 | -82.86 | -88.01 | -89.21 | -81.97 | met on the schematic (stretch) |
 | smallest swing of out and out_b as a share of VDDA, 5 ns after each input edge, loaded by the core's pd gates | at least 90 % | 100 | 99.97 | 100 | 99.99 | 99.98 | 100 | met on the schematic |
-| supply current while EN is low, routed sequencer | at most 2 uA | 0.008823 | 0.001159 | 0.001921 | 0.3423 | 0.002386 | 0.05243 | met on the schematic |
-| power while on, reference current included | at most 13 mW | 8.184 | 7.658 | 8.594 | 7.792 | 8.194 | 8.141 | met on the schematic |
-| gain within 1 dB of final after EN rises 0.1 ns after a CLK edge, first gated edge missed (READY more than 11 ns after EN), routed sequencer | at most 20 ns | 5.019 | 7.027 | 6.078 | 4.023 | 5.078 | 4.822 | met on the schematic |
+| supply current while EN is low, routed sequencer | at most 2 uA | 0.009645 | 0.001472 | 0.002286 | 0.3763 | 0.002484 | 0.05774 | met on the schematic |
+| power while on, reference current included | at most 13 mW | 11.77 | 11 | 12.34 | 11.21 | 11.8 | 11.68 | met on the schematic |
+| gain within 1 dB of final after EN rises 0.1 ns after a CLK edge, first gated edge missed (READY more than 11 ns after EN), routed sequencer | at most 20 ns | 5.283 | 7.428 | 6.388 | 4.299 | 5.261 | 5.353 | met on the schematic |
 
 ### Route estimates moved
 
 | Row | Limit | tt_routes_short | tt_routes_long | slow_hot | slow_hot_routes_short | slow_hot_routes_long | slow_best_passives_routes_short | slow_best_passives_routes_long | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| lowest \|S21\|^2 from 23.5 to 26.5 GHz, 50 ohm ports | at least 10 dB | 14.05 | 14.22 | 11.8 | 12.04 | 11.56 | 13.1 | 13.55 | met on the schematic |
-| highest S11 from 23.5 to 26.5 GHz | at most -10 dB | -14.97 | -15.64 | -12.17 | -12.28 | -12.07 | -12.27 | -12.63 | met on the schematic |
-| lowest Edwards-Sinsky mu from 1 to 60 GHz | at least 1 | 1.306 | 1.337 | 1.289 | 1.275 | 1.303 | 1.344 | 1.379 | met on the schematic |
-| highest S12 from 23.5 to 26.5 GHz | at most -35 dB | -38.92 | -38.68 | -37.8 | -37.91 | -37.69 | -39.61 | -39.22 | met on the schematic (stretch) |
+| lowest \|S21\|^2 from 23.5 to 26.5 GHz, 50 ohm ports | at least 10 dB | 15.52 | 15.99 | 15.26 | 15.09 | 15.29 | 14.06 | 14.45 | met on the schematic |
+| highest S11 from 23.5 to 26.5 GHz | at most -10 dB | -14.37 | -14.76 | -11.88 | -12.07 | -11.71 | -12.07 | -12.31 | met on the schematic |
+| lowest Edwards-Sinsky mu from 1 to 60 GHz | at least 1 | 1.329 | 1.329 | 1.299 | 1.299 | 1.299 | 1.365 | 1.365 | met on the schematic |
+| lowest \|S21\|^2 from 23.5 to 26.5 GHz in the high-gain mode | at least 22 dB | 25.45 | 26.16 | 22.49 | 22.76 | 22.2 | 23.55 | 24.11 | met on the schematic |
+| highest S11 from 23.5 to 26.5 GHz in the high-gain mode | at most -10 dB | -14.14 | -14.51 | -12.57 | -12.63 | -12.49 | -11.95 | -12.18 | met on the schematic |
+| lowest Edwards-Sinsky mu from 1 to 60 GHz in the high-gain mode | at least 1 | 1.329 | 1.329 | 1.299 | 1.299 | 1.299 | 1.365 | 1.365 | met on the schematic |
+| highest S12 from 23.5 to 26.5 GHz | at most -35 dB | -85.7 | -84.75 | -80.73 | -81.03 | -80.47 | -89.73 | -88.7 | met on the schematic (stretch) |
 
 Every row is met at every crossing.

@@ -3,8 +3,9 @@
 
 * interstage coupling
 * Cc2 and the off-core XLi match Q3's nearly reactive input towards stage 1.
-* Cc2 plus Cref2 stays near 0.5 pF so IREF2 charges them within the count.
-XCc2 in base2 cap_cmim w=16.3u l=16.3u
+* Cc2 (0.46 pF) and Cref2 (0.18 pF) are what IREF2 charges through the bypass,
+* which takes about 2.5 ns at 0.25 mA.
+XCc2 in base2 cap_cmim w=17.49u l=17.49u
 
 * Q3, eight single-emitter devices at 0.25 mA each (device sweep, Q3 unit)
 XQ3a mid2 base2 emit2 vss npn13G2 Nx=1
@@ -29,7 +30,7 @@ XQ4h coll2 vcas2 mid2 vss npn13G2 Nx=1
 * output match, the same in both modes
 * Rtank2 lowers the tank's Q so the gain holds across the band at the slow and
 * fast corners, whose resonances sit 1 GHz apart. Rout2 widens S22.
-XRtank2 coll2 vtank2 vss rppd w=1u l=3.79u b=0
+XRtank2 coll2 vtank2 vss rppd w=1u l=3.98u b=0
 XCout2 coll2 out2 cap_cmim w=6.39u l=6.39u
 XRout2 out2 vss vss rppd w=1.3u l=1.51u b=0
 

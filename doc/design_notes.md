@@ -276,7 +276,7 @@ With LD and LD2 both hanging from one vtank node behind one feed coil and 6 pF, 
 
 ## The feed coil's resonance with the tank decoupling
 
-With 200 pH feeding 6 pF, the integration bench gave mu of -1.34 at 4 to 6 GHz for every feed from stiff to 50 pH, in both modes. The coil and the decoupling form a parallel resonance that nothing damps once the pin is stiff, and Cdamp with Rdamp on the pin side is shorted out by then. A damping branch across each tank's decoupling (6 pF in series with about 11 ohm of rppd, near sqrt(Lfeed / Ctank) for the final 400 pH and 3 pF) brought mu back to 1.28 or more at every feed. The feed coils then went from 200 to 400 pH, because with 200 pH the high-gain mode's S11 in the integration network was -10.4 dB at tt with a stiff feed, where part of the tank current still returned through the pin.
+With 200 pH feeding 6 pF, the integration bench gave mu of -1.34 at 4 to 6 GHz for every feed from stiff to 50 pH, in both modes. The coil and the decoupling form a parallel resonance that nothing damps once the pin is stiff, and Cdamp with Rdamp on the pin side is shorted out by then. A damping branch across each tank's decoupling (6 pF in series with about 11 ohm of rppd, near sqrt(Lfeed / Ctank) for the final 400 pH and 3 pF) brought mu back to 1.28 or more at every feed. The feed coils then went from 200 to 600 pH, because with 200 pH the high-gain mode's S11 in the integration network was -10.4 dB at tt with a stiff feed, where part of the tank current still returned through the pin, and with 400 pH it was -9.8 dB at fast_cold (-10.8 dB with 600 pH).
 
 ## The corners' resonances move apart
 
@@ -301,3 +301,7 @@ About 6 fF of bypass gates and ground switch at Q3's base moved the cascade's S2
 ## A singular matrix in stage 2's replica chain
 
 At slow_hot the operating point meets a singular matrix at a node of the Rrep2 chain in its first iteration, and ngspice's gmin stepping then converges. The model accepts a run with that warning only when a completed gmin stepping follows it.
+
+## The core alone detuned by the cascade's LD
+
+Tuned for the cascade alone, LD went to 330 pH, and the core bench (the core with its own coils into 50 ohm, the row core_gain of the core's configuration) fell to 9.22 dB at fast_hot, since its response then peaked above the band. LD was held at 352 pH, where the core alone gives 10.68 dB, and stage 2's coils, LG and Cc2 were tuned again around it. That cost about 0.2 dB of S11 at slow_hot and fast_cold, which the feed coils' move to 600 pH won back in the integration network.

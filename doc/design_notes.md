@@ -264,7 +264,7 @@ The Cex fault patch was regenerated after the retune by a command that read the 
 
 ## The gain switch's off-capacitance
 
-An sg13_hv nMOS of 100 um with 1.5 V on its gate is 24 ohm with 38 fF off (sg13_lv would be 4.8 ohm and 64 fF, but its gate would sit at VDDA). With a 400 um switch across 300 to 400 pH of LS2b, the switch's off-capacitance through Csw resonated with LS2b just above the band in the default mode, so the default gain rose and fell by 6 to 8 dB with LS2b and the corners. LS2b went to about 190 pH, which puts that resonance well above the band, and the switch to 570 um, which leaves about 5 ohm with LS2a (18 pH) in the high-gain mode.
+An sg13_hv nMOS of 100 um with 1.5 V on its gate is 24 ohm with 38 fF off (sg13_lv would be 4.8 ohm and 64 fF, but its gate would sit at VDDA). With a 400 um switch across 300 to 400 pH of LS2b, the switch's off-capacitance through Csw resonated with LS2b just above the band in the default mode, so the default gain rose and fell by 6 to 8 dB with LS2b and the corners. LS2b went to about 200 pH, which puts that resonance well above the band, and the switch to 570 um, which leaves about 5 ohm with LS2a (18 pH) in the high-gain mode.
 
 ## Stage 2's input is nearly a capacitor
 

@@ -117,19 +117,19 @@ and the model takes the worse of the two lines, as the twotone bench does. `iip3
 
 ## Results
 
-Each figure comes from `signoff sim signoff/lna.toml model --corner C` at commit 64898ff (outside CI), on the extracted core and stage 2's schematic with the circuit of commit 75a4657. IIP3 is the Volterra figure for tones at 25.0 and 25.4 GHz.
+Each figure comes from CI's run of commit 1d136d0 (`signoff run signoff/lna.toml`, model bench) on the extracted core and stage 2's schematic. IIP3 is the Volterra figure for tones at 25.0 and 25.4 GHz, beside the twotone bench of the same run.
 
-| Corner | s21_error_db | s21_error_high_gain_db | s21_error_unwired_db | S21 at 25 GHz, default mode, model / amplifier | S21 at 25 GHz, high-gain mode, model / amplifier | NF at 25 GHz | P1dB at 25 GHz | IIP3 at 25 GHz | Ic1, Ic3 in the amplifier |
+| Corner | s21_error_db | s21_error_high_gain_db | s21_error_unwired_db | S21 at 25 GHz, default mode, model / amplifier | S21 at 25 GHz, high-gain mode, model / amplifier | NF at 25 GHz | P1dB at 25 GHz | IIP3 at 25 GHz, model / twotone bench | Ic1, Ic3 in the amplifier |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.22 dB | 0.20 dB | 5.76 dB | 23.31 / 23.21 dB | 32.98 / 32.91 dB | 2.78 dB | -24.76 dBm | -13.46 dBm | 4.67, 2.05 mA |
-| slow_cold | 0.33 dB | 0.25 dB | 5.17 dB | 23.32 / 23.14 dB | 30.99 / 30.84 dB | 2.73 dB | -23.76 dBm | -13.38 dBm | 4.62, 2.03 mA |
-| slow_hot | 0.39 dB | 0.37 dB | 4.76 dB | 20.67 / 20.42 dB | 26.59 / 26.33 dB | 3.91 dB | -22.31 dBm | -12.94 dBm | 4.60, 1.99 mA |
-| fast_cold | 0.18 dB | 0.09 dB | 6.60 dB | 22.96 / 22.95 dB | 36.52 / 36.61 dB | 2.02 dB | -24.56 dBm | -12.51 dBm | 4.67, 2.08 mA |
-| fast_hot | 0.15 dB | 0.09 dB | 6.40 dB | 21.36 / 21.36 dB | 32.70 / 32.78 dB | 2.94 dB | -23.80 dBm | -13.33 dBm | 4.73, 2.07 mA |
+| tt | 0.20 dB | 0.24 dB | 2.95 dB | 17.06 / 16.96 dB | 29.83 / 29.68 dB | 2.86 dB | -17.20 dBm | -6.62 / -7.15 dBm | 4.67, 1.98 mA |
+| slow_cold | 0.25 dB | 0.38 dB | 2.86 dB | 18.31 / 18.16 dB | 30.64 / 30.38 dB | 2.75 dB | -19.61 dBm | -9.24 / -9.72 dBm | 4.62, 1.96 mA |
+| slow_hot | 0.31 dB | 0.45 dB | 2.59 dB | 16.31 / 16.09 dB | 26.46 / 26.11 dB | 3.95 dB | -17.74 dBm | -8.60 / -8.77 dBm | 4.60, 1.95 mA |
+| fast_cold | 0.16 dB | 0.18 dB | 2.89 dB | 16.83 / 16.78 dB | 30.85 / 30.78 dB | 2.12 dB | -16.34 dBm | -4.60 / -5.43 dBm | 4.67, 2.00 mA |
+| fast_hot | 0.14 dB | 0.12 dB | 2.85 dB | 15.16 / 15.12 dB | 27.01 / 27.00 dB | 3.12 dB | -15.05 dBm | -3.80 / -4.21 dBm | 4.73, 2.01 mA |
 
-The row is met at every corner with 0.15 to 0.39 dB, and the high-gain model agrees as well (0.09 to 0.37 dB). Before the second stage, CI's run of commit dc3389a gave 0.28 to 0.37 dB for stage 1 alone. NF agrees with the noise bench to the printed digit at tt (2.7788 dB both). The twotone bench gives -13.70 dBm at tt and -12.99 dBm at slow_hot, 0.24 and 0.05 dB from the model's IIP3.
+The row is met at every corner with 0.14 to 0.31 dB, and the high-gain model agrees within 0.12 to 0.45 dB. Before the second stage, CI's run of commit dc3389a gave 0.28 to 0.37 dB for stage 1 alone. The model's IIP3 reads 0.17 to 0.83 dB above the twotone bench, the most at fast_cold.
 
-Each run takes 2.4 to 3.4 minutes on one core, of which about 2 minutes are the power sweep. The NF over temperature at the tt process is 2.32 dB at -20 C, 2.78 dB at 27 C and 3.36 dB at 85 C.
+Each run takes 113 to 145 s on one core in CI, most of it the power sweep. The NF over temperature at the tt process is 2.39 dB at -20 C, 2.86 dB at 27 C and 3.46 dB at 85 C.
 
 The bench writes these files into its run folder for the datasheet, each with a first line that names the model and the corner:
 
@@ -186,6 +186,9 @@ The cause was in attempt 3's inner voltages, which dropped each group's whole ba
 ## Planted fault
 
 tests/faults/cex_four_times.patch draws Cex 8 um on a side instead of 2 um in layout/lna_core.py, four times its size, which makes it about 100 fF where 6 fF was designed. The model reads the drawn size from the extraction and follows the slip, and the amplifier fails the input match row, which CI's fault run shows. The figures below come from `signoff sim signoff/lna.toml model --corner tt` on a copy of the project with the patch applied, its circuit that of commit dc3389a and `make layout` rerun, and the clean ones from the tt run in Results.
+
+
+The table below comes from the single-stage circuit. With two stages CI's run of 1d136d0 still catches the fault by the input match row, and the model's figures with the fault were not recorded again.
 
 | Figure | Clean | With the fault |
 |---|---|---|

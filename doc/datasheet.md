@@ -168,12 +168,12 @@ The RF ports face the inductors at the blocks' edges on TopMetal2. Every coil mu
 | LG | 400 pH | RFIN and the core's in port |
 | LS | 60 pH | the core's emit port and VSS |
 | LD | 352 pH | vtank and the core's coll port |
-| Lfeed | 400 pH | VDDA and vtank |
+| Lfeed | 600 pH | VDDA and vtank |
 | Li | 513 pH | the core's out port and stage 2's in port |
 | LS2a | 18 pH | emit2 and tap2 |
 | LS2b | 203 pH | tap2 and VSS |
 | LD2 | 476 pH | vtank2 and coll2 |
-| Lfeed2 | 400 pH | VDDA and vtank2 |
+| Lfeed2 | 600 pH | VDDA and vtank2 |
 
 Cpad (cap_cmim 8.25 by 8.25 um, 0.10 pF) sits at RFIN on the pad side of LG and forms the input's L section with it. The RFIN pad's own capacitance adds to Cpad, so Cpad must be drawn smaller by that amount.
 

@@ -276,7 +276,7 @@ With LD and LD2 both hanging from one vtank node behind one feed coil and 6 pF, 
 
 ## The feed coil's resonance with the tank decoupling
 
-With 200 pH feeding 6 pF, the integration bench gave mu of -1.34 at 4 to 6 GHz for every feed from stiff to 50 pH, in both modes. The coil and the decoupling form a parallel resonance that nothing damps once the pin is stiff, and Cdamp with Rdamp on the pin side is shorted out by then. A damping branch across each tank's decoupling (6 pF in series with about 11 ohm of rppd, near sqrt(Lfeed / Ctank) for the final 400 pH and 3 pF) brought mu back to 1.28 or more at every feed. The feed coils then went from 200 to 600 pH, because with 200 pH the high-gain mode's S11 in the integration network was -10.4 dB at tt with a stiff feed, where part of the tank current still returned through the pin, and with 400 pH it was -9.8 dB at fast_cold (-10.8 dB with 600 pH).
+With 200 pH feeding 6 pF, the integration bench gave mu of -1.34 at 4 to 6 GHz for every feed from stiff to 50 pH, in both modes. The coil and the decoupling form a parallel resonance that nothing damps once the pin is stiff, and Cdamp with Rdamp on the pin side is shorted out by then. A damping branch across each tank's decoupling (6 pF in series with about 11 ohm of rppd, near sqrt(Lfeed / Ctank) for 400 pH and 3 pF; for the 600 pH feed coils that square root is 14 ohm) brought mu back to 1.28 or more at every feed. The feed coils then went from 200 to 600 pH, because with 200 pH the high-gain mode's S11 in the integration network was -10.4 dB at tt with a stiff feed, where part of the tank current still returned through the pin, and with 400 pH it was -9.8 dB at fast_cold (-10.8 dB with 600 pH).
 
 ## The corners' resonances move apart
 

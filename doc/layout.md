@@ -69,7 +69,7 @@ Every RF return lands on the plane next to the device that needs it, and the out
 
 Every return is under 5 pH and 0.2 ohm, so none needs its own port, and `make layout` stops if one passes either bound. The vcas feed is on the signal side of Ccas and sits in series with Q2's base, whose own base resistance is far larger, so its 0.19 ohm costs little. Via inductance is left out of the table: a via array a few um tall over a plane is well under 1 pH.
 
-The tanks hang from their own supply node, vtank, which the off-core feed coil XLfeed (0.6 nH) joins to the VDDA pin (design review Y4). Ctank (3 pF, cap_cmim 70 by 28.3 um) sits under the vtank pad, so stage 1's tank current closes through Ctank and the plane right beside the coll port and never through the pin. vtank's damping branch (6 pF with 11 ohm of rppd) is an off-core part beside XLfeed, outside the drawn blocks.
+The tanks hang from their own supply node, vtank, which the off-core feed coil XLfeed (0.6 nH) joins to the VDDA pin (design review Y4). Ctank (3 pF, cap_cmim 70 by 28.3 um) sits under the vtank pad, so stage 1's tank current closes through Ctank and the plane right beside the coll port and never through the pin. vtank's damping branch is an off-core part beside XLfeed, outside the drawn blocks.
 
 The pin side keeps its own decoupling. Cdec (3 pF, cap_cmim 28.3 by 70 um, drawn upright so the core grows only to the right) sits under the vdda pad, beside the TopMetal1 drop that feeds the header. On its own, Cdec would ring with a 1 nH supply feed near 2.9 GHz. Cdamp (4.2 pF, 42 by 66 um) in series with Rdamp (17.8 ohm, rppd 20 by 1.1 um, about the square root of 1 nH over Cdec) damps that resonance. For these three branches alone with a 1 nH, 1 ohm feed, a hand calculation puts the impedance at the vdda pad at a peak of 29 ohm near 2.2 GHz, against a peak of 141 ohm with Cdamp undamped and 337 ohm with Cdec alone.
 
